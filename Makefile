@@ -1,0 +1,51 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CELLS := input_pairs
+CONFIGS := preamp
+SIZES := cells/preamp/sizes.toml
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv devices gds netlists test signoff clean
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+
+all: signoff
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(PY) -c "import klayout.db, pytest"
+	touch $@
+
+devices: build/devices/ready
+
+build/devices/ready: $(CELLS:%=cells/%/layout.py) rotip/devices.py $(SIZES) $(VENV)/ready
+	$(PY) -m rotip.devices --sizes $(SIZES) $(CELLS:%=cells/%/layout.py)
+	touch $@
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%/layout.py $(wildcard rotip/*.py) $(SIZES) build/devices/ready
+	$(PY) cells/$*/layout.py --sizes $(SIZES) --out $@
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# xschem wants a .xschem folder in HOME, and undo in memory when several run at once
+build/netlist/%.spice: cells/%/$$*.sch cells/%/$$*.sym xschemrc $(SIZES)
+	mkdir -p build/xschem/.xschem build/netlist
+	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x -r --rcfile xschemrc \
+		--tcl 'set undo_type memory' -o build/netlist $<
+	test -s $@
+
+test: $(VENV)/ready
+	$(PY) -m pytest -q tests
+
+signoff: gds netlists
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+clean:
+	rm -rf build/gds build/netlist build/devices build/signoff build/xschem

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan and the locked specification were reviewed once before any design work. Each finding below gives the failing case, the fix that went into the plan or the lock, and the test or run of this project that covers it. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 26 22 18
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - Rows with samples are judged at tt only
+     - high
+     - A row with 40 samples and no corner list runs 40 times at tt and never at ss_hot or ff_cold, so noise and droop at ss_hot and peaking at ff_cold go unseen.
+     - Every circuit row stands twice in the lock, at the three corners and with the suffix _mc in 40 samples at tt.
+     - The lock itself, compared by the lock item of every signoff run. The corner values in the report are not covered yet, because no bench of the preamplifier exists.
+   * - DR2
+     - The mirror load's operating point breaks the noise budget
+     - high
+     - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
+     - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
+     - Not covered yet. The sizing code and the noise rows are not built.
+   * - DR3
+     - A one-unit R2 breaks the gain rows under mismatch
+     - high
+     - R2 as one 0.5 um rppd unit has a 1.4 % mismatch sigma, so a gain sample falls outside 38.8 to 41.2 V/V with a probability near 70 %.
+     - The unit is sized for a ratio sigma of 0.15 % or less, and R2 is four units in two strings of two.
+     - Not covered yet. The resistor primitive, the sizing and the gain rows are not built.
+   * - DR4
+     - The sign-off runs do not fit the CI time budget
+     - high
+     - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
+     - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
+     - Partly. The whole signoff run of the preamp configuration, which now judges input_pairs only, is timed in CI. The bench run times are not covered yet.
+   * - DR5
+     - The rebuilt check of sizes.toml compares the file with itself
+     - medium
+     - ``make sizes`` rewrote the committed file in place, and a garbled file fell back to the kit's default sizes.
+     - Sizing writes build/sizes, ``make accept-sizes`` copies, and the rebuilt entry compares the two. A missing or garbled file stops the build.
+     - Partly. tests/test_input_pairs.py holds a missing, a garbled and a short sizes file to an error that names the file and the key, and tests/test_netlist.py does the same for the schematic. The rebuilt entry waits for the sizing code.
+   * - DR6
+     - The S-folded pair is not common-centroid
+     - medium
+     - A B B A folded into two rows walked in alternate directions puts side A a finger pitch off centre.
+     - Row k+1 is row k with the sides exchanged, a cross-quad, and each row is symmetric by itself.
+     - tests/test_primitives.py: two rows of two fingers a side read from the built GDS with both centroids at the array centre, and rows of whole ABBA groups symmetric. tests/test_input_pairs.py: both input pairs common-centroid in the built cell. The ccpair block's centroid row is not built yet.
+   * - DR7
+     - A deleted input finger can pass LVS
+     - medium
+     - A 1000 um device in 100 fingers loses 1 % with one finger deleted, within the LVS tolerance.
+     - An input device has at most 40 fingers, 2.5 % each.
+     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The fault that deletes an end finger is not built yet.
+   * - DR8
+     - The xschem netlist has no .subckt line for the cell
+     - medium
+     - The kit's xschemrc writes the top .subckt and .ends as comments.
+     - The project's xschemrc sets ``lvs_netlist 1``.
+     - tests/test_netlist.py: the netlist starts with ``.subckt input_pairs`` and the ports in symbol order. LVS of input_pairs in every signoff run.
+   * - DR9
+     - The noise efficiency stretch row is out of reach at this current split
+     - low
+     - With 30 uA outside the input pairs, NEF is 6.55 at best and 6.9 to 7.7 with a realistic mirror.
+     - None to the row, which is stretch. The sizing code explores more input area and less overhead current.
+     - Not covered yet. The noise bench is not built.
+   * - DR10
+     - The resistor formula misses the model's second width offset
+     - low
+     - A 23-square resistor solved with the plain formula simulates 1.1 % low.
+     - The resistor primitive fits R = a l + b from two runs of the kit model and inverts it.
+     - Not covered yet. The resistor primitive is not built.
+   * - DR11
+     - A 24 uA tail from a 5 uA reference is no integer mirror ratio
+     - low
+     - 24 / 5 needs 5:24 units, outside ratios of 1:1 to 1:7.
+     - IBIAS is 4 uA and every branch is an integer multiple of at most 7.
+     - Not covered yet. The sizing code is not built.
+
+Cases of the second review
+--------------------------
+
+Both cases hold for the plan. Neither part is built yet, so each stands in signoff/pending with the rule that the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Id
+     - Case
+     - Rule for the part
+     - Status
+   * - SR1
+     - The crossings run only the shortest bench. The bias cell's shortest bench is ``op``, which solves for the on state, so a bias cell stuck at zero current at ss and -40 C passes, and the preamplifier's gain, noise and peaking are never seen at slow and cold or with rppd and MIM opposite to the transistors.
+     - Every bench of each block, start-up included, runs once at each crossing, and its figures are held to the block's locked limits.
+     - Not built yet. planned:preamp:crossings_every_bench and planned:bias:crossings_startup.
+   * - SR2
+     - The peaking row is the only stability check. An AC analysis linearises about the operating point, so a loop with gain 1000 and three poles at 100 kHz peaks by only 0.8 dB and passes, although it oscillates near 173 kHz.
+     - A transient row at every corner and sample: after a small input step with 30 pF on OUT, the output settles to its final value within a stated error by a stated time.
+     - Not built yet. planned:preamp:settling.

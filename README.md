@@ -1,0 +1,48 @@
+# Rotip
+
+Rotip is a Python library of layout primitives for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the cells of a nerve-cuff electroneurogram recording front end built from them. Area is the figure of merit, so every primitive reports its own area and drawn gate area, and every cell is held to an area limit.
+
+The first block is the preamplifier, an indirect-current-feedback instrumentation amplifier after the second chapter of Custom ASIC for Electroneurographic Recording Using Nerve Cuff Electrodes (Simon Fraser University, 2003). Its first cell, `input_pairs`, holds the two matched PMOS pairs as folded common-centroid arrays inside guard rings.
+
+## Use
+
+    make          # device layouts, cell layouts, netlists, then signoff on every configuration
+    make test     # the library's own tests
+
+Both set up a virtual environment in build/venv from requirements.txt on first use, and work with an empty HOME. Built files go to build/ and are never committed.
+
+| target | writes |
+|---|---|
+| `make devices` | build/devices/*.gds, drawn by Magic's sg13g2 generators in one batch run |
+| `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device |
+| `make netlists` | build/netlist/CELL.spice, written by xschem with `lvs_netlist 1` |
+| `make signoff` | build/signoff/NAME/report.json, from `signoff run signoff/NAME.toml` |
+
+Device sizes live in cells/preamp/sizes.toml. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
+
+## Tools
+
+The project needs these tools on PATH, with the ihp-sg13g2 kit under PDK_ROOT:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction and the testbenches |
+| Magic | device layouts from the kit's generators |
+| xschem | schematics and LVS netlists |
+| KLayout, with the `klayout` Python module | cell layouts and the project's own layout checks |
+| ngspice | testbenches |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, with its reason.
+
+The Python packages are those of requirements.txt, from PyPI. Every package that the project uses is served there, so none is replaced.
+
+## Layout
+
+| path | contents |
+|---|---|
+| rotip/ | the primitive library, one primitive a module |
+| cells/CELL/ | schematic, symbol and layout.py of each cell; cells/preamp/sizes.toml |
+| benches/ | ngspice testbenches |
+| signoff/ | NAME.toml, the locked NAME.limits.toml copies, and pending |
+| tests/ | pytest files, cases/, fixtures/ and faults/ |
+| doc/ | datasheets and the design review table |
