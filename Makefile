@@ -7,6 +7,12 @@ SIZES := cells/preamp/sizes.toml
 
 export PYTHONPATH := $(CURDIR)
 
+# the tools want a HOME, and a new user's may be unset
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 .PHONY: all venv devices gds netlists test signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:

@@ -3,6 +3,7 @@
 import csv
 import hashlib
 import json
+import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -99,11 +100,16 @@ def build(specs, cache=None, kit=tech.KIT):
         script = cache / f"draw_{missing[0].key()}.tcl"
         script.write_text(magic_script(missing, cache))
         log = script.with_suffix(".log")
+        # magic crashes without a HOME, and a user's own .magicrc must not change the devices
+        home = cache / "home"
+        home.mkdir(exist_ok=True)
+        environment = dict(os.environ, HOME=str(home.resolve()))
         with open(log, "w") as handle:
             try:
                 result = subprocess.run(
                     ["magic", "-dnull", "-noconsole", "-rcfile", str(root / tech.MAGICRC), script.name],
-                    cwd=cache, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                    cwd=cache, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                    env=environment)
             except FileNotFoundError:
                 raise DeviceError("magic is not on PATH") from None
         if result.returncode != 0:
