@@ -86,7 +86,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Both cases hold for the plan. Neither part is built yet, so each stands in signoff/pending with the rule that the part must keep.
+Both cases hold for the plan. Neither part is built yet, so the rule that the part must keep is written into the reason of its locked row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +99,8 @@ Both cases hold for the plan. Neither part is built yet, so each stands in signo
    * - SR1
      - The crossings run only the shortest bench. The bias cell's shortest bench is ``op``, which solves for the on state, so a bias cell stuck at zero current at ss and -40 C passes, and the preamplifier's gain, noise and peaking are never seen at slow and cold or with rppd and MIM opposite to the transistors.
      - Every bench of each block, start-up included, runs once at each crossing, and its figures are held to the block's locked limits.
-     - Not built yet. planned:preamp:crossings_every_bench and planned:bias:crossings_startup.
+     - Not built yet. Rows planned:preamp:crossings and bias:spec:startup*.
    * - SR2
      - The peaking row is the only stability check. An AC analysis linearises about the operating point, so a loop with gain 1000 and three poles at 100 kHz peaks by only 0.8 dB and passes, although it oscillates near 173 kHz.
      - A transient row at every corner and sample: after a small input step with 30 pF on OUT, the output settles to its final value within a stated error by a stated time.
-     - Not built yet. planned:preamp:settling.
+     - Not built yet. Row preamp:spec:peaking*.
