@@ -51,7 +51,7 @@ Findings of the first review
      - medium
      - A B B A folded into two rows walked in alternate directions puts side A a finger pitch off centre.
      - Row k+1 is row k with the sides exchanged, a cross-quad, and each row is symmetric by itself.
-     - tests/test_primitives.py: two rows of two fingers a side read from the built GDS with both centroids at the array centre, and rows of whole ABBA groups symmetric. tests/test_input_pairs.py: both input pairs common-centroid in the built cell. The ccpair block's centroid row is not built yet.
+     - tests/test_primitives.py: two rows of two fingers a side read from the built GDS with both centroids at the array centre, and rows of whole ABBA groups symmetric. The geometry bench of the preamp configuration prints centroid_offset_nm of both input pairs from the built cell, with its own cases in tests/test_checks.py. The ccpair block's centroid row and its swapped-finger fault are not built yet.
    * - DR7
      - A deleted input finger can pass LVS
      - medium

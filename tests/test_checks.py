@@ -1,0 +1,341 @@
+import klayout.db as db
+import pytest
+
+from rotip import checks, tech
+
+UM = 1000
+
+
+def draw(cell, name, box):
+    cell.shapes(tech.layer(cell.layout(), name)).insert(box)
+
+
+def ring(cell, inner, kind, net, width=300, cut=None, label=True):
+    """A tap ring of four bars; cut is an x span taken out of the top bar."""
+    outer = inner.enlarged(width, width)
+    bars = [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    region = db.Region()
+    for bar in bars:
+        region.insert(bar)
+    if cut:
+        region -= db.Region(db.Box(cut[0], inner.top - 10, cut[1], outer.top + 10))
+    layers = ["Activ", "Metal1"] + (["pSD"] if kind == "p" else [])
+    for name in layers:
+        cell.shapes(tech.layer(cell.layout(), name)).insert(region)
+    for bar in bars[:1] + bars[2:]:
+        centre = bar.center()
+        draw(cell, "Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
+    if kind == "n":
+        draw(cell, "NWell", outer.enlarged(240, 240))
+    if label:
+        centre = bars[0].center()
+        cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+
+
+def transistor(cell, centre, net, pmos=False, width=2 * UM, length=500):
+    x, y = centre
+    draw(cell, "Activ", db.Box(x - 1 * UM, y - width // 2, x + 1 * UM, y + width // 2))
+    draw(cell, "GatPoly", db.Box(x - length // 2, y - width // 2 - 400, x + length // 2, y + width // 2 + 400))
+    if pmos:
+        draw(cell, "pSD", db.Box(x - 1200, y - width // 2 - 200, x + 1200, y + width // 2 + 200))
+    pad = db.Box(x - length // 2, y + width // 2 + 200, x + length // 2, y + width // 2 + 400)
+    draw(cell, "Cont", pad.enlarged(-170, -20))
+    draw(cell, "Metal1", pad)
+    cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(net, db.Trans(pad.center().x, pad.center().y)))
+
+
+def new_cell(name="dut"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def save(layout, tmp_path, name="dut.gds"):
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def substrate_case(tmp_path, **options):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", options.pop("net", "VSS"), **options)
+    if options.get("label") is False:
+        cell.shapes(tech.layer(layout, "Metal2.text")).insert(db.Text("VSS", db.Trans(0, 0)))
+    return save(layout, tmp_path)
+
+
+def defects(path, wells=()):
+    return checks.measure(path, "dut", "VSS", list(wells), []).ring_defects
+
+
+def test_closed_ring_has_no_defect(tmp_path):
+    assert defects(substrate_case(tmp_path)) == 0
+
+
+def test_one_database_unit_gap_is_one_defect(tmp_path):
+    assert defects(substrate_case(tmp_path, cut=(5000, 5001))) == 1
+
+
+def test_two_gaps_are_two_defects(tmp_path):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", "VSS", cut=(3000, 4000))
+    draw(cell, "Activ", db.Box(0, 0, 0, 0))
+    extra = db.Region(db.Box(1 * UM - 300, 1 * UM - 300, 9 * UM + 300, 9 * UM + 300))
+    cut = db.Box(6000, 0, 7000, 1000)
+    for name in ("Activ", "pSD", "Metal1"):
+        index = tech.layer(layout, name)
+        remaining = db.Region(cell.begin_shapes_rec(index)) - db.Region(cut)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(remaining)
+    assert not extra.is_empty()
+    path = save(layout, tmp_path)
+    assert defects(path) == 2
+
+
+def test_corner_touch_is_closed_as_klayout_connects_it(tmp_path):
+    # two L-shaped halves meeting only at two corners: KLayout merges and connects
+    # shapes that touch at a point, so the kit's connectivity sees one closed ring
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    halves = [
+        [db.Box(700, 700, 9000, 1000), db.Box(700, 1000, 1000, 9000)],
+        [db.Box(1000, 9000, 9300, 9300), db.Box(9000, 1000, 9300, 9000)],
+    ]
+    for half in halves:
+        for box in half:
+            for name in ("Activ", "pSD", "Metal1"):
+                draw(cell, name, box)
+        centre = half[0].center()
+        draw(cell, "Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
+    cell.shapes(tech.layer(layout, "Metal1.text")).insert(db.Text("VSS", db.Trans(2000, 850)))
+    assert defects(save(layout, tmp_path)) == 0
+
+
+def test_ring_on_wrong_net(tmp_path):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", "VDD")
+    cell.shapes(tech.layer(layout, "Metal2.text")).insert(db.Text("VSS", db.Trans(0, 20 * UM)))
+    assert defects(save(layout, tmp_path)) == 1
+
+
+def test_missing_ring(tmp_path):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    cell.shapes(tech.layer(layout, "Metal1.text")).insert(db.Text("VSS", db.Trans(0, 0)))
+    draw(cell, "Metal1", db.Box(-100, -100, 100, 100))
+    assert defects(save(layout, tmp_path)) == 1
+
+
+def two_wells(tmp_path, ring_second, nets=("SP", "SF")):
+    layout, cell = new_cell()
+    for index, net in enumerate(nets):
+        x = 5 * UM + index * 20 * UM
+        transistor(cell, (x, 5 * UM), f"G{index}", pmos=True)
+        inner = db.Box(x - 3 * UM, 2 * UM, x + 3 * UM, 8 * UM)
+        if index == 0 or ring_second:
+            ring(cell, inner, "n", net)
+        else:
+            draw(cell, "NWell", inner.enlarged(540, 540))
+    ring(cell, db.Box(-500, 0, 30 * UM + 500, 10 * UM), "p", "VSS")
+    if not ring_second:
+        cell.shapes(tech.layer(layout, "Metal2.text")).insert(db.Text("SF", db.Trans(0, 30 * UM)))
+    return save(layout, tmp_path)
+
+
+def test_two_wells_both_ringed(tmp_path):
+    assert defects(two_wells(tmp_path, True), ["SP", "SF"]) == 0
+
+
+def test_two_wells_one_unringed(tmp_path):
+    assert defects(two_wells(tmp_path, False), ["SP", "SF"]) == 1
+
+
+def test_well_ring_on_a_net_not_allowed(tmp_path):
+    path = two_wells(tmp_path, True, nets=("SP", "VSS"))
+    assert defects(path, ["SP"]) == 1
+    assert defects(path, ["SP", "VSS"]) == 0
+
+
+def pixels(region, step, box):
+    """Tap coverage on a grid of step-sized cells over box."""
+    columns = box.width() // step
+    rows = box.height() // step
+    grid = [[False] * columns for _ in range(rows)]
+    for row in range(rows):
+        for column in range(columns):
+            x = box.left + column * step + step // 2
+            y = box.bottom + row * step + step // 2
+            probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            grid[row][column] = not (probe & region).is_empty()
+    return grid
+
+
+def flood_count(grid):
+    """Four-connected groups of covered cells."""
+    rows, columns = len(grid), len(grid[0])
+    seen = set()
+    groups = 0
+    for start in ((r, c) for r in range(rows) for c in range(columns)):
+        if not grid[start[0]][start[1]] or start in seen:
+            continue
+        groups += 1
+        stack = [start]
+        while stack:
+            r, c = stack.pop()
+            if (r, c) in seen or not (0 <= r < rows and 0 <= c < columns) or not grid[r][c]:
+                continue
+            seen.add((r, c))
+            stack += [(r + 1, c), (r - 1, c), (r, c + 1), (r, c - 1)]
+    return groups
+
+
+def test_gap_count_against_a_raster(tmp_path):
+    path = substrate_case(tmp_path, cut=(4000, 5000))
+    layout, cell = checks.read(path, "dut")
+    tap = (db.Region(cell.begin_shapes_rec(tech.layer(layout, "Activ")))
+           & db.Region(cell.begin_shapes_rec(tech.layer(layout, "pSD")))).merged()
+    grid = pixels(tap, 100, db.Box(0, 0, 10 * UM, 10 * UM))
+    # the raster sees one piece, open at the cut, so one gap; the closed case is one piece too
+    assert flood_count(grid) == defects(path) == 1
+    top_row = [grid[-4][column] for column in range(len(grid[0]))]
+    assert not all(top_row[7:93])
+
+
+def gate_list(entries):
+    return [(net, db.Polygon(db.Box(x, 0, x + width, 1000))) for net, x, width in entries]
+
+
+def test_centroid_of_abba_is_zero_and_swapped_is_not():
+    good = gate_list([("A", 0, 100), ("B", 1000, 100), ("B", 2000, 100), ("A", 3000, 100)])
+    assert checks.centroid_offset(good, ["A", "B"], "case") == pytest.approx(0)
+    # A B A B: A at 50 and 2050, B at 1050 and 3050, about a centre of 1550
+    swapped = gate_list([("A", 0, 100), ("B", 1000, 100), ("A", 2000, 100), ("B", 3000, 100)])
+    assert checks.centroid_offset(swapped, ["A", "B"], "case") == pytest.approx(500)
+
+
+def test_greatest_side_offset_in_both_orders():
+    # A's centroid is 550, B's 2150, the spread 0 to 2300 centred on 1150
+    gates = gate_list([("A", 0, 100), ("A", 1000, 100), ("B", 2000, 300)])
+    assert checks.centroid_offset(gates, ["A", "B"], "case") == pytest.approx(1000)
+    assert checks.centroid_offset(gates, ["B", "A"], "case") == pytest.approx(1000)
+    assert checks.centroid_offset(list(reversed(gates)), ["A", "B"], "case") == pytest.approx(1000)
+
+
+def test_missing_side_fails():
+    with pytest.raises(checks.CheckError, match="C"):
+        checks.centroid_offset(gate_list([("A", 0, 100)]), ["A", "C"], "case")
+
+
+def test_gate_area_ratio_by_hand(tmp_path):
+    layout, cell = new_cell()
+    transistor(cell, (3 * UM, 5 * UM), "A")
+    transistor(cell, (7 * UM, 5 * UM), "B")
+    ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", "VSS")
+    path = save(layout, tmp_path)
+    figures = checks.measure(path, "dut", "VSS", [], [["A", "B"]])
+    # two gates of 0.5 x 2 um in the 8.6 um square of the ring
+    assert figures.gate_area_ratio == pytest.approx(2 * 0.5 * 2 / 8.6 ** 2, rel=1e-6)
+    assert figures.ring_defects == 0
+    assert figures.centroid_offset_nm == pytest.approx(2000)
+
+
+def figures(defects, offset, ratio):
+    return checks.CellFigures(defects, offset, ratio, [])
+
+
+def test_combine_takes_sum_worst_and_least_in_both_orders():
+    first = figures(1, 10.0, 0.5)
+    second = figures(2, 30.0, 0.2)
+    assert checks.combine([first, second]) == (3, 30.0, 0.2)
+    assert checks.combine([second, first]) == (3, 30.0, 0.2)
+    with pytest.raises(checks.CheckError):
+        checks.combine([])
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="no such GDS"):
+        checks.read(tmp_path / "absent.gds", "dut")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage that is no stream")
+    with pytest.raises(checks.CheckError, match="cannot be read"):
+        checks.read(path, "dut")
+
+
+def test_empty_and_absent_cells_fail(tmp_path):
+    layout, cell = new_cell()
+    path = save(layout, tmp_path)
+    with pytest.raises(checks.CheckError, match="empty"):
+        checks.read(path, "dut")
+    with pytest.raises(checks.CheckError, match="no cell other"):
+        checks.read(path, "other")
+
+
+def test_missing_substrate_label_fails(tmp_path):
+    path = substrate_case(tmp_path, net="VDD")
+    with pytest.raises(checks.CheckError, match="no label VSS"):
+        defects(path)
+
+
+def test_command_line(tmp_path, capsys):
+    gds = substrate_case(tmp_path)
+    geometry = tmp_path / "dut.toml"
+    geometry.write_text('substrate = "VSS"\nwells = []\npairs = []\n')
+    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(geometry)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["ring_defects = 0", "centroid_offset_nm = 0.0", "gate_area_ratio = 0.0000"]
+
+    geometry.write_text('substrate = \n')
+    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(geometry)]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(tmp_path / "none.toml")]) == 1
+    assert "no such geometry file" in capsys.readouterr().err
+    geometry.write_text('substrate = "VSS"\nwells = []\npairs = []\n')
+    assert checks.main(["dut", "--gds", str(tmp_path / "none.gds"), "--geometry", str(tmp_path / "dut.toml")]) == 1
+    assert "no such GDS" in capsys.readouterr().err
+
+
+NETLIST = """* extracted
+.subckt dut A B SP VSS
+X0 SP A D1 SP sg13_hv_pmos w=1u l=1u
+X1 D2 B
++ SP SP sg13_hv_pmos w=1u l=1u
+X2 D2 B VSS VSS sg13_hv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_well_nets_from_the_netlist(tmp_path):
+    path = tmp_path / "dut.spice"
+    path.write_text(NETLIST)
+    assert checks.well_nets(path, "dut") == {"SP"}
+    with pytest.raises(checks.CheckError, match="no subcircuit other"):
+        checks.well_nets(path, "other")
+    with pytest.raises(checks.CheckError, match="no such netlist"):
+        checks.well_nets(tmp_path / "absent.spice", "dut")
+    path.write_text(NETLIST.replace(".ends\n", ""))
+    with pytest.raises(checks.CheckError, match="ends"):
+        checks.well_nets(path, "dut")
+
+
+def test_command_line_holds_wells_to_the_netlist(tmp_path, capsys):
+    gds = two_wells(tmp_path, True)
+    geometry = tmp_path / "dut.toml"
+    geometry.write_text('substrate = "VSS"\nwells = ["SP", "SF"]\npairs = []\n')
+    netlist = tmp_path / "dut.spice"
+    netlist.write_text(".subckt dut SP SF VSS\nX0 SP G0 D SP sg13_hv_pmos\nX1 SF G1 D SF sg13_hv_pmos\n.ends\n")
+    common = ["dut", "--gds", str(gds), "--geometry", str(geometry), "--netlist", str(netlist)]
+    assert checks.main(common) == 0
+    netlist.write_text(".subckt dut SP SF VSS\nX0 SP G0 D SP sg13_hv_pmos\nX1 SF G1 D VDD sg13_hv_pmos\n.ends\n")
+    assert checks.main(common) == 1
+    assert "VDD" in capsys.readouterr().err
