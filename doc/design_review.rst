@@ -57,7 +57,7 @@ Findings of the first review
      - medium
      - A 1000 um device in 100 fingers loses 1 % with one finger deleted, within the LVS tolerance.
      - An input device has at most 40 fingers, 2.5 % each.
-     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The fault that deletes an end finger is not built yet.
+     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The input_finger fault of the preamp configuration deletes the end finger of INP, and lvs refuses 975 um against 1000 um.
    * - DR8
      - The xschem netlist has no .subckt line for the cell
      - medium
