@@ -13,7 +13,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all venv devices gds netlists test signoff clean
+.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -26,6 +26,21 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	$(PY) -c "import klayout.db, pytest"
 	touch $@
+
+lut: build/lut/ready
+
+build/lut/ready: rotip/lut.py $(VENV)/ready
+	$(PY) -m rotip.lut --out build/lut --jobs 4
+	touch $@
+
+# sizing writes build/sizes; only accept-sizes changes the committed file, which rebuilt compares
+sizes: build/sizes/preamp.toml
+
+build/sizes/preamp.toml: cells/preamp/sizing.py rotip/gmid.py rotip/rppd.py build/lut/ready
+	$(PY) cells/preamp/sizing.py --tables build/lut --out $@
+
+accept-sizes: build/sizes/preamp.toml
+	cp $< $(SIZES)
 
 devices: build/devices/ready
 
@@ -47,11 +62,11 @@ build/netlist/%.spice: cells/%/$$*.sch cells/%/$$*.sym xschemrc $(SIZES)
 		--tcl 'set undo_type memory' -o build/netlist $<
 	test -s $@
 
-test: $(VENV)/ready
+test: $(VENV)/ready build/lut/ready
 	$(PY) -m pytest -q tests
 
-signoff: gds netlists
+signoff: gds netlists sizes
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 clean:
-	rm -rf build/gds build/netlist build/devices build/signoff build/xschem
+	rm -rf build/gds build/netlist build/devices build/signoff build/xschem build/lut build/sizes

@@ -27,13 +27,13 @@ Findings of the first review
      - high
      - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
      - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
-     - Not covered yet. The sizing code and the noise rows are not built.
+     - Partly. cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner. tests/test_sizing.py holds the limits, with cases just past them. The noise rows are not built yet.
    * - DR3
      - A one-unit R2 breaks the gain rows under mismatch
      - high
      - R2 as one 0.5 um rppd unit has a 1.4 % mismatch sigma, so a gain sample falls outside 38.8 to 41.2 V/V with a probability near 70 %.
      - The unit is sized for a ratio sigma of 0.15 % or less, and R2 is four units in two strings of two.
-     - Not covered yet. The resistor primitive, the sizing and the gain rows are not built.
+     - Partly. rotip/rppd.py sizes the unit from the kit's mismatch model by Monte Carlo (2.25 um by 17.13 um, ratio sigma 0.139 %), and tests/test_rppd.py compares the ratio sigma with a 40-sample Monte Carlo of the divider. The resistor primitive and the gain rows are not built yet.
    * - DR4
      - The sign-off runs do not fit the CI time budget
      - high
@@ -45,7 +45,7 @@ Findings of the first review
      - medium
      - ``make sizes`` rewrote the committed file in place, and a garbled file fell back to the kit's default sizes.
      - Sizing writes build/sizes, ``make accept-sizes`` copies, and the rebuilt entry compares the two. A missing or garbled file stops the build.
-     - Partly. tests/test_input_pairs.py holds a missing, a garbled and a short sizes file to an error that names the file and the key, and tests/test_netlist.py does the same for the schematic. The rebuilt entry waits for the sizing code.
+     - ``make sizes`` writes build/sizes/preamp.toml, ``make accept-sizes`` copies it, and the rebuilt entry of the preamp configuration compares the two, with the stale_sizes fault as its planted case. tests/test_input_pairs.py, tests/test_sizing.py and tests/test_netlist.py hold a missing, an empty, a garbled and a short sizes file to an error that names the file and the key.
    * - DR6
      - The S-folded pair is not common-centroid
      - medium
@@ -69,19 +69,19 @@ Findings of the first review
      - low
      - With 30 uA outside the input pairs, NEF is 6.55 at best and 6.9 to 7.7 with a realistic mirror.
      - None to the row, which is stretch. The sizing code explores more input area and less overhead current.
-     - Not covered yet. The noise bench is not built.
+     - Partly. The sizing prints the NEF at every corner from its noise budget (7.2 to 8.3). The noise bench is not built yet.
    * - DR10
      - The resistor formula misses the model's second width offset
      - low
      - A 23-square resistor solved with the plain formula simulates 1.1 % low.
      - The resistor primitive fits R = a l + b from two runs of the kit model and inverts it.
-     - Not covered yet. The resistor primitive is not built.
+     - Partly. rotip/rppd.py fits R = a l + b from two runs of the kit model, and tests/test_rppd.py holds a solved one-square resistor within 0.2 % and shows the fit without b more than 0.5 % off at 23 squares. The resistor primitive and its rows are not built yet.
    * - DR11
      - A 24 uA tail from a 5 uA reference is no integer mirror ratio
      - low
      - 24 / 5 needs 5:24 units, outside ratios of 1:1 to 1:7.
      - IBIAS is 4 uA and every branch is an integer multiple of at most 7.
-     - Not covered yet. The sizing code is not built.
+     - tests/test_sizing.py: ratios of 0, 8 and 2.5 are refused and the branches add up to 76 uA. The cascode bias of the tails needs an nmos sink, so the bias tree has one more branch of one unit than the plan's table.
 
 Cases of the second review
 --------------------------

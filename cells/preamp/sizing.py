@@ -1,0 +1,467 @@
+"""Sizes of the preamplifier from its targets and the gm/ID tables."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rotip import gmid, rppd
+
+GENERATOR = "cells/preamp/sizing.py"
+BOLTZMANN = 1.380649e-23
+
+CONDITIONS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
+VDD = {"tt": 3.3, "ss_hot": 2.97, "ff_cold": 3.63, "ss_cold": 2.97, "ff_hot": 2.97}
+TEMPERATURE = {"tt": 27, "ss_hot": 85, "ff_cold": -40, "ss_cold": -40, "ff_hot": 85}
+BUDGET_CONDITION = "ss_hot"
+
+# limits of the specification
+NOISE_LIMIT_UV = 3.0
+SUPPLY_LIMIT_UA = 120.0
+GAIN = 40.0
+GAIN_BAND = 0.03
+AREA_LIMIT_UM2 = 120000.0
+BAND_HZ = (300.0, 10e3)
+NEF_BAND_HZ = 9.7e3
+
+# design targets that leave margin to the limits
+NOISE_DESIGN_UV = 2.7
+DROOP = 0.002
+CLOSED_LOOP_HZ = 180e3
+PAIR_MISMATCH_3SIGMA = 0.01
+RATIO_SIGMA = 0.0015
+TAIL_HEADROOM_V = 0.1
+SATURATION_MARGIN_V = 0.05
+
+# bias tree in units of IBIAS, every ratio a whole number of at most seven
+IBIAS_A = 4e-6
+MAX_RATIO = 7
+RATIOS = {
+    "reference": 1,
+    "nmos_bias": 1,
+    "cascode_bias": 1,
+    "tail_p": 6,
+    "tail_f": 6,
+    "second_load": 2,
+    "follower_source": 2,
+}
+
+# operating point of each kind of device
+MIRROR_GM_ID = 5.0
+MIRROR_AREA_UM2 = 3000.0
+SOURCE_GM_ID = 8.0
+CASCODE_GM_ID = 14.0
+FOLLOWER_GM_ID = 18.0
+SINK_GM_ID = 8.0
+
+# kit facts: hv pmos mismatch of sg13g2_moshv_mismatch.lib, and the cmim density
+PMOS_AVT_V_UM = 4.5e-3
+PMOS_ABETA_UM = 0.4e-2
+MIM_F_PER_UM2 = 1.5e-15
+MIM_UNIT_UM = 20.0
+UNIT_OHM = 2000.0
+R1_UNITS = 39
+R2_UNITS = 4
+CLOAD_F = 30e-12
+
+# geometry
+MAX_INPUT_FINGERS = 40
+INPUT_ROWS = 2
+INPUT_LENGTHS = [1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
+INPUT_WIDTHS = [250.0, 500.0, 750.0, 1000.0, 1250.0, 1500.0, 2000.0]
+MIRROR_LENGTHS = [float(length) for length in range(16, 81)]
+SOURCE_LENGTHS = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0]
+SHORT_LENGTH = 1.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def thermal_voltage(condition):
+    return gmid.thermal_voltage(TEMPERATURE[condition])
+
+
+def check_ratios(ratios):
+    for name, ratio in ratios.items():
+        if not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
+            raise SizingError(f"branch {name}: ratio {ratio} to IBIAS is not a whole number from 1 to {MAX_RATIO}")
+
+
+def check_fingers(fingers, rows=INPUT_ROWS):
+    if fingers > MAX_INPUT_FINGERS:
+        raise SizingError(f"input device of {fingers} fingers, above {MAX_INPUT_FINGERS}")
+    if fingers % (2 * rows):
+        raise SizingError(f"input device of {fingers} fingers does not fold into {rows} rows of two-finger units")
+
+
+def check_mirror(gm_id, area_um2):
+    if gm_id > MIRROR_GM_ID + 1e-6:
+        raise SizingError(f"mirror at a gm/ID of {gm_id:.2f}, above {MIRROR_GM_ID}")
+    if area_um2 < MIRROR_AREA_UM2 - 1e-6:
+        raise SizingError(f"mirror gate of {area_um2:.0f} um2, below {MIRROR_AREA_UM2:.0f}")
+
+
+def pair_mismatch(area_um2, gm_id):
+    """Three-sigma relative difference of two tail currents of this gate area."""
+    threshold = PMOS_AVT_V_UM / math.sqrt(area_um2)
+    beta = PMOS_ABETA_UM / math.sqrt(area_um2)
+    return 3 * math.sqrt(2) * math.hypot(gm_id * threshold, beta)
+
+
+def droop(closed_loop_hz, frequency_hz=BAND_HZ[1]):
+    return 1 - 1 / math.sqrt(1 + (frequency_hz / closed_loop_hz) ** 2)
+
+
+@dataclass
+class Device:
+    """One device, or units of it in parallel; width is a unit's."""
+    kind: str
+    width: float
+    length: float
+    current: float
+    units: int = 1
+    fingers: int = 1
+
+    @property
+    def unit_current(self):
+        return self.current / self.units
+
+    @property
+    def area(self):
+        return self.width * self.length * self.units
+
+
+@dataclass
+class Design:
+    devices: dict = field(default_factory=dict)
+    miller_units: int = 0
+    nulling_units: int = 0
+    unit_width: float = 0.0
+    unit_length: float = 0.0
+    unit_sigma: float = 0.0
+    ratio_sigma: float = 0.0
+
+    @property
+    def miller_f(self):
+        return self.miller_units * MIM_UNIT_UM ** 2 * MIM_F_PER_UM2
+
+
+def load_tables(folder):
+    return {(kind, condition): gmid.Table.load(kind, condition, folder)
+            for kind in ("sg13_hv_nmos", "sg13_hv_pmos") for condition in CONDITIONS}
+
+
+class Point:
+    """Operating point of one device at one condition, from the tables."""
+
+    def __init__(self, luts, device, condition):
+        table = luts[(device.kind, condition)]
+        state = table.at_density(device.length, device.unit_current / device.width)
+        self.gm_id = state["gm_id"]
+        self.vgs = state["vgs_v"]
+        self.vsat = 2 / self.gm_id
+        self.gm = self.gm_id * device.current
+        self.gds = state["gds_id"] * device.current
+        self.cgg = state["cgg_w"] * device.width * device.units
+        self.noise_rms = table.input_noise_rms(device.unit_current, device.width, device.length, *BAND_HZ) \
+            / math.sqrt(device.units)
+
+
+def noise_split(luts, design, condition):
+    """Input-referred noise of each contributor over the band, V rms."""
+    inputs = Point(luts, design.devices["input"], condition)
+    mirror = Point(luts, design.devices["mirror"], condition)
+    r1 = UNIT_OHM * R1_UNITS
+    r2 = UNIT_OHM * R2_UNITS / 4
+    temperature = TEMPERATURE[condition] + 273.15
+    split = {
+        "input devices": 2 * inputs.noise_rms,
+        "mirror": math.sqrt(2) * mirror.noise_rms * mirror.gm / inputs.gm,
+        "divider": math.sqrt(4 * BOLTZMANN * temperature * r1 * r2 / (r1 + r2) * (BAND_HZ[1] - BAND_HZ[0])),
+    }
+    split["total"] = math.sqrt(sum(value ** 2 for value in split.values()))
+    return split
+
+
+def input_device(width, length):
+    return Device("sg13_hv_pmos", width, length, IBIAS_A * RATIOS["tail_p"] / 2, 1, MAX_INPUT_FINGERS)
+
+
+def size_inputs(luts, design):
+    """Least input gate area that keeps the noise within the design figure at ss_hot."""
+    best = None
+    for length in INPUT_LENGTHS:
+        for width in INPUT_WIDTHS:
+            design.devices["input"] = input_device(width, length)
+            try:
+                total = noise_split(luts, design, BUDGET_CONDITION)["total"]
+            except gmid.TableError:
+                continue
+            if total * 1e6 <= NOISE_DESIGN_UV and (best is None or width * length < best[0] * best[1]):
+                best = (width, length)
+    if best is None:
+        raise SizingError(f"no input size keeps the noise within {NOISE_DESIGN_UV} uVrms at {BUDGET_CONDITION}")
+    check_fingers(MAX_INPUT_FINGERS)
+    design.devices["input"] = input_device(*best)
+
+
+def size_mirror(luts, design):
+    """NMOS load at a gm/ID of 5 or less, at the shortest length that gives it 3000 um2 of gate."""
+    current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
+    table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
+    chosen = None
+    for length in MIRROR_LENGTHS:
+        # narrower means deeper in strong inversion, so round the width down
+        width = math.floor(table.width_for(current, length, MIRROR_GM_ID) * 10) / 10
+        if width * length >= MIRROR_AREA_UM2:
+            chosen = (width, length, table.at_density(length, current / width)["gm_id"])
+            break
+    if chosen is None:
+        raise SizingError(f"no mirror length of {MIRROR_LENGTHS[-1]} um or less gives {MIRROR_AREA_UM2:.0f} um2 "
+                          f"at a gm/ID of {MIRROR_GM_ID}")
+    width, length, gm_id = chosen
+    check_mirror(gm_id, width * length)
+    design.devices["mirror"] = Device("sg13_hv_nmos", width, length, current)
+
+    # second stage at the mirror's current density, so that the gates match and the offset is zero
+    second = IBIAS_A * RATIOS["second_load"]
+    design.devices["second"] = Device("sg13_hv_nmos", round(width * second / current, 2), length, second)
+
+
+def size_sources(luts, design):
+    """PMOS unit of the bias tree, long enough that two tails match."""
+    table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
+    chosen = None
+    for length in SOURCE_LENGTHS:
+        width = table.width_for(IBIAS_A, length, SOURCE_GM_ID)
+        if pair_mismatch(width * length * RATIOS["tail_p"], SOURCE_GM_ID) <= PAIR_MISMATCH_3SIGMA:
+            chosen = (round(width, 2), length)
+            break
+    if chosen is None:
+        raise SizingError(f"no unit length gives tails matched within {PAIR_MISMATCH_3SIGMA:.1%} at three sigma")
+    width, length = chosen
+    for name in ("reference", "nmos_bias", "tail_p", "tail_f", "second_load", "follower_source"):
+        ratio = RATIOS[name]
+        design.devices[name] = Device("sg13_hv_pmos", width, length, IBIAS_A * ratio, ratio)
+
+    # tail cascodes, one unit to each tail unit
+    cascode = round(table.width_for(IBIAS_A, SHORT_LENGTH, CASCODE_GM_ID), 2)
+    for name in ("cascode_p", "cascode_f"):
+        design.devices[name] = Device("sg13_hv_pmos", cascode, SHORT_LENGTH, IBIAS_A * RATIOS["tail_p"],
+                                      RATIOS["tail_p"])
+
+    # nmos sink of the cascode bias branch and its diode
+    sink = round(luts[("sg13_hv_nmos", BUDGET_CONDITION)].width_for(IBIAS_A, length, SINK_GM_ID), 2)
+    design.devices["sink_diode"] = Device("sg13_hv_nmos", sink, length, IBIAS_A)
+    design.devices["sink"] = Device("sg13_hv_nmos", sink, length, IBIAS_A)
+
+    # a weak diode whose gate puts the tails' drains at their saturation voltage plus margin
+    wanted = table.at(SHORT_LENGTH, CASCODE_GM_ID)["vgs_v"] + 2 / SOURCE_GM_ID + TAIL_HEADROOM_V
+    low, high = table.gm_id_range(SHORT_LENGTH)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if table.at(SHORT_LENGTH, middle)["vgs_v"] > wanted:
+            low = middle
+        else:
+            high = middle
+    bias = round(table.width_for(IBIAS_A, SHORT_LENGTH, 0.5 * (low + high)), 2)
+    design.devices["cascode_bias"] = Device("sg13_hv_pmos", bias, SHORT_LENGTH, IBIAS_A)
+
+
+def size_follower(luts, design):
+    table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
+    current = IBIAS_A * RATIOS["follower_source"]
+    width = round(table.width_for(current, SHORT_LENGTH, FOLLOWER_GM_ID), 1)
+    design.devices["follower"] = Device("sg13_hv_pmos", width, SHORT_LENGTH, current)
+
+
+def size_compensation(luts, design):
+    """Miller capacitor for the closed-loop bandwidth at tt, nulling resistor at 1/gm2."""
+    inputs = Point(luts, design.devices["input"], "tt")
+    second = Point(luts, design.devices["second"], "tt")
+    capacitance = inputs.gm / (2 * math.pi * CLOSED_LOOP_HZ * GAIN)
+    design.miller_units = max(1, round(capacitance / (MIM_UNIT_UM ** 2 * MIM_F_PER_UM2)))
+    design.nulling_units = max(1, round(1 / second.gm / UNIT_OHM))
+
+
+def size_divider(design, unit=None):
+    unit = unit or rppd.size_unit(UNIT_OHM, RATIO_SIGMA)
+    design.unit_width, design.unit_length = unit.width, unit.length
+    design.ratio_sigma, design.unit_sigma = unit.ratio_sigma, unit.unit_sigma
+
+
+def size(luts, unit=None):
+    check_ratios(RATIOS)
+    design = Design()
+    size_divider(design, unit)
+    size_mirror(luts, design)
+    size_inputs(luts, design)
+    size_sources(luts, design)
+    size_follower(luts, design)
+    size_compensation(luts, design)
+    return design
+
+
+def saturation(luts, design, condition):
+    """Drain-source voltage less 2/(gm/ID) of every device, V."""
+    point = {name: Point(luts, device, condition) for name, device in design.devices.items()}
+    vdd = VDD[condition]
+    vref = vdd / 2
+    source = vref + point["input"].vgs
+    cascode_gate = vdd - point["cascode_bias"].vgs
+    tail_drain = cascode_gate + point["cascode_p"].vgs
+    second_drain = vref - point["follower"].vgs
+    mirror_gate = point["mirror"].vgs
+    return {
+        "input": source - mirror_gate - point["input"].vsat,
+        "tail": vdd - tail_drain - point["tail_p"].vsat,
+        "cascode": tail_drain - source - point["cascode_p"].vsat,
+        "mirror": mirror_gate - point["mirror"].vsat,
+        "second": second_drain - point["second"].vsat,
+        "second_load": vdd - second_drain - point["second_load"].vsat,
+        "follower": vref - point["follower"].vsat,
+        "follower_source": vdd - vref - point["follower_source"].vsat,
+        "sink": cascode_gate - point["sink"].vsat,
+    }
+
+
+def dynamics(luts, design, condition):
+    """Loop gain, closed-loop bandwidth and the poles that set the phase margin."""
+    point = {name: Point(luts, device, condition) for name, device in design.devices.items()}
+    first = point["input"].gm / (point["input"].gds + point["mirror"].gds)
+    second = point["second"].gm / (point["second"].gds + point["second_load"].gds)
+    crossover = point["input"].gm / (2 * math.pi * design.miller_f)
+    closed_loop = crossover / GAIN
+    mirror_pole = point["mirror"].gm / (2 * math.pi * 2 * point["mirror"].cgg)
+    second_pole = point["second"].gm / (2 * math.pi * point["follower"].cgg)
+    follower_pole = point["follower"].gm / (2 * math.pi * CLOAD_F)
+    margin = 90 - sum(math.degrees(math.atan(closed_loop / pole)) for pole in (second_pole, follower_pole)) \
+        - math.degrees(math.atan(closed_loop / mirror_pole)) / 2
+    return {
+        "open_loop": first * second,
+        "closed_loop_hz": closed_loop,
+        "mirror_pole_hz": mirror_pole,
+        "second_pole_hz": second_pole,
+        "follower_pole_hz": follower_pole,
+        "phase_margin_deg": margin,
+    }
+
+
+def budgets(luts, design, condition):
+    noise = noise_split(luts, design, condition)
+    supply = IBIAS_A * sum(RATIOS.values())
+    motion = dynamics(luts, design, condition)
+    tail_area = design.devices["tail_p"].area
+    tail_gm_id = Point(luts, design.devices["tail_p"], condition).gm_id
+    gain_error = {
+        "resistor ratio": 3 * design.ratio_sigma,
+        "loop gain": GAIN / motion["open_loop"],
+        "droop": droop(motion["closed_loop_hz"]),
+        "pair mismatch": pair_mismatch(tail_area, tail_gm_id),
+    }
+    gain_error["total"] = sum(gain_error.values())
+    temperature = TEMPERATURE[condition] + 273.15
+    nef = noise["total"] * math.sqrt(
+        2 * supply / (math.pi * thermal_voltage(condition) * 4 * BOLTZMANN * temperature * NEF_BAND_HZ))
+    return {"noise": noise, "supply_a": supply, "gain_error": gain_error, "dynamics": motion,
+            "saturation": saturation(luts, design, condition), "nef": nef}
+
+
+def area_estimate(design):
+    """Gate area at the input cell's drawn overhead, MIM units and rppd units with their spacing."""
+    gates = sum(device.area for device in design.devices.values())
+    capacitor = design.miller_units * (MIM_UNIT_UM + 1.5) ** 2
+    resistors = (R1_UNITS + R2_UNITS + design.nulling_units) * (design.unit_width + 1.0) * (design.unit_length + 2.0)
+    return 1.5 * gates + capacitor + resistors
+
+
+def sizes_text(design):
+    """The sizes file: no date and rounded values, so that two runs are byte-equal."""
+    lines = [f"# generated by {GENERATOR} from the gm/ID tables; make accept-sizes copies it here", ""]
+    lines += ["[bias]", f"ibias_ua = {IBIAS_A * 1e6:.1f}"] + [f"{name} = {ratio}" for name, ratio in RATIOS.items()]
+    inputs = design.devices["input"]
+    lines += ["", "[input]", f"width_um = {inputs.width:.1f}", f"length_um = {inputs.length:.2f}",
+              f"fingers = {inputs.fingers}"]
+    for name in ("mirror", "second", "reference", "cascode_p", "cascode_bias", "sink", "follower"):
+        device = design.devices[name]
+        lines += ["", f"[{name}]", f"width_um = {device.width:.2f}", f"length_um = {device.length:.2f}"]
+    lines += ["", "[miller]", f"units = {design.miller_units}", f"unit_um = {MIM_UNIT_UM:.1f}"]
+    lines += ["", "[divider]", f"unit_width_um = {design.unit_width:.3f}", f"unit_length_um = {design.unit_length:.3f}",
+              f"r1_units = {R1_UNITS}", f"r2_units = {R2_UNITS}", f"nulling_units = {design.nulling_units}"]
+    return "\n".join(lines) + "\n"
+
+
+def report(luts, design, out=sys.stdout):
+    def line(text=""):
+        print(text, file=out)
+
+    line(f"{'device':16} {'kind':13} {'W um':>9} {'L um':>7} {'units':>5} {'I uA':>7} {'gate um2':>9}")
+    for name, device in design.devices.items():
+        line(f"{name:16} {device.kind:13} {device.width:9.2f} {device.length:7.2f} {device.units:5d} "
+             f"{device.current * 1e6:7.1f} {device.area:9.0f}")
+    line(f"miller {design.miller_units} units of {MIM_UNIT_UM:.0f} um, {design.miller_f * 1e12:.2f} pF; "
+         f"nulling resistor {design.nulling_units} units")
+    line(f"divider unit {design.unit_width:.3f} x {design.unit_length:.3f} um, unit sigma {design.unit_sigma:.3%}, "
+         f"ratio sigma {design.ratio_sigma:.3%} against {RATIO_SIGMA:.3%}")
+    area = area_estimate(design)
+    line(f"area estimate {area:.0f} um2, margin {AREA_LIMIT_UM2 - area:.0f} um2")
+    for condition in CONDITIONS:
+        figures = budgets(luts, design, condition)
+        noise = figures["noise"]
+        errors = figures["gain_error"]
+        motion = figures["dynamics"]
+        line()
+        line(f"{condition}: {VDD[condition]} V, {TEMPERATURE[condition]} C")
+        line(f"  supply {figures['supply_a'] * 1e6:.1f} uA, margin {SUPPLY_LIMIT_UA - figures['supply_a'] * 1e6:.1f} uA")
+        line("  noise uVrms: " + ", ".join(f"{name} {value * 1e6:.2f}" for name, value in noise.items())
+             + f"; margin {NOISE_LIMIT_UV - noise['total'] * 1e6:.2f}")
+        line("  gain error %: " + ", ".join(f"{name} {value * 100:.2f}" for name, value in errors.items())
+             + f"; margin {(GAIN_BAND - errors['total']) * 100:.2f}")
+        line(f"  loop gain {motion['open_loop']:.0f}, closed loop {motion['closed_loop_hz'] / 1e3:.0f} kHz, poles "
+             f"mirror {motion['mirror_pole_hz'] / 1e6:.2f}, second {motion['second_pole_hz'] / 1e6:.2f}, "
+             f"follower {motion['follower_pole_hz'] / 1e6:.2f} MHz, phase margin about {motion['phase_margin_deg']:.0f} deg")
+        line("  saturation margin V: " + ", ".join(f"{name} {value:.2f}" for name, value in figures["saturation"].items()))
+        line(f"  NEF {figures['nef']:.2f}")
+
+
+def low_margins(luts, design):
+    """Budgets that the sizing misses at some condition."""
+    misses = []
+    for condition in CONDITIONS:
+        figures = budgets(luts, design, condition)
+        if figures["noise"]["total"] * 1e6 > NOISE_LIMIT_UV:
+            misses.append(f"{condition}: noise {figures['noise']['total'] * 1e6:.2f} uVrms")
+        if figures["gain_error"]["total"] > GAIN_BAND:
+            misses.append(f"{condition}: gain error {figures['gain_error']['total']:.2%}")
+        for name, value in figures["saturation"].items():
+            if value < SATURATION_MARGIN_V:
+                misses.append(f"{condition}: {name} {value:.2f} V from saturation")
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the preamplifier from its targets")
+    parser.add_argument("--tables", default="build/lut")
+    parser.add_argument("--out", default="build/sizes/preamp.toml")
+    arguments = parser.parse_args(argv)
+    try:
+        luts = load_tables(arguments.tables)
+        design = size(luts)
+        report(luts, design)
+        misses = low_margins(luts, design)
+    except (SizingError, gmid.TableError, rppd.RppdError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for miss in misses:
+        print(f"budget missed: {miss}")
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizes_text(design))
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

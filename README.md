@@ -13,12 +13,15 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 
 | target | writes |
 |---|---|
+| `make lut` | build/lut/DEVICE_CONDITION.npz, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from DC sweeps in ngspice |
+| `make sizes` | build/sizes/preamp.toml, and the budgets of the preamplifier at every corner |
+| `make accept-sizes` | cells/preamp/sizes.toml, a copy of build/sizes/preamp.toml |
 | `make devices` | build/devices/*.gds, drawn by Magic's sg13g2 generators in one batch run |
 | `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device |
 | `make netlists` | build/netlist/CELL.spice, written by xschem with `lvs_netlist 1` |
 | `make signoff` | build/signoff/NAME/report.json, from `signoff run signoff/NAME.toml` |
 
-Device sizes live in cells/preamp/sizes.toml. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
+Device sizes live in cells/preamp/sizes.toml, which the schematics and layouts read. It is written by the sizing code in cells/preamp/sizing.py and changes only through `make accept-sizes`, and signoff's rebuilt check holds it equal to a fresh `make sizes`. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
 
 ## Tools
 
@@ -34,7 +37,7 @@ The project needs these tools on PATH, with the ihp-sg13g2 kit under PDK_ROOT:
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, with its reason.
 
-The Python packages are those of requirements.txt, from PyPI. Every package that the project uses is served there, so none is replaced.
+The Python packages are those of requirements.txt, from PyPI: klayout, numpy, spicelib (which runs ngspice for the device tables) and pytest. Every package that the project uses is served there, so none is replaced.
 
 ## Layout
 
