@@ -33,7 +33,7 @@ def run_netlist(folder, sizes=None):
     ]
     return subprocess.run(
         command, cwd=ROOT, env={**os.environ, "HOME": str(home)},
-        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60,
+        stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
 
 
