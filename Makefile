@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := input_pairs
+SCHEMATICS := input_pairs preamp
 CONFIGS := preamp
 SIZES := cells/preamp/sizes.toml
 
@@ -13,7 +14,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff clean
+.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff characterise plots clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -53,10 +54,10 @@ gds: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: cells/%/layout.py $(wildcard rotip/*.py) $(SIZES) build/devices/ready
 	$(PY) cells/$*/layout.py --sizes $(SIZES) --out $@
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 
 # xschem wants a .xschem folder in HOME, and undo in memory when several run at once
-build/netlist/%.spice: cells/%/$$*.sch cells/%/$$*.sym xschemrc $(SIZES)
+build/netlist/%.spice: cells/%/$$*.sch $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc $(SIZES)
 	mkdir -p build/xschem/.xschem build/netlist
 	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x -r --rcfile xschemrc \
 		--tcl 'set undo_type memory' -o build/netlist $<
@@ -67,6 +68,17 @@ test: $(VENV)/ready build/lut/ready
 
 signoff: gds netlists sizes
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+
+# datasheet figures that no row of the specification reads
+characterise: netlists
+	for corner in tt ss_hot ff_cold; do \
+		signoff sim signoff/preamp.toml loop --corner $$corner --schematic || exit 1; \
+		signoff sim signoff/preamp.toml points --corner $$corner --schematic || exit 1; \
+	done
+
+plots: $(VENV)/ready
+	$(PY) benches/preamp/plot.py --run build/signoff/preamp/spec --out doc
 
 clean:
 	rm -rf build/gds build/netlist build/devices build/signoff build/xschem build/lut build/sizes

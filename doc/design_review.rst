@@ -21,13 +21,13 @@ Findings of the first review
      - high
      - A row with 40 samples and no corner list runs 40 times at tt and never at ss_hot or ff_cold, so noise and droop at ss_hot and peaking at ff_cold go unseen.
      - Every circuit row stands twice in the lock, at the three corners and with the suffix _mc in 40 samples at tt.
-     - The lock itself, compared by the lock item of every signoff run. The corner values in the report are not covered yet, because no bench of the preamplifier exists.
+     - The lock itself, compared by the lock item of every signoff run, and the preamp configuration's report, which holds every circuit row on the schematic at tt, ss_hot and ff_cold and the _mc twins in 40 samples at tt.
    * - DR2
      - The mirror load's operating point breaks the noise budget
      - high
      - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
      - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
-     - Partly. cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner. tests/test_sizing.py holds the limits, with cases just past them. The noise rows are not built yet.
+     - cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner, 1.08 uVrms at ss_hot. tests/test_sizing.py holds the limits, with cases just past them. The noise row holds on the schematic at every corner, 2.69 uVrms at ss_hot against 3; on the layout it waits for the preamplifier layout.
    * - DR3
      - A one-unit R2 breaks the gain rows under mismatch
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
      - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
-     - Partly. The whole signoff run of the preamp configuration, which now judges input_pairs only, is timed in CI. The bench run times are not covered yet.
+     - The ac, noise and op decks make 129 runs a signoff run. One run on the schematic takes 1.07 s (ac), 0.98 s (noise) and 0.50 s (op) on one core, in doc/preamp.rst, and the whole run 24 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
    * - DR5
      - The rebuilt check of sizes.toml compares the file with itself
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - low
      - With 30 uA outside the input pairs, NEF is 6.55 at best and 6.9 to 7.7 with a realistic mirror.
      - None to the row, which is stretch. The sizing code explores more input area and less overhead current.
-     - Partly. The sizing prints the NEF at every corner from its noise budget (7.2 to 8.3). The noise bench is not built yet.
+     - The sizing prints the NEF at every corner from its noise budget (7.2 to 8.3), and the noise bench measures 7.69 to 7.94 on the schematic. The stretch row stays missed.
    * - DR10
      - The resistor formula misses the model's second width offset
      - low
