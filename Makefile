@@ -72,7 +72,7 @@ signoff: gds netlists sizes
 
 # datasheet figures that no row of the specification reads
 characterise: netlists
-	for corner in tt ss_hot ff_cold; do \
+	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
 		signoff sim signoff/preamp.toml loop --corner $$corner --schematic || exit 1; \
 		signoff sim signoff/preamp.toml points --corner $$corner --schematic || exit 1; \
 	done

@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
      - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
-     - The ac, noise and op decks make 129 runs a signoff run. One run on the schematic takes 1.07 s (ac), 0.98 s (noise) and 0.50 s (op) on one core, in doc/preamp.rst, and the whole run 24 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
+     - The ac, noise and op decks make 129 runs a signoff run. One run on the schematic takes 1.07 s (ac), 0.98 s (noise), 0.50 s (op) and 0.99 s (step) on one core, in doc/preamp.rst, and the whole run 39 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
    * - DR5
      - The rebuilt check of sizes.toml compares the file with itself
      - medium
@@ -86,7 +86,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Both cases hold for the plan. Neither part is built yet, so the rule that the part must keep is written into the reason of its locked row in signoff/pending.
+Both cases hold for the plan. Each was run on the preamplifier's schematic, and each now stands as rows of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +99,8 @@ Both cases hold for the plan. Neither part is built yet, so the rule that the pa
    * - SR1
      - The crossings run only the shortest bench. The bias cell's shortest bench is ``op``, which solves for the on state, so a bias cell stuck at zero current at ss and -40 C passes, and the preamplifier's gain, noise and peaking are never seen at slow and cold or with rppd and MIM opposite to the transistors.
      - Every bench of each block, start-up included, runs once at each crossing, and its figures are held to the block's locked limits.
-     - Not built yet. Rows planned:preamp:crossings and bias:spec:startup*.
+     - Fixed for the preamplifier: signoff/preamp.toml adds the corners ss_cold (ss, 2.97 V, -40 C, rppd and MIM bcs) and ff_hot (ff, 2.97 V, 85 C, rppd and MIM wcs), so every bench of every signoff run is held to the locked limits there too. The bias cell is not built yet, and the reason of its locked row bias:spec:startup* carries the rule.
    * - SR2
      - The peaking row is the only stability check. An AC analysis linearises about the operating point, so a loop with gain 1000 and three poles at 100 kHz peaks by only 0.8 dB and passes, although it oscillates near 173 kHz.
      - A transient row at every corner and sample: after a small input step with 30 pF on OUT, the output settles to its final value within a stated error by a stated time.
-     - Not built yet. Row preamp:spec:peaking*.
+     - Fixed: the step bench of the preamp configuration applies a 1 mV differential step, and the project's rows peaking_settle (within 0.1 % of the step in 20 us) and peaking_ringing (at most 10 uV peak to peak from 20 us to 30 us after the step) hold it at every corner and in 40 samples. tests/test_benches.py shows a first-order stand-in settling in tau ln(1000) and an lc stand-in that rings on failing both.

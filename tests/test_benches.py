@@ -156,3 +156,22 @@ def test_loop_without_fb_gates_fails():
         module.broken(".subckt preamp A B\nX1 A B C D sg13_hv_pmos\n.ends\n")
     with pytest.raises(module.LoopError, match="no subcircuit"):
         module.broken(".subckt other A B\n.ends\n")
+
+
+@pytest.mark.parametrize("gain", [40, -40])
+def test_settling_of_one_pole(tmp_path, gain):
+    # 0.1 % of a first-order step is reached after tau ln(1000), either way up
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_pole.spice", params=f"gain={gain}")
+    assert code == 0, output
+    assert figures["step_gain_vv"] == pytest.approx(gain, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(1.5915 * math.log(1000), rel=0.02)
+    assert figures["ripple_uv"] < 1
+
+
+def test_ringing_is_seen(tmp_path):
+    # the lc swings between the old level and twice the step and never settles, so the
+    # settling time is missing, which voids the run, or late
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ringing.spice")
+    assert code == 0, output
+    assert figures["ripple_uv"] == pytest.approx(2 * 40e-3 * 1e6, rel=0.05)
+    assert figures.get("settle_us", 1e9) > 20

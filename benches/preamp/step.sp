@@ -1,0 +1,34 @@
+preamp step: settling and ringing after a 1 mV differential input step
+
+vsupply vdd 0 dc {vdd}
+vground vss 0 dc 0
+vreference vref 0 dc {vdd/2}
+vdifferential difference 0 dc 0 pwl(0 0 10u 0 10.01u 1m)
+epositive inp vref difference 0 0.5
+enegative inn vref difference 0 -0.5
+ibias ibias vss dc 4u
+
+xdut vdd vss inp inn vref ibias out preamp
+cload out vss {cload}
+
+.control
+set num_threads=1
+tran 50n 40u
+
+* the step is measured between the settled levels before it and at the end
+meas tran before avg v(out) from=5u to=10u
+meas tran after avg v(out) from=35u to=40u
+let error = abs(v(out) - after) / abs(after - before)
+meas tran settled when error=1e-3 cross=last
+meas tran highest max v(out) from=30u to=40u
+meas tran lowest min v(out) from=30u to=40u
+let settle = (settled - 10.01u) * 1e6
+let ringing = (highest - lowest) * 1e6
+let gain = (after - before) / 1m
+
+echo "step_gain_vv = $&gain"
+echo "settle_us = $&settle"
+echo "ripple_uv = $&ringing"
+.endc
+
+.end
