@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
      - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
-     - The ac, noise and op decks make 129 runs a signoff run. One run on the schematic takes 1.07 s (ac), 0.98 s (noise), 0.50 s (op) and 0.99 s (step) on one core, in doc/preamp.rst, and the whole run 39 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
+     - The ac, noise, op and step decks make 220 runs a signoff run, five corners and 40 samples each, with op twice at each sample for its two supplies. One run on the schematic takes 1.07 s (ac), 0.98 s (noise), 0.50 s (op) and 0.99 s (step) on one core, in doc/preamp.rst, and the whole run 39 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
    * - DR5
      - The rebuilt check of sizes.toml compares the file with itself
      - medium
