@@ -2,7 +2,7 @@
 
 Rotip is a Python library of layout primitives for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the cells of a nerve-cuff electroneurogram recording front end built from them. Area is the figure of merit, so every primitive reports its own area and drawn gate area, and every cell is held to an area limit.
 
-The first block is the preamplifier, an indirect-current-feedback instrumentation amplifier after the second chapter of Custom ASIC for Electroneurographic Recording Using Nerve Cuff Electrodes (Simon Fraser University, 2003). Its first cell, `input_pairs`, holds the two matched PMOS pairs as folded common-centroid arrays inside guard rings.
+The first block is the preamplifier, an indirect-current-feedback instrumentation amplifier after the second chapter of Custom ASIC for Electroneurographic Recording Using Nerve Cuff Electrodes (Simon Fraser University, 2003). Its schematic is complete and held to the specification on the schematic (doc/preamp.rst). Its first laid-out cell, `input_pairs`, holds the two matched PMOS pairs as folded common-centroid arrays inside guard rings.
 
 ## Use
 
@@ -20,6 +20,8 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 | `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device |
 | `make netlists` | build/netlist/CELL.spice, written by xschem with `lvs_netlist 1` |
 | `make signoff` | build/signoff/NAME/report.json, from `signoff run signoff/NAME.toml` |
+| `make characterise` | loop gain and operating points of the preamplifier at every corner, from `signoff sim`, for the datasheet |
+| `make plots` | doc/preamp_bode.png and doc/preamp_noise.png, from the bench output of the last signoff run |
 
 Device sizes live in cells/preamp/sizes.toml, which the schematics and layouts read. It is written by the sizing code in cells/preamp/sizing.py and changes only through `make accept-sizes`, and signoff's rebuilt check holds it equal to a fresh `make sizes`. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
 
