@@ -175,3 +175,29 @@ def test_ringing_is_seen(tmp_path):
     assert code == 0, output
     assert figures["ripple_uv"] == pytest.approx(2 * 40e-3 * 1e6, rel=0.05)
     assert figures.get("settle_us", 1e9) > 20
+
+
+def test_loop_of_two_poles_by_hand(tmp_path):
+    # unity loop gain of 100 uS / (2 pi 1 pF 40) is 397.9 kHz alone; with a pole there too it
+    # falls to 0.786 of that, where the second pole takes atan(0.786) of the margin
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3 cload=30p\n.temp 27\n")
+    environment = dict(os.environ, HOME=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str((CASES / "preamp_two_pole_loop.spice").resolve()),
+                       SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run(["python3", str(BENCHES / "loop.py")], env=environment, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    figures = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    unity = 100e-6 / (2 * math.pi * 1e-12 * 40)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert figures["crossover_hz"] == pytest.approx(ratio * unity, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=1.0)
+
+
+def test_loop_needs_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run(["python3", str(BENCHES / "loop.py")], env=environment, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr

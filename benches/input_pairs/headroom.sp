@@ -15,12 +15,12 @@ vdrain drain 0 {drain_v}
 
 * bulk tied to source
 itied vdd source_tied 12u
-xtied drain_tied vref source_tied source_tied sg13_hv_pmos w=1000u l=2u ng=40
+xtied drain_tied vref source_tied source_tied sg13_hv_pmos w=1000u l=1u ng=40
 vsense_tied drain_tied drain 0
 
 * bulk at vdd
 iwell vdd source_well 12u
-xwell drain_well vref source_well vdd sg13_hv_pmos w=1000u l=2u ng=40
+xwell drain_well vref source_well vdd sg13_hv_pmos w=1000u l=1u ng=40
 vsense_well drain_well drain 0
 
 .control
