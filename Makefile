@@ -8,6 +8,11 @@ SIZES := cells/preamp/sizes.toml
 
 export PYTHONPATH := $(CURDIR)
 
+# one thread an ngspice run; idle OpenMP threads of the kit's model libraries otherwise
+# spin and slow parallel runs by tens of times on a machine with few cores
+export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := passive
+
 # the tools want a HOME, and a new user's may be unset
 ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home

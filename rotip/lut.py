@@ -68,9 +68,11 @@ def prepare(folder):
 def run(netlist, folder):
     """One batch run of ngspice on one thread, and its raw file read back."""
     # the kit's .spiceinit finds the models through $PDK, which names another kit here;
-    # ngspice's OpenMP threads would spin against each other when the runs outnumber the cores
+    # idle OpenMP threads of the model libraries spin, and slow parallel runs by tens of times
+    # where the runs outnumber the cores, so they are told to sleep
     os.environ["PDK"] = tech.KIT
     os.environ["OMP_NUM_THREADS"] = "1"
+    os.environ["OMP_WAIT_POLICY"] = "passive"
     NGspiceSimulator.set_compatibility_mode("")
     netlist = Path(folder).resolve() / netlist
     raw = netlist.with_suffix(".raw")

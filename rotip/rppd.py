@@ -106,7 +106,8 @@ def simulate(circuit, library, probes, seed=None):
         (folder / "circuit.cir").write_text("\n".join(deck) + "\n")
         (folder / "run.sp").write_text("\n".join(control) + "\n")
         # a user's own .spiceinit in HOME must not change the runs
-        environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1", HOME=str(folder))
+        environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive",
+                           HOME=str(folder))
         try:
             result = subprocess.run(
                 ["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

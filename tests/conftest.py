@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 @pytest.fixture(autouse=True)
 def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    monkeypatch.setenv("OMP_WAIT_POLICY", "passive")
 
 
 @pytest.fixture
