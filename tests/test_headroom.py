@@ -1,8 +1,9 @@
+import os
 import subprocess
 
 import pytest
 
-from rotip import gmid
+from rotip import gmid, sizes
 
 
 @pytest.fixture(scope="module")
@@ -21,9 +22,10 @@ def table():
 
 @pytest.mark.parametrize("condition", ["tt", "ss_hot", "ss_cold"])
 def test_source_gate_voltage_against_the_tables(table, condition):
-    # the same 1000/1 um device at 12 uA, read from the gm/ID tables of a 10 um device
+    # the same input device at 12 uA, read from the gm/ID tables of a 10 um device
+    device = sizes.load("cells/preamp/sizes.toml")["input"]
     lut = gmid.Table.load("sg13_hv_pmos", condition, "build/lut")
-    expected = lut.at_density(1.0, 12e-6 / 1000)["vgs_v"]
+    expected = lut.at_density(device["length_um"], 12e-6 / device["width_um"])["vgs_v"]
     assert float(table["vsg_source_bulk_v"][condition]) == pytest.approx(expected, rel=0.02)
 
 
@@ -32,3 +34,12 @@ def test_body_effect_has_its_sense(table):
         tied = float(table["headroom_source_bulk_v"][condition])
         well = float(table["headroom_vdd_bulk_v"][condition])
         assert tied > well + 0.2
+
+
+def test_unreadable_sizes_stop_the_bench(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[input\n")
+    result = subprocess.run(["bash", "benches/input_pairs/run_headroom.sh"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env={**os.environ, "SIZES": str(garbled)})
+    assert result.returncode != 0
+    assert str(garbled) in result.stderr

@@ -6,6 +6,7 @@ input pmos headroom at 12 ua with the gate at vref, bulk at source against bulk 
 .temp 27
 
 .param drain_v = 1.1
+.param width = 1000u length = 1u fingers = 40
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * supplies
@@ -15,12 +16,12 @@ vdrain drain 0 {drain_v}
 
 * bulk tied to source
 itied vdd source_tied 12u
-xtied drain_tied vref source_tied source_tied sg13_hv_pmos w=1000u l=1u ng=40
+xtied drain_tied vref source_tied source_tied sg13_hv_pmos w={width} l={length} ng={fingers}
 vsense_tied drain_tied drain 0
 
 * bulk at vdd
 iwell vdd source_well 12u
-xwell drain_well vref source_well vdd sg13_hv_pmos w=1000u l=1u ng=40
+xwell drain_well vref source_well vdd sg13_hv_pmos w={width} l={length} ng={fingers}
 vsense_well drain_well drain 0
 
 .control

@@ -2,8 +2,19 @@
 set -euo pipefail
 
 deck=$(cd "$(dirname "$0")" && pwd)/headroom.sp
+sizes=${SIZES:-cells/preamp/sizes.toml}
 export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
+export OMP_WAIT_POLICY=passive
+
+# input device of the accepted sizes
+read -r width length fingers < <(python3 - "$sizes" <<'PYTHON'
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    device = tomllib.load(handle)["input"]
+print(device["width_um"], device["length_um"], device["fingers"])
+PYTHON
+) || { echo "cannot read [input] of $sizes" >&2; exit 1; }
 kit=$PDK_ROOT/$PDK/libs.tech/ngspice
 
 conditions=(
@@ -49,8 +60,10 @@ for condition in "${conditions[@]}"; do
 
     sed -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $corner/" \
         -e "s/^\.param vdd_v = .*/.param vdd_v = $vdd/" \
-        -e "s/^\.temp .*/.temp $temperature/" "$deck" > "$netlist"
-    for line in ".lib cornerMOShv.lib $corner" ".param vdd_v = $vdd" ".temp $temperature"; do
+        -e "s/^\.temp .*/.temp $temperature/" \
+        -e "s/^\.param width = .*/.param width = ${width}u length = ${length}u fingers = $fingers/" "$deck" > "$netlist"
+    for line in ".lib cornerMOShv.lib $corner" ".param vdd_v = $vdd" ".temp $temperature" \
+            ".param width = ${width}u length = ${length}u fingers = $fingers"; do
         grep -qxF "$line" "$netlist" || fail "$name: could not set '$line' in the deck"
     done
 
