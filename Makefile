@@ -74,7 +74,6 @@ test: $(VENV)/ready build/lut/ready
 signoff: gds netlists sizes
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-
 # datasheet figures that no row of the specification reads
 characterise: netlists
 	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
