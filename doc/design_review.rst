@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan and the locked specification were reviewed once before any design work. Each finding below gives the failing case, the fix that went into the plan or the lock, and the test or run of this project that covers it. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
+The plan and the locked specification were reviewed before any design work, which gave the findings DR1 to DR11. A second review added the cases SR1 and SR2, which were run on the preamplifier's schematic. Each entry below gives the failing case, the fix that went into the plan, the lock or the configuration, and the test or run of this project that covers it. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
 
 Findings of the first review
 ----------------------------
@@ -21,13 +21,13 @@ Findings of the first review
      - high
      - A row with 40 samples and no corner list runs 40 times at tt and never at ss_hot or ff_cold, so noise and droop at ss_hot and peaking at ff_cold go unseen.
      - Every circuit row stands twice in the lock, at the three corners and with the suffix _mc in 40 samples at tt.
-     - The lock itself, compared by the lock item of every signoff run, and the preamp configuration's report, which holds every circuit row on the schematic at tt, ss_hot and ff_cold, at the two crossings that the configuration adds, and the _mc twins in 40 samples at tt.
+     - The lock itself, compared with ../shared/lock by the lock check of every signoff run where that folder exists, as it does in CI. In a bare clone without it the lock check is N/A and compares nothing. Also the preamp configuration's report, which holds every circuit row on the schematic at tt, ss_hot and ff_cold, at the two crossings that the configuration adds, and the _mc twins in 40 samples at tt.
    * - DR2
      - The mirror load's operating point breaks the noise budget
      - high
      - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
      - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
-     - cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner, 1.08 uVrms at ss_hot. tests/test_sizing.py holds the limits, with cases just past them. The noise row holds on the schematic at every corner, 2.69 uVrms at ss_hot against 3; on the layout it waits for the preamplifier layout.
+     - cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner. At ss_hot it gives 1.08 uVrms for the mirror, which is over the plan's budget of 0.9 uVrms. The total at ss_hot, 2.67 uVrms with 2.37 uVrms from the input devices and 0.61 uVrms from the divider, is over the plan's estimate of about 2.4 uVrms there, and within the sizing's design target of 2.7 uVrms. tests/test_sizing.py holds the limits, with cases just past them. The noise row holds on the schematic at every corner, 2.69 uVrms at ss_hot against 3 (``make``, commit COMMIT). On the layout it waits for the preamplifier layout.
    * - DR3
      - A one-unit R2 breaks the gain rows under mismatch
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - low
      - With 30 uA outside the input pairs, NEF is 6.55 at best and 6.9 to 7.7 with a realistic mirror.
      - None to the row, which is stretch. The sizing code explores more input area and less overhead current.
-     - The sizing prints the NEF at every corner from its noise budget (7.2 to 8.3), and the noise bench measures 7.69 to 7.94 on the schematic. The stretch row stays missed.
+     - The sizing prints the NEF at every corner from its noise budget, 7.32 to 8.33 over the five corners of the configuration, and the noise bench measures 7.38 to 8.34 on the schematic (``make``, commit COMMIT). The stretch row stays missed and stands as stretch:preamp:noise_efficiency in signoff/pending.
    * - DR10
      - The resistor formula misses the model's second width offset
      - low

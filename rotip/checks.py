@@ -1,10 +1,4 @@
-"""Layout checks that extraction cannot make, read from the built GDS.
-
-The ring check looks for a closed p+ tap ring on the substrate around every
-gate of a cell, and a closed n+ tap ring inside every n-well that holds gates,
-each on the net it must tie to. The centroid check weighs the gates of each
-side of a common-centroid pair by area.
-"""
+"""Layout checks that extraction cannot make, read from the built GDS."""
 
 import argparse
 import math
@@ -20,6 +14,9 @@ from rotip import tech
 
 METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
 LABELS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
+
+# a gap up to twice this wide is bridged to count the gaps of an open ring one by one
+BRIDGE_UM = 0.5
 
 
 class CheckError(RuntimeError):
@@ -43,17 +40,37 @@ def read(path, cell_name):
     return layout, cell
 
 
+def flat(layout, cell, name):
+    region = db.Region(cell.begin_shapes_rec(tech.layer(layout, name)))
+    region.merged_semantics = True
+    return region
+
+
 class Extraction:
-    """Flattened layers of a cell, with taps, gates and labelled nets."""
+    """Flattened layers of a cell, with taps, devices and labelled nets."""
 
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
+
+        # geometry, flat
+        activ = flat(layout, cell, "Activ")
+        psd = flat(layout, cell, "pSD")
+        self.well = flat(layout, cell, "NWell").merged()
+        self.gates = (flat(layout, cell, "GatPoly") & activ).merged()
+        self.ptap_shapes = (activ & psd) - self.well
+        self.ntap_shapes = (activ & self.well) - psd
+        diffusion = activ - self.ptap_shapes - self.ntap_shapes
+        resistors = flat(layout, cell, "GatPoly") & flat(layout, cell, "PolyRes")
+        plates = flat(layout, cell, "MIM")
+        self.devices = (diffusion + self.gates + resistors + plates).merged()
+        self.pmos_gates = self.gates & psd
+        self.activ = activ.merged()
+
+        # connectivity, for the nets of rings and gates
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         layer = {name: self.l2n.make_layer(tech.layer(layout, name), name)
                  for name in ["Activ", "pSD", "NWell", "GatPoly", "Cont"] + METALS}
-        self.well = layer["NWell"].merged()
-        self.gates = (layer["GatPoly"] & layer["Activ"]).merged()
         self.ptap = (layer["Activ"] & layer["pSD"]) - layer["NWell"]
         self.ntap = (layer["Activ"] & layer["NWell"]) - layer["pSD"]
         self.l2n.register(self.ptap, "ptap")
@@ -78,6 +95,9 @@ class Extraction:
         name = net.expanded_name()
         return "" if name.startswith("$") else name
 
+    def where(self, box):
+        return f"({box.left * self.layout.dbu:.2f}, {box.bottom * self.layout.dbu:.2f})"
+
 
 def labels_of(layout, cell):
     names = set()
@@ -94,12 +114,54 @@ def inner_point(polygon):
     return db.Point(corner.x + 1, corner.y + 1)
 
 
-def encloses(polygon, gates):
-    """Whether the holes of polygon hold every gate; bars across a ring make several."""
+def pieces_of(region):
+    """Separate polygons of region; shapes that meet at a corner only stay apart."""
+    region = db.Region(region) if isinstance(region, list) else region.dup()
+    region.min_coherence = True
+    return list(region.merged(True, 0).each())
+
+
+def ring_pieces(taps):
+    """Tap pieces on the outline of all taps, which the ring must be; inner taps are left out."""
+    pieces = pieces_of(taps)
+    if not pieces:
+        return []
+    box = db.Region(pieces).bbox()
+    return [piece for piece in pieces
+            if piece.bbox().left == box.left or piece.bbox().right == box.right
+            or piece.bbox().bottom == box.bottom or piece.bbox().top == box.top]
+
+
+def holes_of(pieces):
     holes = db.Region()
-    for index in range(polygon.holes()):
-        holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
-    return not holes.is_empty() and (gates - holes).is_empty()
+    for piece in pieces:
+        for index in range(piece.holes()):
+            holes.insert(db.Polygon(list(piece.each_point_hole(index))))
+    return holes
+
+
+def euler(pieces, devices):
+    """Pieces less the holes that hold a device."""
+    holes = [hole for hole in holes_of(pieces).each() if not devices.interacting(db.Region(hole)).is_empty()]
+    return len(pieces) - len(holes)
+
+
+def gap_count(pieces, devices):
+    """Gaps of an open ring, from its Euler number before and after small gaps are bridged.
+
+    Each gap bridged joins two pieces or closes a hole. An arc that stays open
+    after bridging has at least one wide gap more.
+    """
+    bridge = tech.um(BRIDGE_UM)
+    bridged = db.Region(pieces)
+    bridged.min_coherence = True
+    bridged = pieces_of(bridged.sized(bridge))
+    gaps = euler(pieces, devices) - euler(bridged, devices)
+    box = db.Region(pieces).bbox()
+    inside = devices & db.Region(box)
+    if not inside.not_interacting(holes_of(bridged)).is_empty():
+        gaps += len(bridged)
+    return max(gaps, 1)
 
 
 @dataclass
@@ -112,42 +174,75 @@ class RingReport:
         self.notes.append(note)
 
 
-def judge_ring(extraction, layer, taps, gates, place, allowed, report):
-    """Count the defects of the ring that taps must form around gates."""
-    pieces = list(taps.merged().each())
+def judge_ring(extraction, probe, taps, devices, place, expected, report):
+    """Count the defects of the ring that taps must close around devices, on net expected."""
+    pieces = ring_pieces(taps)
     if not pieces:
         report.add(1, f"{place}: no ring")
         return
-    closed = [piece for piece in pieces if encloses(piece, gates)]
-    if not closed:
-        spread = gates.bbox()
-        outer = [piece for piece in pieces if not piece.bbox().overlaps(spread)] or pieces
-        report.add(len(outer), f"{place}: ring open, {len(outer)} gap(s)")
+    holes = holes_of(pieces)
+    outside = devices.not_inside(holes)
+    if not outside.is_empty():
+        box = db.Region(db.Region(pieces).bbox())
+        beyond = outside.not_inside(box)
+        if not beyond.is_empty():
+            spots = ", ".join(extraction.where(polygon.bbox()) for polygon in beyond.each())
+            report.add(beyond.count(), f"{place}: {beyond.count()} device(s) outside the ring, at {spots}")
+        if not (outside - beyond).is_empty():
+            gaps = gap_count(pieces, devices)
+            report.add(gaps, f"{place}: ring open, {gaps} gap(s)")
         return
-    net = extraction.net_at(layer, inner_point(closed[0]))
-    if net not in allowed:
-        report.add(1, f"{place}: ring on net '{net or 'unlabelled'}', not {' or '.join(sorted(allowed))}")
+
+    for piece in pieces:
+        if devices.interacting(holes_of([piece])).is_empty():
+            continue
+        net = extraction.net_at(probe, inner_point(piece))
+        if expected is None:
+            report.add(1, f"{place}: ring on net '{net or 'unlabelled'}', but no bulk net is known for its devices")
+        elif net != expected:
+            report.add(1, f"{place}: ring on net '{net or 'unlabelled'}', not {expected}")
 
 
-def ring_defects(extraction, substrate, wells):
+def well_bulk(extraction, well, bulks):
+    """The one bulk net that the netlist gives the gates inside well, or None with the reason."""
+    gate_nets = {extraction.net_at(extraction.poly, polygon.bbox().center())
+                 for polygon in (extraction.gates & db.Region(well)).each()}
+    found = set()
+    for net in gate_nets:
+        found |= bulks.get(net, set())
+    if len(found) == 1:
+        return next(iter(found)), ""
+    if not found:
+        return None, f"no gate of the netlist's PMOS devices (gates {', '.join(sorted(net or '?' for net in gate_nets)) or 'none'})"
+    return None, f"devices of bulks {', '.join(sorted(found))} in one well"
+
+
+def ring_defects(extraction, substrate, bulks):
+    """Defects of the substrate ring and of every well ring; bulks maps a PMOS gate net to its bulk nets."""
     report = RingReport()
-    gates = extraction.gates
-    if gates.is_empty():
+    devices = extraction.devices
+    if devices.is_empty():
         raise CheckError(f"{extraction.cell.name}: no devices to ring")
-    for name in [substrate, *wells]:
-        if name not in extraction.labels:
-            raise CheckError(f"{extraction.cell.name}: no label {name}")
+    if substrate not in extraction.labels:
+        raise CheckError(f"{extraction.cell.name}: no label {substrate}")
 
-    judge_ring(extraction, extraction.ptap, extraction.ptap, gates, "substrate", {substrate}, report)
+    judge_ring(extraction, extraction.ptap, extraction.ptap_shapes, devices, "substrate", substrate, report)
+
+    stray = extraction.activ.interacting(extraction.pmos_gates - extraction.well)
+    if not stray.is_empty():
+        spots = ", ".join(extraction.where(polygon.bbox()) for polygon in stray.each())
+        report.add(stray.count(), f"{stray.count()} p+ device diffusion(s) in no n-well, at {spots}")
 
     for index, well in enumerate(extraction.well.each()):
-        inside = gates & db.Region(well)
+        inside = devices & db.Region(well)
         if inside.is_empty():
             continue
-        taps = extraction.ntap & db.Region(well)
-        box = well.bbox()
-        place = f"n-well {index} at ({box.left * extraction.layout.dbu:.2f}, {box.bottom * extraction.layout.dbu:.2f})"
-        judge_ring(extraction, extraction.ntap, taps, inside, place, set(wells) or (extraction.labels - {substrate}), report)
+        place = f"n-well {index} at {extraction.where(well.bbox())}"
+        expected, reason = well_bulk(extraction, well, bulks)
+        if reason:
+            report.notes.append(f"{place}: {reason}")
+        taps = extraction.ntap_shapes & db.Region(well)
+        judge_ring(extraction, extraction.ntap, taps, inside, place, expected, report)
     return report
 
 
@@ -208,7 +303,7 @@ class CellFigures:
 
 
 def describe(path):
-    """The cell's geometry file: substrate net, well nets and matched pairs."""
+    """The cell's geometry file: substrate net and matched pairs."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such geometry file")
@@ -216,24 +311,27 @@ def describe(path):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: cannot be read ({error})") from None
+    unknown = sorted(set(table) - {"substrate", "pairs"})
+    if unknown:
+        raise CheckError(f"{path}: unknown key {', '.join(unknown)}")
     substrate = table.get("substrate")
-    wells = table.get("wells", [])
-    pairs = table.get("pairs", [])
     if not isinstance(substrate, str) or not substrate:
         raise CheckError(f"{path}: key substrate is missing")
-    if not isinstance(wells, list) or not all(isinstance(net, str) for net in wells):
-        raise CheckError(f"{path}: key wells must be a list of net names")
+    if "pairs" not in table:
+        raise CheckError(f"{path}: key pairs is missing; write pairs = [] for a cell without matched pairs")
+    pairs = table["pairs"]
     if not isinstance(pairs, list) or not all(
-            isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) for net in pair) for pair in pairs):
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
+            for pair in pairs):
         raise CheckError(f"{path}: key pairs must be a list of two net names each")
-    return substrate, wells, pairs
+    return substrate, pairs
 
 
 PMOS = {"sg13_hv_pmos", "sg13_lv_pmos"}
 
 
-def well_nets(path, cell_name):
-    """Bulk nets of the PMOS devices of cell_name in a SPICE netlist."""
+def pmos_bulks(path, cell_name):
+    """Bulk nets of the PMOS devices of cell_name in a SPICE netlist, by gate net."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such netlist")
@@ -244,7 +342,7 @@ def well_nets(path, cell_name):
         else:
             lines.append(line)
     inside = False
-    bulks = set()
+    bulks = {}
     for line in lines:
         words = line.split()
         if not words:
@@ -253,23 +351,46 @@ def well_nets(path, cell_name):
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell_name
         elif keyword == ".ends" and inside:
+            if not bulks:
+                raise CheckError(f"{path}: subcircuit {cell_name} has no PMOS device")
             return bulks
         elif inside and keyword[0] in "xm":
             names = [word for word in words[1:] if "=" not in word]
             if len(names) >= 5 and names[-1] in PMOS:
-                bulks.add(names[3])
+                bulks.setdefault(names[1], set()).add(names[3])
     if inside:
         raise CheckError(f"{path}: subcircuit {cell_name} has no .ends")
     raise CheckError(f"{path}: no subcircuit {cell_name}")
 
 
-def measure(gds, cell_name, substrate, wells, pairs):
+def bulk_mismatches(schematic, extracted):
+    """Notes on every schematic gate net whose extracted PMOS devices sit on other bulks.
+
+    Dummies are left out, as their gates lie on nets that no schematic device has.
+    """
+    notes = []
+    for net, bulks in sorted(schematic.items()):
+        found = extracted.get(net)
+        if found is None:
+            notes.append(f"no extracted PMOS device has its gate on {net}")
+        elif found != bulks:
+            notes.append(f"the extracted devices with their gate on {net} sit on bulk {', '.join(sorted(found))}, "
+                         f"the schematic's on {', '.join(sorted(bulks))}")
+    return notes
+
+
+def measure(gds, cell_name, substrate, pairs, bulks, extracted=None):
     layout, cell = read(gds, cell_name)
     extraction = Extraction(layout, cell)
-    rings = ring_defects(extraction, substrate, wells)
+    rings = ring_defects(extraction, substrate, bulks)
+    if extracted is not None:
+        for note in bulk_mismatches(bulks, extracted):
+            rings.add(1, note)
+    if not pairs:
+        return CellFigures(rings.defects, None, None, rings.notes)
     gates = gates_by_net(layout, cell, extraction)
     where = f"{gds} {cell_name}"
-    offset = max((centroid_offset(gates, pair, where) for pair in pairs), default=0.0) * layout.dbu * 1000
+    offset = max(centroid_offset(gates, pair, where) for pair in pairs) * layout.dbu * 1000
     paired = {net for pair in pairs for net in pair}
     area = sum(polygon.area() for name, polygon in gates if name in paired)
     box = cell.bbox()
@@ -278,12 +399,15 @@ def measure(gds, cell_name, substrate, wells, pairs):
 
 
 def combine(figures):
-    """Defects add up; the worst centroid and the least gate area ratio stand."""
+    """Defects add up; the worst centroid and the least gate area ratio of the paired cells stand."""
     if not figures:
         raise CheckError("no cell was measured")
+    paired = [item for item in figures if item.centroid_offset_nm is not None]
+    if not paired:
+        raise CheckError("no measured cell has a matched pair, so no centroid or gate area figure")
     return (sum(item.ring_defects for item in figures),
-            max(item.centroid_offset_nm for item in figures),
-            min(item.gate_area_ratio for item in figures))
+            max(item.centroid_offset_nm for item in paired),
+            min(item.gate_area_ratio for item in paired))
 
 
 def main(argv=None):
@@ -292,24 +416,30 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--geometry", default="cells/{cell}/geometry.toml")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist whose PMOS bulks the wells must tie to")
+    parser.add_argument("--netlist", required=True,
+                        help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry")
+    parser.add_argument("--extracted", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist whose PMOS bulks must be the schematic's (default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
     figures = []
     try:
         for name in arguments.cells:
-            geometry = arguments.geometry.format(cell=name)
-            substrate, wells, pairs = describe(geometry)
-            if arguments.netlist:
-                bulks = well_nets(arguments.netlist, name)
-                if bulks != set(wells):
-                    raise CheckError(f"{geometry}: wells {sorted(wells)}, but the PMOS bulks of {name} "
-                                     f"in {arguments.netlist} are {sorted(bulks)}")
-            found = measure(arguments.gds.format(cell=name), name, substrate, wells, pairs)
+            substrate, pairs = describe(arguments.geometry.format(cell=name))
+            bulks = pmos_bulks(arguments.netlist.format(cell=name), name)
+            extracted = None
+            if arguments.extracted:
+                extracted = pmos_bulks(arguments.extracted.format(cell=name), name)
+            else:
+                print(f"{name}: no extracted netlist given, so its bulks are not compared with the schematic's",
+                      file=sys.stderr)
+            found = measure(arguments.gds.format(cell=name), name, substrate, pairs, bulks, extracted)
             for note in found.notes:
                 print(f"{name}: {note}", file=sys.stderr)
-            print(f"{name}: {found.ring_defects} ring defects, centroid offset {found.centroid_offset_nm:.1f} nm, "
-                  f"gate area ratio {found.gate_area_ratio:.4f}", file=sys.stderr)
+            summary = f"{name}: {found.ring_defects} ring defects"
+            if found.centroid_offset_nm is not None:
+                summary += (f", centroid offset {found.centroid_offset_nm:.1f} nm, "
+                            f"gate area ratio {found.gate_area_ratio:.4f}")
+            print(summary, file=sys.stderr)
             figures.append(found)
         defects, offset, ratio = combine(figures)
     except CheckError as error:

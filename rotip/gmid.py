@@ -63,6 +63,15 @@ class Table:
         for name in LOGARITHMIC:
             if np.any(data[name] <= 0):
                 raise TableError(f"{path}: array {name} is not positive")
+        for name in SCALARS:
+            if name == "process":
+                continue
+            try:
+                number = float(data[name])
+            except (TypeError, ValueError):
+                number = math.nan
+            if not math.isfinite(number):
+                raise TableError(f"{path}: {name} {data[name]} is not a finite number")
         return cls(path, data)
 
     def __repr__(self):

@@ -1,6 +1,7 @@
 """gm/ID tables of the kit's 3.3 V devices, from DC sweeps in ngspice."""
 
 import argparse
+import math
 import os
 import queue
 import re
@@ -13,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 from spicelib.sim.simulator import SpiceSimulatorError
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -82,15 +84,20 @@ def run(netlist, folder):
     except SpiceSimulatorError as error:
         raise LutError(f"{netlist}: ngspice cannot be run ({error})") from None
     log = netlist.with_suffix(".log")
-    if code != 0 or not raw.is_file():
-        tail = log.read_text(errors="replace").splitlines()[-15:] if log.is_file() else []
+    tail = log.read_text(errors="replace").splitlines()[-15:] if log.is_file() else []
+    if code != 0:
         raise LutError(f"{netlist}: ngspice failed with code {code}\n" + "\n".join(tail))
+    if not raw.is_file():
+        raise LutError(f"{raw}: ngspice wrote no raw file\n" + "\n".join(tail))
     return traces(raw)
 
 
 def traces(raw_path):
     """Every vector of every plot in a raw file, by its plain lower-case name."""
-    raw = RawRead(str(raw_path), dialect="ngspice")
+    try:
+        raw = RawRead(str(raw_path), dialect="ngspice")
+    except (OSError, ValueError, SpiceReadException) as error:
+        raise LutError(f"{raw_path}: cannot be read as a raw file ({error})") from None
     vectors = {}
     for plot in raw.plots:
         for name in plot.get_trace_names():
@@ -99,6 +106,10 @@ def traces(raw_path):
             if match and (match.group(1).startswith("@") or match.group(1).endswith("total")):
                 plain = match.group(1)
             vectors[plain] = np.real(np.asarray(plot.get_trace(name).get_wave(), dtype=complex))
+
+    # spicelib returns no plots, without an error, for a file that is not a raw file
+    if not vectors:
+        raise LutError(f"{raw_path}: raw file holds no vectors")
     return vectors
 
 
@@ -106,18 +117,26 @@ def flicker_exponent(device):
     """The frequency exponent efo of the device's model card."""
     model, _ = DEVICES[device]
     path = models() / "models" / "sg13g2_moshv_parm.lib"
+    if not path.is_file():
+        raise LutError(f"{path}: model library is missing")
     card = []
     inside = False
-    for line in path.read_text().splitlines():
+    for line in path.read_text(errors="replace").splitlines():
         words = line.split()
-        if words[:1] == [".model"]:
-            inside = len(words) > 1 and words[1] == model
+        if line.startswith("."):
+            inside = words[:2] == [".model", model]
         elif inside and line.startswith("+"):
             card.append(line[1:])
-    match = re.search(r"\befo\s*=\s*([-+0-9.eE]+)", " ".join(card))
+    match = re.search(r"\befo\s*=\s*(\S+)", " ".join(card))
     if not match:
         raise LutError(f"{path}: no efo in the card of {model}")
-    return float(match.group(1))
+    try:
+        exponent = float(match.group(1))
+    except ValueError:
+        exponent = math.nan
+    if not exponent > 0 or not math.isfinite(exponent):
+        raise LutError(f"{path}: efo {match.group(1)} of {model} is not a positive number")
+    return exponent
 
 
 def instance(device, index):
@@ -158,26 +177,32 @@ def sweep(device, condition, lengths, folder):
     (Path(folder) / f"{name}.cir").write_text(sweep_netlist(device, condition, lengths))
     vectors = run(f"{name}.cir", folder)
 
+    raw = Path(folder) / f"{name}.raw"
     vgs = vgs_points(corner.vdd_v)
-    if "v(v-sweep)" in vectors and not np.allclose(np.abs(vectors["v(v-sweep)"]), vgs, atol=1e-6):
-        raise LutError(f"{folder}/{name}.raw: the sweep does not run over 0 to {corner.vdd_v} V")
+    axis = vectors.get("v(v-sweep)")
+    if axis is None:
+        raise LutError(f"{raw}: vector v(v-sweep) is missing")
+    if axis.shape != vgs.shape or not np.allclose(np.abs(axis), vgs, atol=1e-6):
+        raise LutError(f"{raw}: the sweep does not run over 0 to {corner.vdd_v} V in {len(vgs)} points")
+
+    # the model reports currents in the device's own sense, so a pmos ids is positive too;
+    # gm keeps its sign, since leakage turns it negative at the lowest VGS of a cold fast pmos
     grid = {key: np.empty((len(lengths), len(vgs))) for key in OUTPUTS}
     for index in range(len(lengths)):
         for key in OUTPUTS:
             vector = f"@{instance(device, index)}[{key}]"
             if vector not in vectors:
-                raise LutError(f"{folder}/{name}.raw: vector {vector} is missing")
+                raise LutError(f"{raw}: vector {vector} is missing")
             values = vectors[vector]
-            if values.shape != vgs.shape or not np.all(np.isfinite(values)):
-                raise LutError(f"{folder}/{name}.raw: vector {vector} has {values.shape[0]} points "
-                               f"or values that are not finite, {len(vgs)} expected")
+            if values.shape != vgs.shape:
+                raise LutError(f"{raw}: vector {vector} has {values.size} points, {len(vgs)} expected")
+            if not np.all(np.isfinite(values)):
+                raise LutError(f"{raw}: vector {vector} has values that are not finite")
+            if key in ("ids", "sid", "sfl") and np.any(values <= 0):
+                raise LutError(f"{raw}: vector {vector} is not positive")
             grid[key][index] = values
 
-    # the model reports currents in the device's own sense, so a pmos ids is positive too;
-    # gm keeps its sign, since leakage turns it negative at the lowest VGS of a cold fast pmos
     current = grid["ids"]
-    if np.any(current <= 0) or np.any(grid["sid"] <= 0) or np.any(grid["sfl"] <= 0):
-        raise LutError(f"{folder}/{name}.raw: a drain current or a noise density is not positive")
     exponent = flicker_exponent(device)
     return {
         "device": np.str_(device),
@@ -213,6 +238,16 @@ def build(out, jobs=4, devices=None, conditions=None, lengths=None):
     """Every table of devices by conditions into out, one run folder a worker."""
     if jobs < 1:
         raise LutError(f"jobs must be at least 1, got {jobs}")
+    devices = list(DEVICES if devices is None else devices)
+    conditions = list(CONDITIONS if conditions is None else conditions)
+    if not devices or not conditions or (lengths is not None and len(lengths) == 0):
+        raise LutError("a build needs at least one device, condition and length")
+    for device in devices:
+        if device not in DEVICES:
+            raise LutError(f"unknown device '{device}', the tables cover {', '.join(DEVICES)}")
+    for condition in conditions:
+        if condition not in CONDITIONS:
+            raise LutError(f"unknown condition '{condition}', the tables cover {', '.join(CONDITIONS)}")
     out = Path(out)
     folders = queue.Queue()
     for worker in range(jobs):
@@ -221,12 +256,12 @@ def build(out, jobs=4, devices=None, conditions=None, lengths=None):
     def task(device, condition):
         folder = folders.get()
         try:
-            table = sweep(device, condition, lengths or DEVICES[device][1], folder)
+            table = sweep(device, condition, DEVICES[device][1] if lengths is None else lengths, folder)
         finally:
             folders.put(folder)
         return write(table, out / f"{device}_{condition}.npz")
 
-    pairs = [(device, condition) for device in devices or DEVICES for condition in conditions or CONDITIONS]
+    pairs = [(device, condition) for device in devices for condition in conditions]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(task, device, condition) for device, condition in pairs]
         return [future.result() for future in futures]

@@ -266,17 +266,20 @@ def pelgrom_residuals():
 
 def size_unit(resistance_ohm=2000, target_ratio_sigma=0.0015, widths=WIDTHS, corner="typ",
               samples=SAMPLES, seed=SEED):
-    """Narrowest width of the list whose unit meets the ratio target, with its length."""
+    """Least-area unit of the width list that meets the ratio target."""
     if not target_ratio_sigma > 0:
         raise RppdError(f"target ratio sigma must be above zero, got {target_ratio_sigma}")
     if len(widths) == 0:
         raise RppdError("no widths to choose from")
-    for width in sorted(widths):
+    for width in widths:
         check_width(width)
 
+    # the fits are quick and the mismatch runs are not, so the units are tried
+    # smallest first and the first that meets the target is the least area
+    candidates = sorted(((width, length_for(resistance_ohm, width, corner)) for width in set(widths)),
+                        key=lambda pair: (pair[0] * pair[1], pair[0]))
     best = None
-    for width in sorted(widths):
-        length = length_for(resistance_ohm, width, corner)
+    for width, length in candidates:
         sigma = unit_sigma(width, length, samples, seed)
         unit = Unit(width, length, resistance_ohm, sigma, ratio_sigma(sigma))
         if unit.ratio_sigma <= target_ratio_sigma:
@@ -284,7 +287,7 @@ def size_unit(resistance_ohm=2000, target_ratio_sigma=0.0015, widths=WIDTHS, cor
         if best is None or unit.ratio_sigma < best.ratio_sigma:
             best = unit
     raise RppdError(
-        f"no width of {', '.join(str(width) for width in sorted(widths))} um meets a ratio sigma of "
+        f"no width of {', '.join(str(width) for width in sorted(set(widths)))} um meets a ratio sigma of "
         f"{target_ratio_sigma:.3%}; the best is {best.ratio_sigma:.3%} at {best.width} um by {best.length} um")
 
 

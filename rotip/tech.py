@@ -24,8 +24,10 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "ThickGateOx": (44, 0),
     "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 # rule values in um, keyed by the rule names of the layout rules document

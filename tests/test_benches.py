@@ -111,6 +111,7 @@ def test_op_current_and_offset(tmp_path):
     ("ac.sp", ["gain_min_vv", "gain_max_vv", "peaking_db", "cmrr_db", "psrr_vdd_db", "psrr_vss_db"]),
     ("noise.sp", ["vn_uvrms", "nef"]),
     ("op.sp", ["idd_ua", "vos_mv"]),
+    ("step.sp", ["step_gain_vv", "settle_us", "ripple_uv"]),
 ])
 @pytest.mark.parametrize("standin", ["preamp_missing.spice", "preamp_garbled.spice"])
 def test_missing_or_garbled_cell_gives_no_figures(tmp_path, deck, names, standin):
@@ -175,6 +176,49 @@ def test_ringing_is_seen(tmp_path):
     assert code == 0, output
     assert figures["ripple_uv"] == pytest.approx(2 * 40e-3 * 1e6, rel=0.05)
     assert figures.get("settle_us", 1e9) > 20
+
+
+# out rests at vref, 1.65 V, and settles at 1.69 V after the 40 x 1 mV step, with the stand-in's
+# 200 kHz sine of peak-to-peak p on top. timepoints are at most 50 ns apart, so each crest of the
+# 5 us period is sampled within 25 ns, pi / 100 of phase, and p loses at most p (1 - cos(pi / 100)),
+# 4.9e-4 p or 0.005 uV at 10.3 uV. the settled level that the deck subtracts is itself rounded, but
+# that moves both extremes alike. the old deck rounded the highest and lowest out to whole
+# microvolts (1.690005 V for 1.69000515 V), and 1.69 V lies on that grid, so it read p rounded to
+# an even number of microvolts: 0.6 as 0, 4.6 as 4, and 9.7 and 10.3 both as 10, either side of the limit
+RIPPLES = [(0.6, 0), (4.6, 4), (9.7, 10), (10.3, 10)]
+OLD_RIPPLE = [("max deviation from", "max v(out) from"), ("min deviation from", "min v(out) from")]
+
+
+@pytest.mark.parametrize("ripple, _", RIPPLES)
+def test_ripple_of_a_few_microvolts(tmp_path, ripple, _):
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ripple.spice", params=f"ripple={ripple}u")
+    assert code == 0, output
+    assert figures["ripple_uv"] == pytest.approx(ripple, abs=0.2)
+    assert ripple * (1 - 4.9e-4) - 1e-6 <= figures["ripple_uv"] <= ripple + 1e-6
+    assert (figures["ripple_uv"] > 10) == (ripple > 10)
+    assert figures["step_gain_vv"] == pytest.approx(40, rel=1e-4)
+
+
+@pytest.mark.parametrize("ripple, rounded", RIPPLES)
+def test_old_ripple_rounds_to_microvolts(tmp_path, ripple, rounded):
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ripple.spice", params=f"ripple={ripple}u",
+                                     replace=OLD_RIPPLE)
+    assert code == 0, output
+    assert figures["ripple_uv"] == pytest.approx(rounded, abs=1e-3)
+    assert abs(figures["ripple_uv"] - ripple) > 0.2
+
+
+@pytest.mark.parametrize("gain", [40, -40])
+def test_tail_of_one_pole_either_way(tmp_path, gain):
+    # the tail is 40 mV e^(-(t - 10.005 us) / tau), 0.1399 uV at 30 us and 0.0003 uV at 40 us. meas
+    # starts at the first timepoint after 30 us, up to 50 ns late, and the greatest comes last on
+    # the way up and first on the way down
+    def tail(time):
+        return 40e-3 * math.exp(-(time - 10.005) / 1.5915) * 1e6
+
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_pole.spice", params=f"gain={gain}")
+    assert code == 0, output
+    assert (tail(30.05) - tail(40)) * 0.999 <= figures["ripple_uv"] <= (tail(30) - tail(40)) * 1.001
 
 
 def test_loop_of_two_poles_by_hand(tmp_path):

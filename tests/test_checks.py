@@ -70,8 +70,8 @@ def substrate_case(tmp_path, **options):
     return save(layout, tmp_path)
 
 
-def defects(path, wells=()):
-    return checks.measure(path, "dut", "VSS", list(wells), []).ring_defects
+def defects(path, bulks=None):
+    return checks.measure(path, "dut", "VSS", [], bulks or {}).ring_defects
 
 
 def test_closed_ring_has_no_defect(tmp_path):
@@ -99,9 +99,9 @@ def test_two_gaps_are_two_defects(tmp_path):
     assert defects(path) == 2
 
 
-def test_corner_touch_is_closed_as_klayout_connects_it(tmp_path):
-    # two L-shaped halves meeting only at two corners: KLayout merges and connects
-    # shapes that touch at a point, so the kit's connectivity sees one closed ring
+def test_corner_touch_is_a_gap(tmp_path):
+    # two L-shaped halves meeting only at two corners; KLayout connects shapes that touch
+    # at a point, but the ring is open there, so each touch is one gap
     layout, cell = new_cell()
     transistor(cell, (5 * UM, 5 * UM), "G")
     halves = [
@@ -115,7 +115,7 @@ def test_corner_touch_is_closed_as_klayout_connects_it(tmp_path):
         centre = half[0].center()
         draw(cell, "Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
     cell.shapes(tech.layer(layout, "Metal1.text")).insert(db.Text("VSS", db.Trans(2000, 850)))
-    assert defects(save(layout, tmp_path)) == 0
+    assert defects(save(layout, tmp_path)) == 2
 
 
 def test_ring_on_wrong_net(tmp_path):
@@ -150,18 +150,32 @@ def two_wells(tmp_path, ring_second, nets=("SP", "SF")):
     return save(layout, tmp_path)
 
 
+BULKS = {"G0": {"SP"}, "G1": {"SF"}}
+
+
 def test_two_wells_both_ringed(tmp_path):
-    assert defects(two_wells(tmp_path, True), ["SP", "SF"]) == 0
+    assert defects(two_wells(tmp_path, True), BULKS) == 0
 
 
 def test_two_wells_one_unringed(tmp_path):
-    assert defects(two_wells(tmp_path, False), ["SP", "SF"]) == 1
+    assert defects(two_wells(tmp_path, False), BULKS) == 1
 
 
-def test_well_ring_on_a_net_not_allowed(tmp_path):
+def test_well_ring_on_another_net(tmp_path):
     path = two_wells(tmp_path, True, nets=("SP", "VSS"))
-    assert defects(path, ["SP"]) == 1
-    assert defects(path, ["SP", "VSS"]) == 0
+    assert defects(path, BULKS) == 1
+    assert defects(path, {"G0": {"SP"}, "G1": {"VSS"}}) == 0
+
+
+def test_swapped_well_nets_are_two_defects(tmp_path):
+    path = two_wells(tmp_path, True)
+    assert defects(path, {"G0": {"SF"}, "G1": {"SP"}}) == 2
+
+
+def test_well_of_unknown_or_mixed_bulk_is_a_defect(tmp_path):
+    path = two_wells(tmp_path, True)
+    assert defects(path, {"G0": {"SP"}}) == 1
+    assert defects(path, {"G0": {"SP"}, "G1": {"SF", "SP"}}) == 1
 
 
 def pixels(region, step, box):
@@ -240,11 +254,40 @@ def test_gate_area_ratio_by_hand(tmp_path):
     transistor(cell, (7 * UM, 5 * UM), "B")
     ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", "VSS")
     path = save(layout, tmp_path)
-    figures = checks.measure(path, "dut", "VSS", [], [["A", "B"]])
+    figures = checks.measure(path, "dut", "VSS", [["A", "B"]], {})
     # two gates of 0.5 x 2 um in the 8.6 um square of the ring
     assert figures.gate_area_ratio == pytest.approx(2 * 0.5 * 2 / 8.6 ** 2, rel=1e-6)
     assert figures.ring_defects == 0
     assert figures.centroid_offset_nm == pytest.approx(2000)
+
+
+def test_centroid_one_database_unit_off_zero():
+    # B drawn one unit wider to the right moves its centroid by half a unit, and the
+    # spread centre by half a unit too, so A lies one unit from the centre
+    good = gate_list([("A", 0, 100), ("B", 1000, 100), ("B", 2000, 100), ("A", 3000, 100)])
+    shifted = gate_list([("A", 0, 100), ("B", 1000, 100), ("B", 2000, 100), ("A", 3001, 100)])
+    assert checks.centroid_offset(good, ["A", "B"], "case") == 0
+    assert checks.centroid_offset(shifted, ["A", "B"], "case") == pytest.approx(0.5)
+
+
+def two_pair_cell(tmp_path, order):
+    """Pair A/B in ABBA (offset 0) and pair C/D as C D (offset 1 um), drawn in order."""
+    layout, cell = new_cell()
+    places = {"A": [2, 8], "B": [4, 6], "C": [12], "D": [14]}
+    for net in order:
+        for x in places[net]:
+            transistor(cell, (x * UM, 5 * UM), net)
+    ring(cell, db.Box(1 * UM, 1 * UM, 15 * UM, 9 * UM), "p", "VSS")
+    return save(layout, tmp_path)
+
+
+@pytest.mark.parametrize("pairs", [[["A", "B"], ["C", "D"]], [["C", "D"], ["A", "B"]]])
+@pytest.mark.parametrize("order", ["ABCD", "DCBA"])
+def test_measure_takes_the_worse_of_two_pairs_in_both_orders(tmp_path, pairs, order):
+    figures = checks.measure(two_pair_cell(tmp_path, order), "dut", "VSS", pairs, {})
+    assert figures.centroid_offset_nm == pytest.approx(1000)
+    # six gates of 0.5 x 2 um in a ring of 14.6 by 8.6 um
+    assert figures.gate_area_ratio == pytest.approx(6 * 0.5 * 2 / (14.6 * 8.6), rel=1e-6)
 
 
 def figures(defects, offset, ratio):
@@ -258,6 +301,13 @@ def test_combine_takes_sum_worst_and_least_in_both_orders():
     assert checks.combine([second, first]) == (3, 30.0, 0.2)
     with pytest.raises(checks.CheckError):
         checks.combine([])
+
+
+def test_combine_leaves_out_cells_without_pairs():
+    unpaired = figures(4, None, None)
+    assert checks.combine([unpaired, figures(1, 10.0, 0.5)]) == (5, 10.0, 0.5)
+    with pytest.raises(checks.CheckError, match="no measured cell has a matched pair"):
+        checks.combine([unpaired])
 
 
 def test_missing_gds_fails(tmp_path):
@@ -287,55 +337,122 @@ def test_missing_substrate_label_fails(tmp_path):
         defects(path)
 
 
-def test_command_line(tmp_path, capsys):
-    gds = substrate_case(tmp_path)
-    geometry = tmp_path / "dut.toml"
-    geometry.write_text('substrate = "VSS"\nwells = []\npairs = []\n')
-    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(geometry)]) == 0
-    printed = capsys.readouterr().out.splitlines()
-    assert printed == ["ring_defects = 0", "centroid_offset_nm = 0.0", "gate_area_ratio = 0.0000"]
-
-    geometry.write_text('substrate = \n')
-    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(geometry)]) == 1
-    assert "cannot be read" in capsys.readouterr().err
-    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(tmp_path / "none.toml")]) == 1
-    assert "no such geometry file" in capsys.readouterr().err
-    geometry.write_text('substrate = "VSS"\nwells = []\npairs = []\n')
-    assert checks.main(["dut", "--gds", str(tmp_path / "none.gds"), "--geometry", str(tmp_path / "dut.toml")]) == 1
-    assert "no such GDS" in capsys.readouterr().err
-
-
-NETLIST = """* extracted
-.subckt dut A B SP VSS
+NETLIST = """* schematic
+.subckt dut A B SP SF VSS
 X0 SP A D1 SP sg13_hv_pmos w=1u l=1u
 X1 D2 B
 + SP SP sg13_hv_pmos w=1u l=1u
-X2 D2 B VSS VSS sg13_hv_nmos w=1u l=1u
+M2 D3 C SF SF sg13_hv_pmos w=1u l=1u m=1
+X3 D2 B VSS VSS sg13_hv_nmos w=1u l=1u
 .ends
 """
 
 
-def test_well_nets_from_the_netlist(tmp_path):
+def test_pmos_bulks_from_the_netlist(tmp_path):
     path = tmp_path / "dut.spice"
     path.write_text(NETLIST)
-    assert checks.well_nets(path, "dut") == {"SP"}
+    assert checks.pmos_bulks(path, "dut") == {"A": {"SP"}, "B": {"SP"}, "C": {"SF"}}
     with pytest.raises(checks.CheckError, match="no subcircuit other"):
-        checks.well_nets(path, "other")
+        checks.pmos_bulks(path, "other")
     with pytest.raises(checks.CheckError, match="no such netlist"):
-        checks.well_nets(tmp_path / "absent.spice", "dut")
+        checks.pmos_bulks(tmp_path / "absent.spice", "dut")
     path.write_text(NETLIST.replace(".ends\n", ""))
     with pytest.raises(checks.CheckError, match="ends"):
-        checks.well_nets(path, "dut")
+        checks.pmos_bulks(path, "dut")
+    path.write_text(".subckt dut A VSS\nX0 A A VSS VSS sg13_hv_nmos\n.ends\n")
+    with pytest.raises(checks.CheckError, match="no PMOS"):
+        checks.pmos_bulks(path, "dut")
 
 
-def test_command_line_holds_wells_to_the_netlist(tmp_path, capsys):
+def geometry_file(tmp_path, text='substrate = "VSS"\npairs = [["G0", "G1"]]\n'):
+    path = tmp_path / "dut.toml"
+    path.write_text(text)
+    return path
+
+
+def test_geometry_without_pairs_fails(tmp_path):
+    with pytest.raises(checks.CheckError, match="key pairs is missing"):
+        checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\n'))
+    with pytest.raises(checks.CheckError, match="unknown key wells"):
+        checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\nwells = ["SP"]\npairs = []\n'))
+    with pytest.raises(checks.CheckError, match="two net names"):
+        checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = [["A"]]\n'))
+    assert checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = []\n')) == ("VSS", [])
+
+
+WELLS_NETLIST = ".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos\nX1 D G1 SF SF sg13_hv_pmos\n.ends\n"
+
+
+def test_command_line(tmp_path, capsys):
     gds = two_wells(tmp_path, True)
-    geometry = tmp_path / "dut.toml"
-    geometry.write_text('substrate = "VSS"\nwells = ["SP", "SF"]\npairs = []\n')
+    geometry = geometry_file(tmp_path)
     netlist = tmp_path / "dut.spice"
-    netlist.write_text(".subckt dut SP SF VSS\nX0 SP G0 D SP sg13_hv_pmos\nX1 SF G1 D SF sg13_hv_pmos\n.ends\n")
-    common = ["dut", "--gds", str(gds), "--geometry", str(geometry), "--netlist", str(netlist)]
+    netlist.write_text(WELLS_NETLIST)
+    common = ["dut", "--gds", str(gds), "--geometry", str(geometry)]
+    assert checks.main(common + ["--netlist", str(netlist)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    # G0 at 5 um and G1 at 25 um, centred on 15 um; two gates of 0.5 x 2 um in the
+    # p+ ring of 31.6 by 10.6 um
+    assert printed == ["ring_defects = 0", "centroid_offset_nm = 10000.0",
+                       f"gate_area_ratio = {2 * 0.5 * 2 / (31.6 * 10.6):.4f}"]
+
+    geometry.write_text('substrate = \n')
+    assert checks.main(common + ["--netlist", str(netlist)]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    geometry_file(tmp_path)
+    assert checks.main(["dut", "--gds", str(gds), "--geometry", str(tmp_path / "none.toml"),
+                        "--netlist", str(netlist)]) == 1
+    assert "no such geometry file" in capsys.readouterr().err
+    assert checks.main(["dut", "--gds", str(tmp_path / "none.gds"), "--geometry", str(geometry),
+                        "--netlist", str(netlist)]) == 1
+    assert "no such GDS" in capsys.readouterr().err
+    assert checks.main(common + ["--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+
+
+def test_command_line_needs_a_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "dut.spice"))
+    with pytest.raises(SystemExit) as stop:
+        checks.main(["dut", "--gds", str(two_wells(tmp_path, True)), "--geometry", str(geometry_file(tmp_path))])
+    assert stop.value.code != 0
+    assert "--netlist" in capsys.readouterr().err
+
+
+def test_command_line_holds_each_well_to_its_bulk(tmp_path, capsys):
+    gds = two_wells(tmp_path, True)
+    netlist = tmp_path / "dut.spice"
+    common = ["dut", "--gds", str(gds), "--geometry", str(geometry_file(tmp_path)), "--netlist", str(netlist)]
+    netlist.write_text(WELLS_NETLIST.replace("G1 SF SF", "G1 SF VDD"))
     assert checks.main(common) == 0
-    netlist.write_text(".subckt dut SP SF VSS\nX0 SP G0 D SP sg13_hv_pmos\nX1 SF G1 D VDD sg13_hv_pmos\n.ends\n")
-    assert checks.main(common) == 1
-    assert "VDD" in capsys.readouterr().err
+    assert capsys.readouterr().out.startswith("ring_defects = 1\n")
+    netlist.write_text(WELLS_NETLIST.replace("G0 SP SP", "G0 SP SF").replace("G1 SF SF", "G1 SF SP"))
+    assert checks.main(common) == 0
+    assert capsys.readouterr().out.startswith("ring_defects = 2\n")
+
+
+def test_extracted_bulks_must_be_the_schematics():
+    schematic = {"INP": {"SP"}, "VREF": {"SF"}}
+    assert checks.bulk_mismatches(schematic, {"INP": {"SP"}, "VREF": {"SF"}, "SF": {"SF"}}) == []
+    swapped = checks.bulk_mismatches(schematic, {"INP": {"SF"}, "VREF": {"SP"}})
+    assert len(swapped) == 2 and "bulk SF, the schematic's on SP" in swapped[0]
+    assert checks.bulk_mismatches(schematic, {"INP": {"SP", "SF"}, "VREF": {"SF"}}) != []
+    assert "no extracted PMOS device has its gate on VREF" in checks.bulk_mismatches(schematic, {"INP": {"SP"}})
+
+
+def test_command_line_compares_the_extracted_bulks(tmp_path, monkeypatch, capsys):
+    gds = two_wells(tmp_path, True)
+    netlist = tmp_path / "dut.spice"
+    netlist.write_text(WELLS_NETLIST)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(WELLS_NETLIST.replace("G1 SF SF", "G1 SF SP"))
+    common = ["dut", "--gds", str(gds), "--geometry", str(geometry_file(tmp_path)), "--netlist", str(netlist)]
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    assert checks.main(common) == 0
+    assert capsys.readouterr().out.startswith("ring_defects = 1\n")
+    assert checks.main(common + ["--extracted", str(netlist)]) == 0
+    assert capsys.readouterr().out.startswith("ring_defects = 0\n")
+    assert checks.main(common + ["--extracted", str(tmp_path / "none.spice")]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert checks.main(common) == 0
+    assert "bulks are not compared" in capsys.readouterr().err

@@ -136,3 +136,72 @@ def test_table_without_an_array_fails(folder, tmp_path):
     np.savez(path, **arrays)
     with pytest.raises(TableError, match=re.escape(f"{path}: array flicker_w is missing")):
         Table.load(DEVICE, CONDITION, tmp_path)
+
+
+# hand-made tables of two lengths
+
+ROW_LOW = {"gm_id": [20, 15, 10, 5], "id_w": [1e-9, 1e-8, 1e-7, 1e-6]}
+ROW_HIGH = {"gm_id": [25, 18, 12, 8], "id_w": [2e-9, 2e-8, 2e-7, 2e-6]}
+
+
+def hand_table(folder, rows, **changes):
+    data = {
+        "lengths_um": np.array([1.0, 2.0]),
+        "vgs_v": np.array([0.5, 1.0, 1.5, 2.0]),
+        "process": np.str_("tt"),
+        "vds_v": 1.65, "vdd_v": 3.3, "temp_c": 27.0, "noise_hz": 1e3, "flicker_exponent": 1.0,
+    }
+    for name in ("gm_id", "id_w"):
+        data[name] = np.array([row[name] for row in rows], dtype=float)
+    for name in ("gds_id", "cgg_w", "thermal_w", "flicker_w"):
+        data[name] = np.ones((2, 4))
+    data.update(changes)
+    np.savez(folder / f"{DEVICE}_{CONDITION}.npz", **data)
+    return Table.load(DEVICE, CONDITION, folder)
+
+
+@pytest.fixture(params=["low_first", "high_first"])
+def rows(request):
+    return (ROW_LOW, ROW_HIGH) if request.param == "low_first" else (ROW_HIGH, ROW_LOW)
+
+
+def test_span_between_lengths_is_common_range(tmp_path, rows):
+    table = hand_table(tmp_path, rows)
+    assert table.gm_id_range(1.5) == (8, 20)
+    assert table._span(1.5, "id_w") == (2e-9, 1e-6)
+
+
+def test_gm_id_weak_takes_greatest(tmp_path, rows):
+    table = hand_table(tmp_path, rows)
+    assert table.gm_id_weak() == 25
+    assert table.gm_id_weak(1.5) == 20
+    assert table.gm_id_weak(1.0) == rows[0]["gm_id"][0]
+    assert table.gm_id_weak(2.0) == rows[1]["gm_id"][0]
+
+
+@pytest.mark.parametrize("gm_id", [8, 20])
+def test_gm_id_at_bound_passes(tmp_path, rows, gm_id):
+    assert hand_table(tmp_path, rows).at(1.5, gm_id)["gm_id"] == gm_id
+
+
+@pytest.mark.parametrize("gm_id", [8 * (1 - 1e-6), 20 * (1 + 1e-6)])
+def test_gm_id_just_past_bound_fails(tmp_path, rows, gm_id):
+    with pytest.raises(TableError, match=re.escape(f"gm_id {gm_id:g} 1/V is outside the range 8 to 20 1/V")):
+        hand_table(tmp_path, rows).at(1.5, gm_id)
+
+
+@pytest.mark.parametrize("id_w", [2e-9, 1e-6])
+def test_density_at_bound_passes(tmp_path, rows, id_w):
+    assert hand_table(tmp_path, rows).at_density(1.5, id_w)["id_w"] == id_w
+
+
+@pytest.mark.parametrize("id_w", [2e-9 * (1 - 1e-6), 1e-6 * (1 + 1e-6), 0.0])
+def test_density_just_past_range_fails(tmp_path, rows, id_w):
+    with pytest.raises(TableError, match=re.escape(f"id_w {id_w:g} A/um is outside the range 2e-09 to 1e-06 A/um")):
+        hand_table(tmp_path, rows).at_density(1.5, id_w)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.str_("high")])
+def test_garbled_scalar_fails(tmp_path, value):
+    with pytest.raises(TableError, match=re.escape(f"flicker_exponent {value} is not a finite number")):
+        hand_table(tmp_path, (ROW_LOW, ROW_HIGH), flicker_exponent=value)

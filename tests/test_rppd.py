@@ -1,3 +1,4 @@
+import re
 import statistics
 
 import pytest
@@ -63,3 +64,135 @@ def test_width_below_minimum_fails():
 def test_no_width_meeting_target_names_best_sigma():
     with pytest.raises(rppd.RppdError, match=r"the best is \d+\.\d+% at 0\.75 um"):
         rppd.size_unit(widths=(0.5, 0.75), samples=200)
+
+
+# limits
+
+@pytest.mark.parametrize("check, name", [(rppd.check_width, "width"), (rppd.check_length, "length")])
+def test_size_just_below_minimum_fails(check, name):
+    check(0.5)
+    with pytest.raises(rppd.RppdError, match=rf"rppd {name} 0\.495 um is below the kit's minimum of 0\.5 um"):
+        check(0.495)
+
+
+def test_unknown_corner_fails():
+    assert rppd.section("wcs") == "res_wcs"
+    with pytest.raises(rppd.RppdError, match="unknown rppd corner 'tt'"):
+        rppd.section("tt")
+
+
+def fake_simulate(circuit, library, probes, seed=None):
+    return {probe: 1.0 for probe in probes}
+
+
+def test_instances_just_past_limit_fail(monkeypatch):
+    monkeypatch.setattr(rppd, "simulate", fake_simulate)
+    assert len(rppd.resistances([(1.0, 1.0)] * rppd.MAX_INSTANCES, "res_typ")) == rppd.MAX_INSTANCES
+    with pytest.raises(rppd.RppdError, match="5001 resistors in one run, the limit is 5000"):
+        rppd.resistances([(1.0, 1.0)] * (rppd.MAX_INSTANCES + 1), "res_typ")
+
+
+@pytest.mark.parametrize("samples", [1, rppd.MAX_INSTANCES + 1])
+def test_samples_outside_limits_fail(samples):
+    with pytest.raises(rppd.RppdError, match=f"samples must be 2 to 5000, got {samples}"):
+        rppd.unit_sigma(1.0, 7.5, samples=samples)
+
+
+def test_dividers_just_past_limit_fail(monkeypatch):
+    monkeypatch.setattr(rppd, "simulate", fake_simulate)
+    assert len(rppd.divider_ratios(1.0, 7.5, samples=116, seed=1)) == 116
+    with pytest.raises(rppd.RppdError, match="117 dividers of the unit are outside 2 to 5000 resistors"):
+        rppd.divider_ratios(1.0, 7.5, samples=117, seed=1)
+
+
+# failing runs
+
+def printed(monkeypatch, stdout, returncode=0):
+    def run(*args, **kwargs):
+        return rppd.subprocess.CompletedProcess(args, returncode, stdout, "")
+
+    monkeypatch.setattr(rppd.subprocess, "run", run)
+
+
+def test_run_without_probes_fails():
+    with pytest.raises(rppd.RppdError, match="at least one probe"):
+        rppd.simulate(["R1 a 0 1k"], "res_typ", [])
+
+
+def test_kit_without_spiceinit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(rppd.tech, "kit_root", lambda: tmp_path)
+    with pytest.raises(rppd.RppdError, match=f"no ngspice set-up at {tmp_path / rppd.SPICEINIT}"):
+        rppd.simulate(["R1 a 0 1k"], "res_typ", ["v(a)"])
+
+
+def test_ngspice_off_path_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(rppd.RppdError, match="ngspice is not on PATH"):
+        rppd.simulate(["R1 a 0 1k"], "res_typ", ["v(a)"])
+
+
+def test_deck_error_names_library_and_line():
+    with pytest.raises(rppd.RppdError, match=r"ngspice failed on res_bcs \(exit \d+\): .*nothing"):
+        rppd.simulate(["I1 0 a 1u", "Xbad a 0 0 nothing w=1u l=1u"], "res_bcs", ["v(a)"])
+
+
+def test_nonzero_exit_fails(monkeypatch):
+    printed(monkeypatch, "v(a) = 1.0\n", returncode=1)
+    with pytest.raises(rppd.RppdError, match=r"ngspice failed on res_typ \(exit 1\)"):
+        rppd.simulate(["R1 a 0 1k"], "res_typ", ["v(a)"])
+
+
+@pytest.mark.parametrize("text", ["nan", "1.2.3"])
+def test_unusable_value_fails(monkeypatch, text):
+    printed(monkeypatch, f"v(a) = {text}\n")
+    with pytest.raises(rppd.RppdError, match=re.escape(f"'v(a) = {text}', which is not a finite number")):
+        rppd.simulate(["R1 a 0 1k"], "res_typ", ["v(a)"])
+
+
+def test_missing_value_fails(monkeypatch):
+    printed(monkeypatch, "v(a) = 1.0\n")
+    with pytest.raises(rppd.RppdError, match=r"printed no value for v\(b\) on res_typ"):
+        rppd.simulate(["R1 a b 1k"], "res_typ", ["v(a)", "v(b)"])
+
+
+# unit pick
+
+TARGET = 0.0015
+FACTOR = rppd.ratio_sigma(1.0)
+
+
+def candidates(monkeypatch, lengths, ratios):
+    """Fits and mismatch runs replaced by given lengths and ratio sigmas, keyed by width."""
+    monkeypatch.setattr(rppd, "length_for", lambda resistance, width, corner: lengths[width])
+    monkeypatch.setattr(rppd, "unit_sigma", lambda width, length, samples, seed: ratios[width] / FACTOR)
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])
+def test_least_area_unit_meeting_target_is_picked(monkeypatch, widths):
+    candidates(monkeypatch, {1.0: 7.5, 2.0: 15.0, 3.0: 22.5}, {1.0: 2 * TARGET, 2.0: 0.9 * TARGET, 3.0: 0.5 * TARGET})
+    unit = rppd.size_unit(2000, TARGET, widths)
+    assert (unit.width, unit.length) == (2.0, 15.0)
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0), (2.0, 1.0)])
+def test_area_not_width_decides(monkeypatch, widths):
+    candidates(monkeypatch, {1.0: 20.0, 2.0: 4.0}, {1.0: 0.5 * TARGET, 2.0: 0.9 * TARGET})
+    assert rppd.size_unit(2000, TARGET, widths).width == 2.0
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0), (2.0, 1.0)])
+def test_unit_just_past_target_is_refused(monkeypatch, widths):
+    candidates(monkeypatch, {1.0: 7.5, 2.0: 15.0}, {1.0: TARGET * (1 + 1e-6), 2.0: TARGET * (1 - 1e-6)})
+    assert rppd.size_unit(2000, TARGET, widths).width == 2.0
+
+
+@pytest.mark.parametrize("widths", [(1.0, 2.0), (2.0, 1.0)])
+def test_failed_pick_names_least_sigma(monkeypatch, widths):
+    candidates(monkeypatch, {1.0: 7.5, 2.0: 15.0}, {1.0: 0.003, 2.0: TARGET * (1 + 1e-6)})
+    with pytest.raises(rppd.RppdError, match=r"the best is 0\.150% at 2\.0 um by 15\.0 um"):
+        rppd.size_unit(2000, TARGET, widths)
+
+
+def test_width_below_minimum_in_list_fails():
+    with pytest.raises(rppd.RppdError, match=r"rppd width 0\.495 um"):
+        rppd.size_unit(widths=(1.0, 0.495))

@@ -1,5 +1,7 @@
 import importlib.util
+import io
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -118,3 +120,308 @@ def test_noise_split_against_the_device_table(luts):
     inputs = design.devices["input"]
     single = luts[("sg13_hv_pmos", "tt")].input_noise_rms(inputs.current, inputs.width, inputs.length, 300, 10e3)
     assert module.noise_split(luts, design, "tt")["input devices"] == pytest.approx(2 * single)
+
+
+class StandIn:
+    """A table whose widths are given by (length, gm/ID) and whose VGS falls 0.1 V per unit of gm/ID."""
+
+    def __init__(self, widths=None, gm_id=5.0, gm_id_range=(1.0, 19.0)):
+        self.widths = widths or {}
+        self.gm_id = gm_id
+        self.range = gm_id_range
+
+    def width_for(self, current_a, length_um, gm_id):
+        return self.widths.get((length_um, gm_id), gm_id)
+
+    def at(self, length_um, gm_id):
+        return {"vgs_v": 2.0 - 0.1 * gm_id}
+
+    def at_density(self, length_um, id_w):
+        return {"gm_id": self.gm_id}
+
+    def gm_id_range(self, length_um):
+        return self.range
+
+
+def stand_ins(pmos=None, nmos=None):
+    return {("sg13_hv_pmos", "ss_hot"): pmos or StandIn(), ("sg13_hv_nmos", "ss_hot"): nmos or StandIn()}
+
+
+# low_margins
+
+def fake_budgets(noise=2.0e-6, gain_error=0.01, tail=0.5, supply=76e-6, condition="ss_hot"):
+    def budgets(luts, design, at):
+        if at != condition:
+            return {"noise": {"total": 2.0e-6}, "gain_error": {"total": 0.01},
+                    "saturation": {"tail": 0.5, "input": 1.0}, "supply_a": 76e-6}
+        return {"noise": {"total": noise}, "gain_error": {"total": gain_error},
+                "saturation": {"tail": tail, "input": 1.0}, "supply_a": supply}
+    return budgets
+
+
+@pytest.fixture
+def small_area(monkeypatch):
+    def set_area(area=20000.0):
+        monkeypatch.setattr(sizing_module, "area_estimate", lambda design: area)
+    sizing_module = sizing()
+    set_area()
+    return sizing_module, set_area
+
+
+def test_low_margins_hold_at_each_limit(monkeypatch, small_area):
+    module, set_area = small_area
+    set_area(120000.0)
+    monkeypatch.setattr(module, "budgets", fake_budgets(3.0e-6, 0.03, 0.05, 120e-6))
+    assert module.low_margins(None, None) == []
+
+
+def test_low_margins_just_past_the_area_limit(monkeypatch, small_area):
+    module, set_area = small_area
+    set_area(120001.0)
+    monkeypatch.setattr(module, "budgets", fake_budgets())
+    assert module.low_margins(None, None) == ["area estimate 120001 um2, above 120000"]
+
+
+@pytest.mark.parametrize("figures, miss", [
+    ({"noise": 3.001e-6}, "ss_hot: noise 3.001 uVrms, above 3.0"),
+    ({"gain_error": 0.03001}, "ss_hot: gain error 3.001%, above 3%"),
+    ({"tail": 0.049}, "ss_hot: tail 0.049 V from saturation, below 0.05"),
+    ({"supply": 120.001e-6}, "ss_hot: supply 120.001 uA, above 120.0"),
+    ({"noise": math.nan}, "ss_hot: noise nan uVrms"),
+    ({"tail": math.nan}, "ss_hot: tail nan V"),
+])
+def test_low_margins_just_past_each_limit(monkeypatch, small_area, figures, miss):
+    module, _ = small_area
+    monkeypatch.setattr(module, "budgets", fake_budgets(**figures))
+    misses = module.low_margins(None, None)
+    assert len(misses) == 1
+    assert misses[0].startswith(miss)
+
+
+def test_low_margins_name_the_condition_that_misses(monkeypatch, small_area):
+    module, _ = small_area
+    monkeypatch.setattr(module, "budgets", fake_budgets(tail=0.01, condition="ff_cold"))
+    assert module.low_margins(None, None) == ["ff_cold: tail 0.010 V from saturation, below 0.05"]
+
+
+# size_inputs
+
+def fake_noise(totals):
+    def noise_split(luts, design, condition):
+        assert condition == "ss_hot"
+        device = design.devices["input"]
+        total = totals[(device.width, device.length)]
+        if isinstance(total, Exception):
+            raise total
+        return {"total": total}
+    return noise_split
+
+
+def pick_input(monkeypatch, module, totals, widths, lengths):
+    monkeypatch.setattr(module, "INPUT_WIDTHS", widths)
+    monkeypatch.setattr(module, "INPUT_LENGTHS", lengths)
+    monkeypatch.setattr(module, "noise_split", fake_noise(totals))
+    design = module.Design()
+    module.size_inputs(None, design)
+    return design
+
+
+@pytest.mark.parametrize("widths, lengths", [([250.0, 400.0], [1.0, 2.0]), ([400.0, 250.0], [2.0, 1.0])])
+def test_input_pick_is_the_least_area_in_either_order(monkeypatch, widths, lengths):
+    module = sizing()
+    totals = dict.fromkeys([(250.0, 1.0), (400.0, 1.0), (250.0, 2.0), (400.0, 2.0)], 2.0e-6)
+    design = pick_input(monkeypatch, module, totals, widths, lengths)
+    assert (design.devices["input"].width, design.devices["input"].length) == (250.0, 1.0)
+
+    # just past the target the least area is refused, and 400 x 1 beats 250 x 2
+    totals[(250.0, 1.0)] = 2.701e-6
+    design = pick_input(monkeypatch, module, totals, widths, lengths)
+    assert (design.devices["input"].width, design.devices["input"].length) == (400.0, 1.0)
+    assert design.devices["input"].fingers == 40
+
+
+def test_input_noise_at_and_just_past_the_design_target(monkeypatch):
+    module = sizing()
+    design = pick_input(monkeypatch, module, {(500.0, 2.0): 2.7e-6}, [500.0], [2.0])
+    assert design.devices["input"].area == 1000.0
+    with pytest.raises(module.SizingError, match="within 2.7 uVrms at ss_hot"):
+        pick_input(monkeypatch, module, {(500.0, 2.0): 2.701e-6}, [500.0], [2.0])
+
+
+def test_input_candidates_outside_the_tables_are_counted(monkeypatch):
+    module = sizing()
+    outside = module.gmid.TableError("length 8 um is outside the table")
+    totals = {(250.0, 1.0): 2.0e-6, (250.0, 8.0): outside, (400.0, 1.0): 2.0e-6, (400.0, 8.0): outside}
+    design = pick_input(monkeypatch, module, totals, [250.0, 400.0], [1.0, 8.0])
+    assert design.devices["input"].width == 250.0
+    assert module.dropped_lines(design) == [
+        "size_inputs: 2 of 4 candidates dropped, outside the tables (250 x 8, 400 x 8 um; "
+        "length 8 um is outside the table)"]
+
+
+def test_every_input_candidate_outside_the_tables_is_an_error(monkeypatch):
+    module = sizing()
+    outside = module.gmid.TableError("length 8 um is outside the table")
+    with pytest.raises(module.SizingError, match=r"size_inputs: all 2 candidates are outside the tables \(length 8"):
+        pick_input(monkeypatch, module, {(250.0, 8.0): outside, (400.0, 8.0): outside}, [250.0, 400.0], [8.0])
+
+
+# size_mirror
+
+@pytest.mark.parametrize("lengths", [[16.0, 17.0], [17.0, 16.0]])
+def test_mirror_takes_the_shortest_length_with_enough_gate(monkeypatch, lengths):
+    module = sizing()
+    monkeypatch.setattr(module, "MIRROR_LENGTHS", lengths)
+
+    # 187.49 floors to 187.4 and 2998.4 um2, just short of the gate
+    design = module.Design()
+    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.49, (17.0, 5.0): 176.5})), design)
+    assert (design.devices["mirror"].width, design.devices["mirror"].length) == (176.5, 17.0)
+
+    # 187.59 floors to 187.5 and exactly 3000 um2
+    design = module.Design()
+    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.59, (17.0, 5.0): 176.5})), design)
+    assert (design.devices["mirror"].width, design.devices["mirror"].length) == (187.5, 16.0)
+    assert design.devices["second"].width == pytest.approx(62.5)
+
+
+def test_mirror_just_past_its_limits(monkeypatch):
+    module = sizing()
+    monkeypatch.setattr(module, "MIRROR_LENGTHS", [16.0])
+    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.5}, gm_id=5.0)), module.Design())
+    with pytest.raises(module.SizingError, match="gm/ID of 5.01"):
+        module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.5}, gm_id=5.01)), module.Design())
+    with pytest.raises(module.SizingError, match="no mirror length of 16 um or less gives 3000 um2"):
+        module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.49})), module.Design())
+
+
+# size_sources
+
+@pytest.mark.parametrize("lengths", [[1.0, 2.0], [2.0, 1.0]])
+def test_sources_take_the_shortest_length_that_matches(monkeypatch, lengths):
+    # the tails match within 1 % from 236.16 um2 of gate, six units of W x L
+    module = sizing()
+    monkeypatch.setattr(module, "SOURCE_LENGTHS", lengths)
+
+    design = module.Design()
+    module.size_sources(stand_ins(StandIn({(1.0, 8.0): 39.35, (2.0, 8.0): 19.69})), design)
+    tail = design.devices["tail_p"]
+    assert (tail.width, tail.length, tail.units) == (19.69, 2.0, 6)
+
+    design = module.Design()
+    module.size_sources(stand_ins(StandIn({(1.0, 8.0): 39.37, (2.0, 8.0): 19.69})), design)
+    tail = design.devices["tail_p"]
+    assert (tail.width, tail.length, tail.area) == (39.37, 1.0, pytest.approx(236.22))
+
+    # cascodes at a gm/ID of 14; the bias diode at 0.6 + 0.25 + 0.1 V, so a gm/ID of 10.5
+    assert design.devices["cascode_p"].width == 14.0
+    assert design.devices["cascode_bias"].width == 10.5
+
+
+def test_sources_judge_the_rounded_width(monkeypatch):
+    # 5.624 um at 7 um matches with 236.2 um2, but the 5.62 um that is written gives 236.04
+    module = sizing()
+    monkeypatch.setattr(module, "SOURCE_LENGTHS", [7.0, 8.0])
+    design = module.Design()
+    module.size_sources(stand_ins(StandIn({(7.0, 8.0): 5.624, (8.0, 8.0): 4.93})), design)
+    assert design.devices["tail_p"].length == 8.0
+
+
+def test_sources_with_no_matching_length_are_an_error(monkeypatch):
+    module = sizing()
+    monkeypatch.setattr(module, "SOURCE_LENGTHS", [1.0])
+    with pytest.raises(module.SizingError, match="no unit length gives tails matched within 1.0%"):
+        module.size_sources(stand_ins(StandIn({(1.0, 8.0): 39.35})), module.Design())
+
+
+def test_cascode_bias_just_past_the_table(monkeypatch):
+    # 0.95 V is wanted, and the table reaches 0.96 V from a gm/ID of 10.4 but only 0.94 V from 10.6
+    module = sizing()
+    monkeypatch.setattr(module, "SOURCE_LENGTHS", [1.0])
+    widths = {(1.0, 8.0): 39.37}
+    design = module.Design()
+    module.size_sources(stand_ins(StandIn(widths, gm_id_range=(10.4, 19.0))), design)
+    assert design.devices["cascode_bias"].width == 10.5
+    with pytest.raises(module.SizingError, match="cannot reach a VGS of 0.950 V"):
+        module.size_sources(stand_ins(StandIn(widths, gm_id_range=(10.6, 19.0))), module.Design())
+
+
+# the sizing run
+
+@pytest.fixture
+def quick_divider(monkeypatch):
+    module = sizing()
+    monkeypatch.setattr(module.rppd, "size_unit", lambda ohm, sigma: unit())
+    return module
+
+
+def test_report_prints_the_dropped_candidates(luts):
+    module = sizing()
+    design = module.size(luts, unit())
+    assert module.dropped_lines(design) == ["size_inputs: 0 of 42 candidates dropped"]
+    design.dropped["size_inputs"] = ([(250.0, 8.0, "length 8 um is outside the table")], 42)
+    out = io.StringIO()
+    module.report(luts, design, out)
+    assert out.getvalue().splitlines()[0] == \
+        "size_inputs: 1 of 42 candidates dropped, outside the tables (250 x 8 um; length 8 um is outside the table)"
+
+
+def test_run_prints_drops_and_keeps_them_out_of_the_sizes_file(quick_divider, tmp_path, capsys, monkeypatch):
+    module = quick_divider
+    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "clean.toml")]) == 0
+    capsys.readouterr()
+
+    noise_split = module.noise_split
+
+    def short_table(luts, design, condition):
+        if design.devices["input"].length == 8.0:
+            raise module.gmid.TableError("length 8 um is outside the table")
+        return noise_split(luts, design, condition)
+
+    monkeypatch.setattr(module, "noise_split", short_table)
+    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "dropped.toml")]) == 0
+    assert "size_inputs: 7 of 42 candidates dropped, outside the tables (250 x 8, " in capsys.readouterr().out
+    assert (tmp_path / "dropped.toml").read_bytes() == (tmp_path / "clean.toml").read_bytes()
+
+
+def test_run_with_every_candidate_dropped_fails(quick_divider, tmp_path, capsys, monkeypatch):
+    module = quick_divider
+
+    def no_table(luts, design, condition):
+        raise module.gmid.TableError("length is outside the table")
+
+    monkeypatch.setattr(module, "noise_split", no_table)
+    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert "error: size_inputs: all 42 candidates are outside the tables" in capsys.readouterr().err
+    assert not (tmp_path / "preamp.toml").exists()
+
+
+def test_run_with_a_missed_budget_fails(quick_divider, tmp_path, capsys, monkeypatch):
+    # ss_hot is sized to 2.67 uVrms, so a limit of 2.6 is missed there
+    module = quick_divider
+    monkeypatch.setattr(module, "NOISE_LIMIT_UV", 2.6)
+    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "preamp.toml")]) == 1
+    captured = capsys.readouterr()
+    assert "budget missed: ss_hot: noise 2.67" in captured.out
+    assert "budgets missed" in captured.err
+    assert not (tmp_path / "preamp.toml").exists()
+
+
+def test_run_without_tables_fails(tmp_path, capsys):
+    module = sizing()
+    assert module.main(["--tables", str(tmp_path), "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert "sg13_hv_nmos_tt.npz: table is missing" in capsys.readouterr().err
+    assert not (tmp_path / "preamp.toml").exists()
+
+
+def test_run_with_a_garbled_table_fails(tmp_path, capsys):
+    module = sizing()
+    tables = tmp_path / "lut"
+    tables.mkdir()
+    for path in Path("build/lut").glob("*.npz"):
+        (tables / path.name).symlink_to(path.resolve())
+    (tables / "sg13_hv_pmos_ss_hot.npz").unlink()
+    shutil.copy("tests/cases/sizing_garbled_table.npz", tables / "sg13_hv_pmos_ss_hot.npz")
+    assert module.main(["--tables", str(tables), "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert "sg13_hv_pmos_ss_hot.npz: cannot be read as a table" in capsys.readouterr().err
+    assert not (tmp_path / "preamp.toml").exists()

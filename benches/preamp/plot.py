@@ -1,7 +1,10 @@
 """Bode and noise plots of the preamplifier from a signoff run's bench output."""
 
 import argparse
+import io
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,21 +14,62 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = "benches/preamp/plot.py"
 
 
-def columns(path, count):
+class PlotError(Exception):
+    pass
+
+
+def columns(path, count, positive=()):
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no bench output; run signoff run signoff/preamp.toml first")
+        raise PlotError(f"{path}: no bench output; run make signoff first")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if len(words) != count:
-            raise ValueError(f"{path}:{number}: expected {count} columns, got {len(words)}")
-        rows.append([float(word) for word in words])
+            raise PlotError(f"{path}:{number}: expected {count} columns, got {len(words)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PlotError(f"{path}:{number}: not a finite number in {line.strip()!r}")
+        for index in positive:
+            if row[index] <= 0:
+                raise PlotError(f"{path}:{number}: column {index + 1} must be positive on a log axis")
+        rows.append(row)
     if not rows:
-        raise ValueError(f"{path}: empty")
+        raise PlotError(f"{path}: empty")
     return list(zip(*rows))
+
+
+def git(*arguments):
+    command = ["git", *arguments]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise PlotError(f"git cannot run ({error}); a figure must name its commit") from None
+    if result.returncode != 0:
+        message = result.stderr.strip() or f"exit status {result.returncode}"
+        raise PlotError(f"{' '.join(command)} failed in {ROOT}: {message}")
+    return result.stdout
+
+
+def commit():
+    name = git("rev-parse", "--short", "HEAD").strip()
+    if not name:
+        raise PlotError(f"git rev-parse --short HEAD printed no commit in {ROOT}")
+    if git("status", "--porcelain", "--untracked-files=no").strip():
+        name += "-dirty"
+    return name
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def unwrapped(angles):
@@ -36,12 +80,22 @@ def unwrapped(angles):
     return result
 
 
-def bode(run, out):
-    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+def bode_curves(run):
+    curves = {}
     for corner in CORNERS:
-        frequency, real, imaginary = columns(Path(run) / "ac" / corner / "bode.txt", 3)
-        gain = [20 * math.log10(math.hypot(re, im)) for re, im in zip(real, imaginary)]
+        frequency, real, imaginary = columns(Path(run) / "ac" / corner / "bode.txt", 3, positive=(0,))
+        magnitudes = [math.hypot(re, im) for re, im in zip(real, imaginary)]
+        if min(magnitudes) <= 0:
+            raise PlotError(f"{Path(run) / 'ac' / corner / 'bode.txt'}: zero gain cannot be drawn in dB")
+        gain = [20 * math.log10(value) for value in magnitudes]
         angle = unwrapped([math.degrees(math.atan2(im, re)) for re, im in zip(real, imaginary)])
+        curves[corner] = frequency, gain, angle
+    return curves
+
+
+def bode(curves):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    for corner, (frequency, gain, angle) in curves.items():
         magnitude.semilogx(frequency, gain, label=corner)
         phase.semilogx(frequency, angle, label=corner)
     magnitude.set_ylabel("gain (dB)")
@@ -51,20 +105,43 @@ def bode(run, out):
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    return figure
 
 
-def noise(run, out):
+def noise_curves(run):
+    return {corner: columns(Path(run) / "noise" / corner / "noise.txt", 2, positive=(0, 1)) for corner in CORNERS}
+
+
+def noise(curves):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    for corner in CORNERS:
-        frequency, density = columns(Path(run) / "noise" / corner / "noise.txt", 2)
+    for corner, (frequency, density) in curves.items():
         axes.loglog(frequency, [value * 1e9 for value in density], label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    return figure
+
+
+def target():
+    # make exports MAKELEVEL to its recipes, and only the plots target runs this script
+    return "make plots" if "MAKELEVEL" in os.environ else "run outside make"
+
+
+def rendered(figure, title, run, name):
+    source = f"{shown(run)}, the bench output of make signoff"
+    metadata = {
+        "Title": title,
+        "Software": f"{SCRIPT} ({target()}), Matplotlib {matplotlib.__version__}",
+        "Source": source,
+        "Description": f"{title}, drawn by {SCRIPT} ({target()}) from {source}, at commit {name}",
+        "Commit": name,
+    }
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, metadata=metadata)
+    plt.close(figure)
+    return buffer.getvalue()
 
 
 def main(argv=None):
@@ -72,10 +149,26 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/preamp/spec")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+
+    # every input and the commit are read before the first file is written, so a failed run
+    # leaves the old figures in place
     try:
-        bode(arguments.run, Path(arguments.out) / "preamp_bode.png")
-        noise(arguments.run, Path(arguments.out) / "preamp_noise.png")
-    except (OSError, ValueError) as error:
+        gains = bode_curves(arguments.run)
+        densities = noise_curves(arguments.run)
+        name = commit()
+        if not out.is_dir():
+            raise PlotError(f"{out}: no such folder")
+        images = {
+            out / "preamp_bode.png": rendered(bode(gains), "Preamplifier closed-loop gain and phase",
+                                              arguments.run, name),
+            out / "preamp_noise.png": rendered(noise(densities), "Preamplifier input-referred noise",
+                                               arguments.run, name),
+        }
+        for path, image in images.items():
+            path.write_bytes(image)
+            print(f"{path}: written by {SCRIPT} ({target()}) from {shown(arguments.run)} at commit {name}")
+    except (OSError, PlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,8 +20,13 @@ meas tran before avg v(out) from=5u to=10u
 meas tran after avg v(out) from=35u to=40u
 let error = abs(v(out) - after) / abs(after - before)
 meas tran settled when error=1e-3 cross=last
-meas tran highest max v(out) from=30u to=40u
-meas tran lowest min v(out) from=30u to=40u
+
+* meas keeps 7 significant digits, a microvolt at the output level, so the ripple is
+* taken from out less its settled level
+let deviation = v(out) - after
+meas tran highest max deviation from=30u to=40u
+meas tran lowest min deviation from=30u to=40u
+
 let settle = (settled - 10.01u) * 1e6
 let ringing = (highest - lowest) * 1e6
 let gain = (after - before) / 1m

@@ -97,9 +97,9 @@ def check_fingers(fingers, rows=INPUT_ROWS):
 
 
 def check_mirror(gm_id, area_um2):
-    if gm_id > MIRROR_GM_ID + 1e-6:
+    if not gm_id <= MIRROR_GM_ID + 1e-6:
         raise SizingError(f"mirror at a gm/ID of {gm_id:.2f}, above {MIRROR_GM_ID}")
-    if area_um2 < MIRROR_AREA_UM2 - 1e-6:
+    if not area_um2 >= MIRROR_AREA_UM2 - 1e-6:
         raise SizingError(f"mirror gate of {area_um2:.0f} um2, below {MIRROR_AREA_UM2:.0f}")
 
 
@@ -142,6 +142,7 @@ class Design:
     unit_length: float = 0.0
     unit_sigma: float = 0.0
     ratio_sigma: float = 0.0
+    dropped: dict = field(default_factory=dict)
 
     @property
     def miller_f(self):
@@ -191,20 +192,25 @@ def input_device(width, length):
 
 def size_inputs(luts, design):
     """Least input gate area that keeps the noise within the design figure at ss_hot."""
+    candidates = [(width, length) for length in INPUT_LENGTHS for width in INPUT_WIDTHS]
     best = None
-    for length in INPUT_LENGTHS:
-        for width in INPUT_WIDTHS:
-            design.devices["input"] = input_device(width, length)
-            try:
-                total = noise_split(luts, design, BUDGET_CONDITION)["total"]
-            except gmid.TableError:
-                continue
-            if total * 1e6 <= NOISE_DESIGN_UV and (best is None or width * length < best[0] * best[1]):
-                best = (width, length)
+    dropped = []
+    for width, length in candidates:
+        design.devices["input"] = input_device(width, length)
+        try:
+            total = noise_split(luts, design, BUDGET_CONDITION)["total"]
+        except gmid.TableError as error:
+            dropped.append((width, length, str(error)))
+            continue
+        if total * 1e6 <= NOISE_DESIGN_UV and (best is None or width * length < best[0] * best[1]):
+            best = (width, length)
+    design.dropped["size_inputs"] = (dropped, len(candidates))
+    if candidates and len(dropped) == len(candidates):
+        raise SizingError(f"size_inputs: all {len(candidates)} candidates are outside the tables ({dropped[0][2]})")
     if best is None:
         raise SizingError(f"no input size keeps the noise within {NOISE_DESIGN_UV} uVrms at {BUDGET_CONDITION}")
-    check_fingers(MAX_INPUT_FINGERS)
     design.devices["input"] = input_device(*best)
+    check_fingers(design.devices["input"].fingers)
 
 
 def size_mirror(luts, design):
@@ -212,14 +218,14 @@ def size_mirror(luts, design):
     current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
     table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
     chosen = None
-    for length in MIRROR_LENGTHS:
+    for length in sorted(MIRROR_LENGTHS):
         # narrower means deeper in strong inversion, so round the width down
         width = math.floor(table.width_for(current, length, MIRROR_GM_ID) * 10) / 10
         if width * length >= MIRROR_AREA_UM2:
             chosen = (width, length, table.at_density(length, current / width)["gm_id"])
             break
     if chosen is None:
-        raise SizingError(f"no mirror length of {MIRROR_LENGTHS[-1]} um or less gives {MIRROR_AREA_UM2:.0f} um2 "
+        raise SizingError(f"no mirror length of {max(MIRROR_LENGTHS):g} um or less gives {MIRROR_AREA_UM2:.0f} um2 "
                           f"at a gm/ID of {MIRROR_GM_ID}")
     width, length, gm_id = chosen
     check_mirror(gm_id, width * length)
@@ -234,10 +240,11 @@ def size_sources(luts, design):
     """PMOS unit of the bias tree, long enough that two tails match."""
     table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
     chosen = None
-    for length in SOURCE_LENGTHS:
-        width = table.width_for(IBIAS_A, length, SOURCE_GM_ID)
+    for length in sorted(SOURCE_LENGTHS):
+        # judge the width that is written, as rounding it down can take the tails past the limit
+        width = round(table.width_for(IBIAS_A, length, SOURCE_GM_ID), 2)
         if pair_mismatch(width * length * RATIOS["tail_p"], SOURCE_GM_ID) <= PAIR_MISMATCH_3SIGMA:
-            chosen = (round(width, 2), length)
+            chosen = (width, length)
             break
     if chosen is None:
         raise SizingError(f"no unit length gives tails matched within {PAIR_MISMATCH_3SIGMA:.1%} at three sigma")
@@ -260,6 +267,10 @@ def size_sources(luts, design):
     # a weak diode whose gate puts the tails' drains at their saturation voltage plus margin
     wanted = table.at(SHORT_LENGTH, CASCODE_GM_ID)["vgs_v"] + 2 / SOURCE_GM_ID + TAIL_HEADROOM_V
     low, high = table.gm_id_range(SHORT_LENGTH)
+    reach = table.at(SHORT_LENGTH, high)["vgs_v"], table.at(SHORT_LENGTH, low)["vgs_v"]
+    if not reach[0] <= wanted <= reach[1]:
+        raise SizingError(f"cascode bias diode cannot reach a VGS of {wanted:.3f} V, "
+                          f"its table spans {reach[0]:.3f} to {reach[1]:.3f} V at L = {SHORT_LENGTH:g} um")
     for _ in range(60):
         middle = 0.5 * (low + high)
         if table.at(SHORT_LENGTH, middle)["vgs_v"] > wanted:
@@ -393,10 +404,25 @@ def sizes_text(design):
     return "\n".join(lines) + "\n"
 
 
-def report(luts, design, out=sys.stdout):
+def dropped_lines(design):
+    lines = []
+    for step, (dropped, total) in design.dropped.items():
+        text = f"{step}: {len(dropped)} of {total} candidates dropped"
+        if dropped:
+            sizes = ", ".join(f"{width:g} x {length:g}" for width, length, _ in dropped)
+            text += f", outside the tables ({sizes} um; {dropped[0][2]})"
+        lines.append(text)
+    return lines
+
+
+def report(luts, design, out=None):
+    out = out or sys.stdout
+
     def line(text=""):
         print(text, file=out)
 
+    for text in dropped_lines(design):
+        line(text)
     line(f"{'device':16} {'kind':13} {'W um':>9} {'L um':>7} {'units':>5} {'I uA':>7} {'gate um2':>9}")
     for name, device in design.devices.items():
         line(f"{name:16} {device.kind:13} {device.width:9.2f} {device.length:7.2f} {device.units:5d} "
@@ -427,17 +453,25 @@ def report(luts, design, out=sys.stdout):
 
 
 def low_margins(luts, design):
-    """Budgets that the sizing misses at some condition."""
+    """Budgets that the sizing misses at some condition; a figure that is not a number misses."""
     misses = []
     for condition in CONDITIONS:
         figures = budgets(luts, design, condition)
-        if figures["noise"]["total"] * 1e6 > NOISE_LIMIT_UV:
-            misses.append(f"{condition}: noise {figures['noise']['total'] * 1e6:.2f} uVrms")
-        if figures["gain_error"]["total"] > GAIN_BAND:
-            misses.append(f"{condition}: gain error {figures['gain_error']['total']:.2%}")
+        noise = figures["noise"]["total"] * 1e6
+        if not noise <= NOISE_LIMIT_UV:
+            misses.append(f"{condition}: noise {noise:.3f} uVrms, above {NOISE_LIMIT_UV}")
+        error = figures["gain_error"]["total"]
+        if not error <= GAIN_BAND:
+            misses.append(f"{condition}: gain error {error:.3%}, above {GAIN_BAND:.0%}")
         for name, value in figures["saturation"].items():
-            if value < SATURATION_MARGIN_V:
-                misses.append(f"{condition}: {name} {value:.2f} V from saturation")
+            if not value >= SATURATION_MARGIN_V:
+                misses.append(f"{condition}: {name} {value:.3f} V from saturation, below {SATURATION_MARGIN_V}")
+        supply = figures["supply_a"] * 1e6
+        if not supply <= SUPPLY_LIMIT_UA:
+            misses.append(f"{condition}: supply {supply:.3f} uA, above {SUPPLY_LIMIT_UA}")
+    area = area_estimate(design)
+    if not area <= AREA_LIMIT_UM2:
+        misses.append(f"area estimate {area:.0f} um2, above {AREA_LIMIT_UM2:.0f}")
     return misses
 
 
@@ -456,6 +490,9 @@ def main(argv=None):
         return 1
     for miss in misses:
         print(f"budget missed: {miss}")
+    if misses:
+        print(f"error: {len(misses)} budgets missed, {arguments.out} is not written", file=sys.stderr)
+        return 1
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(sizes_text(design))

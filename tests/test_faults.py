@@ -1,0 +1,61 @@
+import importlib.util
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from rotip import tech
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+
+def patched_layout(tmp_path, patch=None):
+    """cells/input_pairs/layout.py, with patch applied in a copy."""
+    copy = tmp_path / "copy"
+    (copy / "cells" / "input_pairs").mkdir(parents=True)
+    (copy / "cells" / "input_pairs" / "layout.py").write_text((ROOT / "cells/input_pairs/layout.py").read_text())
+    if patch:
+        result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+        assert result.returncode == 0, result.stdout + result.stderr
+    loader = importlib.util.spec_from_file_location(f"patched_{patch}", copy / "cells/input_pairs/layout.py")
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module
+
+
+def column(layout, cell, name, box):
+    return db.Region(cell.begin_shapes_rec(tech.layer(layout, name))) & db.Region(box)
+
+
+def test_every_fault_starts_by_saying_so():
+    for path in sorted(FAULTS.glob("*.patch")):
+        assert path.read_text().startswith("Deliberate test bug"), path
+
+
+def test_input_finger_takes_what_its_comment_says(tmp_path):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    layout, _, _ = patched_layout(tmp_path / "good").build()
+    broken_layout, _, _ = patched_layout(tmp_path / "broken", "input_finger.patch").build()
+
+    # the first INP finger of pair P's bottom row, in the pair's own units
+    pair = layout.cell("pair_p")
+    gates = db.Region(pair.begin_shapes_rec(tech.layer(layout, "GatPoly"))) \
+        & db.Region(pair.begin_shapes_rec(tech.layer(layout, "Activ")))
+    bottom = min(polygon.bbox().bottom for polygon in gates.each())
+    row = sorted((polygon.bbox() for polygon in gates.each() if polygon.bbox().bottom == bottom),
+                 key=lambda box: box.left)
+    finger = row[1]
+    strip = db.Box(finger.left, finger.bottom - 600, finger.right, finger.top + 600)
+
+    broken = broken_layout.cell("pair_p")
+    assert column(layout, pair, "GatPoly", strip).area() == 1000 * 25740
+    assert column(broken_layout, broken, "GatPoly", strip).is_empty()
+    assert column(layout, pair, "Cont", strip).count() == 6
+    assert column(broken_layout, broken, "Cont", strip).is_empty()
+    assert column(broken_layout, broken, "Activ", finger).is_empty()
+    assert column(broken_layout, broken, "Metal1", strip).area() == column(layout, pair, "Metal1", strip).area()

@@ -39,7 +39,7 @@ The project needs these tools on PATH, with the ihp-sg13g2 kit under PDK_ROOT:
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, with its reason.
 
-The Python packages are those of requirements.txt, from PyPI: klayout, numpy, spicelib (which runs ngspice for the device tables) and pytest. Every package that the project uses is served there, so none is replaced.
+The Python packages are those of requirements.txt, from PyPI: klayout, numpy, spicelib (which runs ngspice for the device tables), matplotlib (the datasheet plots) and pytest. Every package that the project uses is served there, so none is replaced.
 
 ## Layout
 
