@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan and the locked specification were reviewed before any design work, which gave the findings DR1 to DR11. A second review added the cases SR1 and SR2, which were run on the preamplifier's schematic. Each entry below gives the failing case, the fix that went into the plan, the lock or the configuration, and the test or run of this project that covers it. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
+The plan and the locked specification were reviewed before any design work, which gave the findings DR1 to DR11. A second review added the cases SR1 and SR2, which were run on the preamplifier's schematic. Each entry below gives the failing case and the fix as the review gave them, and the test or run of this project that covers it. The figures of the last column come from the runs named there, at commit 285305d. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
 
 Findings of the first review
 ----------------------------
@@ -27,19 +27,19 @@ Findings of the first review
      - high
      - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
      - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
-     - cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes) and budgets the mirror's noise at every corner. At ss_hot it gives 1.08 uVrms for the mirror, which is over the plan's budget of 0.9 uVrms. The total at ss_hot, 2.67 uVrms with 2.37 uVrms from the input devices and 0.61 uVrms from the divider, is over the plan's estimate of about 2.4 uVrms there, and within the sizing's design target of 2.7 uVrms. tests/test_sizing.py holds the limits, with cases just past them. The noise row holds on the schematic at every corner, 2.69 uVrms at ss_hot against 3 (``make``, commit COMMIT). On the layout it waits for the preamplifier layout.
+     - cells/preamp/sizing.py picks the shortest mirror length that gives 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide in the accepted sizes, which ``make sizes`` rebuilds) and budgets the mirror's noise at every corner. At ss_hot it gives 1.08 uVrms for the mirror, which is over the plan's budget of 0.9 uVrms. The total at ss_hot, 2.67 uVrms with 2.37 uVrms from the input devices and 0.61 uVrms from the divider, is over the plan's estimate of about 2.4 uVrms there, and within the sizing's design target of 2.7 uVrms. tests/test_sizing.py holds the limits, with cases just past them. The noise row holds on the schematic at every corner, 2.69 uVrms at ss_hot against 3 (``make``, commit 285305d). On the layout it waits for the preamplifier layout.
    * - DR3
      - A one-unit R2 breaks the gain rows under mismatch
      - high
      - R2 as one 0.5 um rppd unit has a 1.4 % mismatch sigma, so a gain sample falls outside 38.8 to 41.2 V/V with a probability near 70 %.
      - The unit is sized for a ratio sigma of 0.15 % or less, and R2 is four units in two strings of two.
-     - Partly. rotip/rppd.py sizes the unit from the kit's mismatch model by Monte Carlo (2.25 um by 17.13 um, ratio sigma 0.139 %), and tests/test_rppd.py compares the ratio sigma with a 40-sample Monte Carlo of the divider. The resistor primitive and the gain rows are not built yet.
+     - Partly. rotip/rppd.py sizes the unit from the kit's mismatch model by Monte Carlo (2.25 um by 17.13 um, ratio sigma 0.139 % in ``make sizes``), and tests/test_rppd.py compares the ratio sigma with a 40-sample Monte Carlo of the divider. The resistor primitive and the gain rows are not built yet.
    * - DR4
      - The sign-off runs do not fit the CI time budget
      - high
      - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
      - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
-     - The ac, noise, op and step decks make 220 runs a signoff run, five corners and 40 samples each, with op twice at each sample for its two supplies. One run on the schematic takes 1.07 s (ac), 0.98 s (noise), 0.50 s (op) and 0.99 s (step) on one core, in doc/preamp.rst, and the whole run 39 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
+     - The ac, noise, op and step decks make 220 runs a signoff run, five corners and 40 samples each, with op twice at each sample for its two supplies. One run on the schematic takes 0.92 s (ac), 0.80 s (noise), 0.47 s (op) and 0.97 s (step) on one core, timed with ``signoff sim`` as doc/preamp.rst gives, and the whole .ci/run 90 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
    * - DR5
      - The rebuilt check of sizes.toml compares the file with itself
      - medium
@@ -57,7 +57,7 @@ Findings of the first review
      - medium
      - A 1000 um device in 100 fingers loses 1 % with one finger deleted, within the LVS tolerance.
      - An input device has at most 40 fingers, 2.5 % each.
-     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The input_finger fault of the preamp configuration deletes the end finger of INP, and lvs refuses 975 um against 1000 um.
+     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The input_finger fault of the preamp configuration deletes the end finger of INP, and lvs refuses 975 um against 1000 um in the faults check of the signoff run. tests/test_faults.py holds the patch to what its comment says it deletes.
    * - DR8
      - The xschem netlist has no .subckt line for the cell
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - low
      - With 30 uA outside the input pairs, NEF is 6.55 at best and 6.9 to 7.7 with a realistic mirror.
      - None to the row, which is stretch. The sizing code explores more input area and less overhead current.
-     - The sizing prints the NEF at every corner from its noise budget, 7.32 to 8.33 over the five corners of the configuration, and the noise bench measures 7.38 to 8.34 on the schematic (``make``, commit COMMIT). The stretch row stays missed and stands as stretch:preamp:noise_efficiency in signoff/pending.
+     - The sizing prints the NEF at every corner from its noise budget, 7.32 to 8.33 over the five corners of the configuration, and the noise bench measures 7.38 to 8.34 on the schematic (``make``, commit 285305d). The stretch row stays missed and stands as stretch:preamp:noise_efficiency in signoff/pending.
    * - DR10
      - The resistor formula misses the model's second width offset
      - low
