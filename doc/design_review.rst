@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - A row with 40 samples and no corner list runs 40 times at tt and never at ss_hot or ff_cold, so noise and droop at ss_hot and peaking at ff_cold go unseen.
      - Every circuit row stands twice in the lock, at the three corners and with the suffix _mc in 40 samples at tt.
-     - The lock itself, compared with ../shared/lock by the lock check of every signoff run where that folder exists, as it does in CI. In a bare clone without it the lock check is N/A and compares nothing. Also the preamp configuration's report, which holds every circuit row on the schematic at tt, ss_hot and ff_cold, at the two crossings that the configuration adds, and the _mc twins in 40 samples at tt.
+     - The lock itself, compared with the shared lock beside the project by the lock check of every signoff run where that lock exists, as it does in CI. In a bare clone without it the lock check is N/A and compares nothing. Also the preamp configuration's report, which holds every circuit row on the schematic at tt, ss_hot and ff_cold, at the two crossings that the configuration adds, and the _mc twins in 40 samples at tt.
    * - DR2
      - The mirror load's operating point breaks the noise budget
      - high
