@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := input_pairs
-SCHEMATICS := input_pairs preamp
+CELLS := input_pairs feedback compensation
+SCHEMATICS := input_pairs feedback compensation preamp
 CONFIGS := preamp
 SIZES := cells/preamp/sizes.toml
 
@@ -68,7 +68,8 @@ build/netlist/%.spice: cells/%/$$*.sch $(wildcard cells/*/*.sch cells/*/*.sym) x
 		--tcl 'set undo_type memory' -o build/netlist $<
 	test -s $@
 
-test: $(VENV)/ready build/lut/ready
+# some tests read the built cells and their extraction
+test: $(VENV)/ready build/lut/ready gds netlists
 	$(PY) -m pytest -q tests
 
 signoff: gds netlists sizes

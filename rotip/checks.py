@@ -18,6 +18,9 @@ LABELS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.te
 # a gap up to twice this wide is bridged to count the gaps of an open ring one by one
 BRIDGE_UM = 0.5
 
+# the drawing grid of rppd lengths, as the solve rounds them
+RPPD_GRID_UM = 0.005
+
 
 class CheckError(RuntimeError):
     pass
@@ -61,7 +64,7 @@ class Extraction:
         self.ptap_shapes = (activ & psd) - self.well
         self.ntap_shapes = (activ & self.well) - psd
         diffusion = activ - self.ptap_shapes - self.ntap_shapes
-        resistors = flat(layout, cell, "GatPoly") & flat(layout, cell, "PolyRes")
+        resistors = flat(layout, cell, "PolyRes")
         plates = flat(layout, cell, "MIM")
         self.devices = (diffusion + self.gates + resistors + plates).merged()
         self.pmos_gates = self.gates & psd
@@ -300,10 +303,19 @@ class CellFigures:
     centroid_offset_nm: float
     gate_area_ratio: float
     notes: list
+    resistor_units: int = 0
+    resistor_body_errors: int = 0
+
+
+@dataclass
+class Geometry:
+    substrate: str
+    pairs: list
+    resistor: tuple = None
 
 
 def describe(path):
-    """The cell's geometry file: substrate net and matched pairs."""
+    """The cell's geometry file: substrate net, matched pairs and the sizes of its rppd unit."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such geometry file")
@@ -311,7 +323,7 @@ def describe(path):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: cannot be read ({error})") from None
-    unknown = sorted(set(table) - {"substrate", "pairs"})
+    unknown = sorted(set(table) - {"substrate", "pairs", "resistor"})
     if unknown:
         raise CheckError(f"{path}: unknown key {', '.join(unknown)}")
     substrate = table.get("substrate")
@@ -324,7 +336,52 @@ def describe(path):
             isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
             for pair in pairs):
         raise CheckError(f"{path}: key pairs must be a list of two net names each")
-    return substrate, pairs
+    resistor = table.get("resistor")
+    if resistor is not None:
+        if not (isinstance(resistor, dict) and set(resistor) == {"sizes", "table"}
+                and all(isinstance(value, str) and value for value in resistor.values())):
+            raise CheckError(f"{path}: key resistor must hold exactly sizes (a file) and table (its section)")
+        resistor = (resistor["sizes"], resistor["table"])
+    return Geometry(substrate, pairs, resistor)
+
+
+def solved_unit(sizes_path, table):
+    """(width, length) in um of the rppd unit that the sizes file asks for, its length solved anew."""
+    from rotip import resistor, sizes
+
+    try:
+        values = sizes.load(sizes_path)
+        ohm = sizes.number(values, sizes_path, f"{table}.unit_ohm")
+        width = sizes.number(values, sizes_path, f"{table}.unit_width_um")
+        return width, resistor.unit_length(ohm, width)
+    except (sizes.SizesError, resistor.ResistorError) as error:
+        raise CheckError(str(error)) from None
+
+
+def resistor_bodies(layout, cell):
+    """Width and length in um of every rppd body (PolyRes), the length running between its heads."""
+    dbu = layout.dbu
+    bodies = flat(layout, cell, "PolyRes").merged()
+    heads = flat(layout, cell, "GatPoly") - bodies
+    found = []
+    for body in bodies.each():
+        box = body.bbox()
+        if not body.is_box():
+            raise CheckError(f"{cell.name}: rppd body at ({box.left * dbu:.2f}, {box.bottom * dbu:.2f}) "
+                             f"is not a rectangle")
+        ends = heads.interacting(db.Region(box.enlarged(1, 1)))
+        if ends.count() != 2:
+            raise CheckError(f"{cell.name}: rppd body at ({box.left * dbu:.2f}, {box.bottom * dbu:.2f}) "
+                             f"has {ends.count()} poly heads, not 2")
+        across = all(head.bbox().bottom >= box.top or head.bbox().top <= box.bottom for head in ends.each())
+        width, length = (box.width(), box.height()) if across else (box.height(), box.width())
+        found.append((width * dbu, length * dbu, box))
+    return found
+
+
+def body_errors(bodies, width, length, step):
+    """Bodies whose width or length is off the solved value by more than step."""
+    return [body for body in bodies if abs(body[0] - width) > step + 1e-9 or abs(body[1] - length) > step + 1e-9]
 
 
 PMOS = {"sg13_hv_pmos", "sg13_lv_pmos"}
@@ -351,8 +408,6 @@ def pmos_bulks(path, cell_name):
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell_name
         elif keyword == ".ends" and inside:
-            if not bulks:
-                raise CheckError(f"{path}: subcircuit {cell_name} has no PMOS device")
             return bulks
         elif inside and keyword[0] in "xm":
             names = [word for word in words[1:] if "=" not in word]
@@ -379,15 +434,24 @@ def bulk_mismatches(schematic, extracted):
     return notes
 
 
-def measure(gds, cell_name, substrate, pairs, bulks, extracted=None):
+def measure(gds, cell_name, substrate, pairs, bulks, extracted=None, unit=None):
     layout, cell = read(gds, cell_name)
     extraction = Extraction(layout, cell)
+    bodies = resistor_bodies(layout, cell)
+    if bodies and unit is None:
+        raise CheckError(f"{gds} {cell_name}: draws {len(bodies)} rppd bodies, but its geometry file names no "
+                         f"resistor unit to hold them to")
+    wrong = body_errors(bodies, *unit, RPPD_GRID_UM) if unit else []
     rings = ring_defects(extraction, substrate, bulks)
     if extracted is not None:
         for note in bulk_mismatches(bulks, extracted):
             rings.add(1, note)
+    for width, length, box in wrong:
+        rings.notes.append(f"rppd body at ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) is "
+                           f"{width:.3f} x {length:.3f} um, not the solved {unit[0]:.3f} x {unit[1]:.3f} um")
+    counts = (len(bodies), len(wrong))
     if not pairs:
-        return CellFigures(rings.defects, None, None, rings.notes)
+        return CellFigures(rings.defects, None, None, rings.notes, *counts)
     gates = gates_by_net(layout, cell, extraction)
     where = f"{gds} {cell_name}"
     offset = max(centroid_offset(gates, pair, where) for pair in pairs) * layout.dbu * 1000
@@ -395,19 +459,18 @@ def measure(gds, cell_name, substrate, pairs, bulks, extracted=None):
     area = sum(polygon.area() for name, polygon in gates if name in paired)
     box = cell.bbox()
     ratio = area / (box.width() * box.height())
-    return CellFigures(rings.defects, offset, ratio, rings.notes)
+    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts)
 
 
 def combine(figures):
-    """Defects add up; the worst centroid and the least gate area ratio of the paired cells stand."""
+    """Defects add up; the worst centroid and the least gate area ratio of the paired cells stand, or None."""
     if not figures:
         raise CheckError("no cell was measured")
     paired = [item for item in figures if item.centroid_offset_nm is not None]
+    defects = sum(item.ring_defects for item in figures)
     if not paired:
-        raise CheckError("no measured cell has a matched pair, so no centroid or gate area figure")
-    return (sum(item.ring_defects for item in figures),
-            max(item.centroid_offset_nm for item in paired),
-            min(item.gate_area_ratio for item in paired))
+        return defects, None, None
+    return (defects, max(item.centroid_offset_nm for item in paired), min(item.gate_area_ratio for item in paired))
 
 
 def main(argv=None):
@@ -424,18 +487,24 @@ def main(argv=None):
     figures = []
     try:
         for name in arguments.cells:
-            substrate, pairs = describe(arguments.geometry.format(cell=name))
+            geometry = describe(arguments.geometry.format(cell=name))
             bulks = pmos_bulks(arguments.netlist.format(cell=name), name)
             extracted = None
-            if arguments.extracted:
+            if not bulks:
+                print(f"{name}: no PMOS device, so no well and no extracted bulk to compare", file=sys.stderr)
+            elif arguments.extracted:
                 extracted = pmos_bulks(arguments.extracted.format(cell=name), name)
             else:
                 print(f"{name}: no extracted netlist given, so its bulks are not compared with the schematic's",
                       file=sys.stderr)
-            found = measure(arguments.gds.format(cell=name), name, substrate, pairs, bulks, extracted)
+            unit = solved_unit(*geometry.resistor) if geometry.resistor else None
+            found = measure(arguments.gds.format(cell=name), name, geometry.substrate, geometry.pairs, bulks,
+                            extracted, unit)
             for note in found.notes:
                 print(f"{name}: {note}", file=sys.stderr)
             summary = f"{name}: {found.ring_defects} ring defects"
+            if found.resistor_units:
+                summary += f", {found.resistor_body_errors} of {found.resistor_units} rppd bodies off their size"
             if found.centroid_offset_nm is not None:
                 summary += (f", centroid offset {found.centroid_offset_nm:.1f} nm, "
                             f"gate area ratio {found.gate_area_ratio:.4f}")
@@ -446,8 +515,13 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"ring_defects = {defects}")
-    print(f"centroid_offset_nm = {offset:.1f}")
-    print(f"gate_area_ratio = {ratio:.4f}")
+    if offset is None:
+        print("no measured cell has a matched pair, so no centroid or gate area figure is printed", file=sys.stderr)
+    else:
+        print(f"centroid_offset_nm = {offset:.1f}")
+        print(f"gate_area_ratio = {ratio:.4f}")
+    print(f"resistor_units = {sum(item.resistor_units for item in figures)}")
+    print(f"resistor_body_errors = {sum(item.resistor_body_errors for item in figures)}")
     return 0
 
 

@@ -26,10 +26,18 @@ MOS_OPTIONS = {
     "doports": 0,
 }
 
+# no guard ring, as the cell draws its own; 'bar 0' keeps rule CntB.h1, and 'guard 1' would
+# turn a cap_cmim into a cap_rfcmim
+RPPD_OPTIONS = {"m": 1, "nx": 1, "guard": 0, "bar": 0, "doports": 0}
+CMIM_OPTIONS = {"guard": 0, "doports": 0}
+
 GENERATORS = {
     "sg13_hv_pmos": ("magic", "sg13g2::sg13_hv_pmos", MOS_OPTIONS),
     "sg13_hv_nmos": ("magic", "sg13g2::sg13_hv_nmos", MOS_OPTIONS),
+    "rppd": ("magic", "sg13g2::rppd", RPPD_OPTIONS),
+    "cap_cmim": ("magic", "sg13g2::cap_cmim", CMIM_OPTIONS),
 }
+MOS = {"sg13_hv_pmos", "sg13_hv_nmos"}
 
 
 class DeviceError(RuntimeError):
@@ -48,6 +56,8 @@ class DeviceSpec:
             raise DeviceError(f"no generator for device '{self.device}'")
         if self.nf < 1 or self.w <= 0 or self.l <= 0:
             raise DeviceError(f"{self.device}: w, l and nf must be positive, got {self.w}, {self.l}, {self.nf}")
+        if self.device not in MOS and self.nf != 1:
+            raise DeviceError(f"{self.device} has no fingers, got nf = {self.nf}")
 
     @property
     def generator(self):
@@ -55,7 +65,9 @@ class DeviceSpec:
 
     def parameters(self):
         _, _, options = self.generator
-        return {"w": round(self.w, 3), "l": round(self.l, 3), "nf": self.nf, **options}
+        if self.device in MOS:
+            return {"w": round(self.w, 3), "l": round(self.l, 3), "nf": self.nf, **options}
+        return {"w": round(self.w, 3), "l": round(self.l, 3), **options}
 
     def key(self, kit=tech.KIT):
         text = json.dumps([kit, self.device, self.generator[1], self.parameters()], sort_keys=True)
@@ -134,6 +146,12 @@ def finish(spec, cache, log):
         texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
         for shape in texts:
             top.shapes(index).erase(shape)
+    if spec.device == "rppd":
+        # Magic writes rppd without the EXTBlock that the kit's decks need over the body
+        body = db.Region(top.begin_shapes_rec(tech.layer(layout, "PolyRes")))
+        if body.is_empty():
+            raise DeviceError(f"{raw} draws no rppd body (PolyRes)")
+        top.shapes(tech.layer(layout, "EXTBlock")).insert(body.merged())
     layout.write(str(gds_path(spec, cache)))
     raw.unlink()
 

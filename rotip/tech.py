@@ -25,6 +25,21 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "HeatRes": (52, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "SalBlock": (28, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
     "ThickGateOx": (44, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
@@ -66,6 +81,11 @@ RULES = {
     "V2.c": 0.005,
     "V2.c1": 0.05,
     "LU.a": 20.0,           # p+ activ in nwell to its nwell tie, at most
+    "M5.f": 0.60,           # metal5 space where a line is over 10 um wide and runs over 10 um
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "MIM.b": 0.60,
+    "MIM.e": 0.60,          # topmetal1 space to mim
 }
 MAGICRC = Path("libs.tech/magic/ihp-sg13g2.magicrc")
 

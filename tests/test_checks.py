@@ -306,8 +306,7 @@ def test_combine_takes_sum_worst_and_least_in_both_orders():
 def test_combine_leaves_out_cells_without_pairs():
     unpaired = figures(4, None, None)
     assert checks.combine([unpaired, figures(1, 10.0, 0.5)]) == (5, 10.0, 0.5)
-    with pytest.raises(checks.CheckError, match="no measured cell has a matched pair"):
-        checks.combine([unpaired])
+    assert checks.combine([unpaired]) == (4, None, None)
 
 
 def test_missing_gds_fails(tmp_path):
@@ -360,8 +359,7 @@ def test_pmos_bulks_from_the_netlist(tmp_path):
     with pytest.raises(checks.CheckError, match="ends"):
         checks.pmos_bulks(path, "dut")
     path.write_text(".subckt dut A VSS\nX0 A A VSS VSS sg13_hv_nmos\n.ends\n")
-    with pytest.raises(checks.CheckError, match="no PMOS"):
-        checks.pmos_bulks(path, "dut")
+    assert checks.pmos_bulks(path, "dut") == {}
 
 
 def geometry_file(tmp_path, text='substrate = "VSS"\npairs = [["G0", "G1"]]\n'):
@@ -377,7 +375,11 @@ def test_geometry_without_pairs_fails(tmp_path):
         checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\nwells = ["SP"]\npairs = []\n'))
     with pytest.raises(checks.CheckError, match="two net names"):
         checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = [["A"]]\n'))
-    assert checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = []\n')) == ("VSS", [])
+    assert checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = []\n')) == checks.Geometry("VSS", [])
+    resistor = 'substrate = "VSS"\npairs = []\n[resistor]\nsizes = "s.toml"\ntable = "divider"\n'
+    assert checks.describe(geometry_file(tmp_path, resistor)).resistor == ("s.toml", "divider")
+    with pytest.raises(checks.CheckError, match="key resistor must hold"):
+        checks.describe(geometry_file(tmp_path, resistor.replace('table = "divider"', 'table = ""')))
 
 
 WELLS_NETLIST = ".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos\nX1 D G1 SF SF sg13_hv_pmos\n.ends\n"
@@ -394,7 +396,8 @@ def test_command_line(tmp_path, capsys):
     # G0 at 5 um and G1 at 25 um, centred on 15 um; two gates of 0.5 x 2 um in the
     # p+ ring of 31.6 by 10.6 um
     assert printed == ["ring_defects = 0", "centroid_offset_nm = 10000.0",
-                       f"gate_area_ratio = {2 * 0.5 * 2 / (31.6 * 10.6):.4f}"]
+                       f"gate_area_ratio = {2 * 0.5 * 2 / (31.6 * 10.6):.4f}", "resistor_units = 0",
+                       "resistor_body_errors = 0"]
 
     geometry.write_text('substrate = \n')
     assert checks.main(common + ["--netlist", str(netlist)]) == 1

@@ -59,3 +59,45 @@ def test_input_finger_takes_what_its_comment_says(tmp_path):
     assert column(broken_layout, broken, "Cont", strip).is_empty()
     assert column(broken_layout, broken, "Activ", finger).is_empty()
     assert column(broken_layout, broken, "Metal1", strip).area() == column(layout, pair, "Metal1", strip).area()
+
+
+def copy_of_project(tmp_path):
+    """The tracked files of the project in tmp_path, with the device cache shared."""
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    copy = tmp_path / "project"
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((ROOT / name).read_bytes())
+    (copy / "build").mkdir()
+    (copy / "build" / "devices").symlink_to(ROOT / "build" / "devices")
+    return copy
+
+
+def test_long_unit_is_refused(tmp_path, capsys):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    from rotip import checks
+
+    copy = copy_of_project(tmp_path)
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "long_unit.patch")], cwd=copy, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = {}
+    for tree, name in ((ROOT, "good"), (copy, "long")):
+        gds[name] = tmp_path / f"{name}.gds"
+        build = subprocess.run(["python3", "cells/feedback/layout.py", "--out", str(gds[name])], cwd=tree,
+                               env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL)
+        assert build.returncode == 0, build.stderr
+
+    netlist = tmp_path / "feedback.spice"
+    netlist.write_text(".subckt feedback OUT FB VREF VSS\n.ends\n")
+    figures = {}
+    for name, path in gds.items():
+        assert checks.main(["feedback", "--gds", str(path), "--netlist", str(netlist)]) == 0
+        printed = capsys.readouterr().out
+        figures[name] = dict(line.split(" = ") for line in printed.splitlines())
+    assert figures["good"]["resistor_body_errors"] == "0"
+    assert figures["long"]["resistor_body_errors"] == "1"
+    assert figures["long"]["resistor_units"] == figures["good"]["resistor_units"] == "45"

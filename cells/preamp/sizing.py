@@ -399,7 +399,8 @@ def sizes_text(design):
         device = design.devices[name]
         lines += ["", f"[{name}]", f"width_um = {device.width:.2f}", f"length_um = {device.length:.2f}"]
     lines += ["", "[miller]", f"units = {design.miller_units}", f"unit_um = {MIM_UNIT_UM:.1f}"]
-    lines += ["", "[divider]", f"unit_width_um = {design.unit_width:.3f}", f"unit_length_um = {design.unit_length:.3f}",
+    lines += ["", "[divider]", f"unit_ohm = {UNIT_OHM:.1f}", f"unit_width_um = {design.unit_width:.3f}",
+              f"unit_length_um = {design.unit_length:.3f}",
               f"r1_units = {R1_UNITS}", f"r2_units = {R2_UNITS}", f"nulling_units = {design.nulling_units}"]
     return "\n".join(lines) + "\n"
 

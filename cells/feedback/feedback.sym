@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+T {@symname} -60 -10 0 0 0.3 0.3 {}
+T {@name} 105 -100 0 0 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 40 -100 40 {}
+L 4 100 0 120 0 {}
+L 4 0 80 0 100 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=OUT dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=FB dir=out}
+B 5 -122.5 37.5 -117.5 42.5 {name=VREF dir=in}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {OUT} -95 -47.5 0 0 0.2 0.2 {}
+T {FB} 95 -7.5 0 1 0.2 0.2 {}
+T {VREF} -95 32.5 0 0 0.2 0.2 {}
+T {VSS} -15 55 0 0 0.2 0.2 {}

@@ -1,0 +1,314 @@
+"""rppd resistor arrays of one unit, strapped into series and parallel resistors."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from rotip import devices, rppd, tech, wiring
+from rotip.primitive import Port, Primitive
+from rotip.tech import RULES, um
+
+DUMMY = "dummy"
+
+# units abut and one SalBlock and one pSD span each row, since blocks apart must keep 0.42 um
+# (Sal.b) and implants 0.31 um (pSD.b)
+UNIT_SPACE = 0.0
+TRACK_WIDTH = 0.8
+TRACK_SPACE = 0.4
+DROP_WIDTH = 0.6
+PORT_WIDTH = 1.0
+CHANNEL_MARGIN = 0.4
+
+
+class ResistorError(ValueError):
+    pass
+
+
+def unit_length(target_ohm, width_um, corner="typ"):
+    """Body length of one unit of target_ohm, solved from the kit's model with its head term."""
+    if not target_ohm > 0:
+        raise ResistorError(f"target resistance must be above zero, got {target_ohm} ohm")
+    if not width_um >= rppd.MIN_WIDTH:
+        raise ResistorError(f"rppd width {width_um} um is below the kit's minimum of {rppd.MIN_WIDTH} um")
+    try:
+        return rppd.length_for(target_ohm, width_um, corner)
+    except rppd.RppdError as error:
+        raise ResistorError(str(error)) from None
+
+
+def checked_length(target_ohm, width_um, length_um, where):
+    """The solved unit length, which must equal length_um, the one a sizes file holds, within one grid step."""
+    solved = unit_length(target_ohm, width_um)
+    if abs(solved - length_um) > rppd.GRID * 1.001:
+        raise ResistorError(f"{where}: the unit length is {length_um} um, but {target_ohm} ohm at {width_um} um "
+                            f"solves to {solved} um; run make sizes and make accept-sizes")
+    return solved
+
+
+def tie_dummies(cell, array, ring, shift=None):
+    """Metal1 from every dummy head of array, placed at shift in cell, to the nearer side bar of ring."""
+    shift = shift or db.Vector()
+    sides = [port.box for port in ring.ports if port.box.height() > port.box.width()]
+    left, right = min(sides, key=lambda box: box.left), max(sides, key=lambda box: box.right)
+    middle = array.cell.bbox().moved(shift).center().x
+    for port in array.ports:
+        if port.layer == "Metal1":
+            head = port.box.moved(shift)
+            if head.center().x < middle:
+                wiring.rect(cell, "Metal1", db.Box(left.left, head.bottom, head.right, head.top))
+            else:
+                wiring.rect(cell, "Metal1", db.Box(head.left, head.bottom, right.right, head.top))
+
+
+def unit_spec(width_um, length_um):
+    return devices.DeviceSpec("rppd", round(width_um, 3), round(length_um, 3))
+
+
+@dataclass
+class Head:
+    unit: str
+    net: str
+    row: int
+    column: int
+    side: str
+    metal1: db.Box
+    metal2: db.Box
+
+
+@dataclass
+class ResistorArray(Primitive):
+    units: dict = field(default_factory=dict)
+    bodies: list = field(default_factory=list)
+    width_um: float = 0.0
+    length_um: float = 0.0
+
+    @property
+    def body_area_um2(self):
+        return sum(box.width() * box.height() for _, box in self.bodies) * tech.DBU * tech.DBU
+
+
+def check_arrangement(rows, units):
+    if not rows or not all(isinstance(row, list) and row for row in rows):
+        raise ResistorError("the arrangement must be a list of rows, each a non-empty list of unit names")
+    placed = [name for row in rows for name in row]
+    unknown = sorted({name for name in placed if name not in units})
+    if unknown:
+        raise ResistorError(f"the arrangement names unknown unit(s) {', '.join(unknown)}")
+    missing = sorted(set(units) - set(placed))
+    if missing:
+        raise ResistorError(f"unit(s) {', '.join(missing)} are missing from the arrangement")
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if twice:
+        raise ResistorError(f"unit(s) {', '.join(twice)} stand more than once in the arrangement")
+    for name, nets in units.items():
+        if not (isinstance(nets, tuple) and len(nets) == 2 and all(isinstance(net, str) and net for net in nets)):
+            raise ResistorError(f"unit {name} must give its (top, bottom) nets, got {nets!r}")
+
+
+def head_boxes(cell):
+    """Top and bottom heads of a unit: (Metal1, Metal2) boxes each, in the unit's units."""
+    layout = cell.layout()
+    heads = {}
+    for metal in ("Metal1", "Metal2"):
+        pieces = sorted((polygon.bbox() for polygon in
+                         db.Region(cell.begin_shapes_rec(tech.layer(layout, metal))).merged().each()),
+                        key=lambda box: box.bottom)
+        if len(pieces) != 2:
+            raise ResistorError(f"{cell.name}: expected two {metal} heads, found {len(pieces)}")
+        heads[metal] = pieces
+    return {"bottom": (heads["Metal1"][0], heads["Metal2"][0]), "top": (heads["Metal1"][1], heads["Metal2"][1])}
+
+
+def assign_tracks(spans):
+    """Left-edge track assignment: spans of nets that do not overlap share a track."""
+    ends = []
+    tracks = {}
+    gap = um(TRACK_SPACE + DROP_WIDTH)
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if left > end + gap:
+                ends[index] = right
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks, len(ends)
+
+
+def resistor_array(layout, width_um, target_ohm, rows, units, dummy_net="VSS", ports=None, corner="typ",
+                   name=None, length_um=None):
+    """An array of rppd units of target_ohm each, strapped by net.
+
+    rows lists unit names from left to right, bottom row first, and every row gets a dummy
+    unit at each end. units maps a unit name to its (top, bottom) nets. Heads of one net
+    that stand side by side on one side of a row are bridged, and the rest of the net is
+    joined on a Metal1 track in the channel on that side, with Metal2 drops from each head.
+    ports maps a net to the unit under whose head the net leaves the array as a Metal3 bar
+    on the array's bottom or top edge; a net that is a port must have that head on an outer
+    side. Dummy heads are Metal1 ports on dummy_net for the caller to tie.
+    """
+    ports = dict(ports or {})
+    check_arrangement(rows, units)
+    length = length_um if length_um is not None else unit_length(target_ohm, width_um, corner)
+    if not length >= rppd.MIN_LENGTH:
+        raise ResistorError(f"rppd length {length} um is below the kit's minimum of {rppd.MIN_LENGTH} um")
+    spec = unit_spec(width_um, length)
+    unit_cell = devices.instantiate(layout, spec)
+    outline = unit_cell.bbox()
+    heads_of = head_boxes(unit_cell)
+    body = db.Region(unit_cell.begin_shapes_rec(tech.layer(layout, "PolyRes"))).bbox()
+    pitch = outline.width() + um(UNIT_SPACE)
+
+    cell = layout.create_cell(name or f"resistor_{spec.key()}")
+    placed = []
+    for row, names in enumerate(rows):
+        placed.append([DUMMY] + list(names) + [DUMMY])
+
+    # channel heights: channel k lies below row k, channel len(rows) above the last row
+    heads = []
+    for row, names in enumerate(placed):
+        for column, unit in enumerate(names):
+            top, bottom = (dummy_net, dummy_net) if unit == DUMMY else units[unit]
+            heads.append(Head(unit, top, row, column, "top", *heads_of["top"]))
+            heads.append(Head(unit, bottom, row, column, "bottom", *heads_of["bottom"]))
+
+    def channel_of(head):
+        return head.row + (1 if head.side == "top" else 0)
+
+    channels = {}
+    for head in heads:
+        if head.unit != DUMMY:
+            channels.setdefault(channel_of(head), []).append(head)
+    for net in {net for nets in units.values() for net in nets}:
+        where = {channel_of(head) for head in heads if head.net == net and head.unit != DUMMY}
+        if len(where) > 1:
+            raise ResistorError(f"net {net} has heads in {len(where)} channels; turn units so that "
+                                f"every head of a net faces one channel")
+    for net, unit in ports.items():
+        if unit not in units or net not in units[unit]:
+            raise ResistorError(f"port {net} must leave under a unit that carries it, got {unit!r}")
+
+    # groups of side-by-side heads, and the tracks for nets of several groups
+    plans = {}
+    for index, members in channels.items():
+        members.sort(key=lambda head: (head.column, head.row))
+        groups = []
+        for head in members:
+            if groups and groups[-1][-1].net == head.net and groups[-1][-1].row == head.row \
+                    and groups[-1][-1].column + 1 == head.column and groups[-1][-1].side == head.side:
+                groups[-1].append(head)
+            else:
+                groups.append([head])
+        nets = {}
+        for group in groups:
+            nets.setdefault(group[0].net, []).append(group)
+        spans = {net: (min(group[0].column for group in found) * pitch, max(group[0].column for group in found) * pitch)
+                 for net, found in nets.items() if len(found) > 1}
+        tracks, count = assign_tracks(spans)
+        plans[index] = (groups, nets, tracks, count)
+
+    track_pitch = um(TRACK_WIDTH + TRACK_SPACE)
+
+    def channel_height(index):
+        count = plans.get(index, ([], {}, {}, 0))[3]
+        return 2 * um(CHANNEL_MARGIN) + count * track_pitch if count else um(CHANNEL_MARGIN)
+
+    # rows upwards, each channel below its row
+    row_y = []
+    y = channel_height(0)
+    for row in range(len(placed)):
+        row_y.append(y - outline.bottom)
+        y += outline.height() + channel_height(row + 1)
+    bottom_edge, top_edge = 0, y
+
+    def origin(row, column):
+        return db.Vector(column * pitch - outline.left, row_y[row])
+
+    def moved(box, head):
+        return box.moved(origin(head.row, head.column))
+
+    records = []
+    bodies = []
+    for row, names in enumerate(placed):
+        for column, unit in enumerate(names):
+            shift = origin(row, column)
+            cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(shift)))
+            label = f"{unit}/r{row}c{column}" if unit == DUMMY else unit
+            records.append((label, spec))
+            bodies.append((unit, body.moved(shift)))
+
+    for implant in ("SalBlock", "pSD"):
+        shape = db.Region(unit_cell.begin_shapes_rec(tech.layer(layout, implant))).bbox()
+        for row, names in enumerate(placed):
+            first, last = shape.moved(origin(row, 0)), shape.moved(origin(row, len(names) - 1))
+            wiring.rect(cell, implant, db.Box(first.left, first.bottom, last.right, first.top))
+
+    result_ports = []
+
+    # bridges between side-by-side heads
+    for index, (groups, nets, tracks, count) in plans.items():
+        for group in groups:
+            if len(group) > 1:
+                first, last = group[0], group[-1]
+                for metal, pick in (("Metal1", 0), ("Metal2", 1)):
+                    a = moved((first.metal1, first.metal2)[pick], first)
+                    b = moved((last.metal1, last.metal2)[pick], last)
+                    wiring.rect(cell, metal, db.Box(a.left, max(a.bottom, b.bottom), b.right, min(a.top, b.top)))
+
+    # tracks and drops
+    for index, (groups, nets, tracks, count) in plans.items():
+        below = index < len(placed)
+        for net, track in tracks.items():
+            found = nets[net]
+            if below:
+                edge = row_y[index] + outline.bottom
+                centre = edge - um(CHANNEL_MARGIN) - track * track_pitch - um(TRACK_WIDTH) // 2
+            else:
+                edge = row_y[index - 1] + outline.top
+                centre = edge + um(CHANNEL_MARGIN) + track * track_pitch + um(TRACK_WIDTH) // 2
+            drops = []
+            for group in found:
+                head = group[0]
+                pad = moved(head.metal2, head)
+                x = pad.center().x
+                half = um(DROP_WIDTH) // 2
+                if head.side == "top":
+                    drop = db.Box(x - half, pad.top - half, x + half, centre + um(TRACK_WIDTH) // 2)
+                else:
+                    drop = db.Box(x - half, centre - um(TRACK_WIDTH) // 2, x + half, pad.bottom + half)
+                wiring.rect(cell, "Metal2", drop)
+                drops.append(x)
+                site = db.Box(x - half, centre - um(TRACK_WIDTH) // 2, x + half, centre + um(TRACK_WIDTH) // 2)
+                wiring.cut_array(cell, "Via1", site.enlarged(-um(RULES["V1.c1"]), -um(RULES["V1.c1"])))
+            half = um(DROP_WIDTH) // 2
+            wiring.rect(cell, "Metal1", db.Box(min(drops) - half, centre - um(TRACK_WIDTH) // 2,
+                                               max(drops) + half, centre + um(TRACK_WIDTH) // 2))
+
+    # ports as Metal3 bars to the outer edge
+    for net, unit in ports.items():
+        chosen = [head for head in heads if head.unit == unit and head.net == net
+                  and channel_of(head) in (0, len(placed))]
+        if not chosen:
+            raise ResistorError(f"port {net} under unit {unit} faces no outer side of the array")
+        head = chosen[0]
+        pad = moved(head.metal2, head)
+        x = pad.center().x
+        half = um(PORT_WIDTH) // 2
+        stack = db.Box(x - half, pad.bottom, x + half, pad.top)
+        wiring.cut_array(cell, "Via2", stack.enlarged(-um(RULES["V2.c1"]), -um(RULES["V2.c1"])))
+        if head.side == "bottom":
+            bar = db.Box(x - half, bottom_edge, x + half, pad.top)
+        else:
+            bar = db.Box(x - half, pad.bottom, x + half, top_edge)
+        wiring.rect(cell, "Metal3", bar)
+        result_ports.append(Port(net, "Metal3", bar))
+
+    for head in heads:
+        if head.unit == DUMMY:
+            result_ports.append(Port(dummy_net, "Metal1", moved(head.metal1, head)))
+
+    array = ResistorArray(cell, result_ports, [], [spec] * sum(len(names) for names in placed), [],
+                          units=dict(units), bodies=bodies, width_um=spec.w, length_um=spec.l)
+    array.records = records
+    return array

@@ -1,0 +1,66 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rotip import capacitor, sizes
+
+from test_feedback import extracted, units_of
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def capacitors_of(netlist):
+    found = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].upper().startswith("X") and words[3] == "cap_cmim":
+            values = dict(word.split("=") for word in words[4:] if "=" in word)
+            found.append((words[1], words[2], float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))))
+    return found
+
+
+def test_extracted_miller_capacitor_against_the_kit_terms(kit):
+    table = sizes.load(ROOT / "cells/preamp/sizes.toml")
+    netlist = extracted("compensation", kit)
+    units = capacitors_of(netlist)
+    unit = table["miller"]["unit_um"]
+    assert len(units) == table["miller"]["units"]
+    # every top plate on Z and every bottom plate on O2
+    assert {(top.lower(), bottom) for top, bottom, _, _ in units} == {("z", "O2")}
+    assert {(width, length) for _, _, width, length in units} == {(unit, unit)}
+
+    # ten units of 1.5 fF/um2 over 400 um2 and 0.04 fF/um over 80 um: 6.032 pF
+    terms = capacitor.model_terms()
+    hand = len(units) * (1.5e-15 * unit * unit + 0.04e-15 * 4 * unit)
+    assert terms.carea == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+    assert terms.cperi == pytest.approx(0.04e-15, rel=1e-9, abs=0)
+    assert hand == pytest.approx(6.032e-12, rel=1e-6, abs=0)
+
+    result = subprocess.run(["signoff", "sim", "signoff/preamp.toml", "miller", "--corner", "tt"], cwd=ROOT,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.search(r"^miller tt: c_miller_pf=(\S+)$", result.stdout, re.MULTILINE)
+    assert found, result.stdout
+    assert float(found.group(1)) * 1e-12 == pytest.approx(hand, rel=0.02, abs=0)
+
+
+def test_nulling_resistor_is_one_chain_from_y_to_z(kit):
+    table = sizes.load(ROOT / "cells/preamp/sizes.toml")
+    units = units_of(extracted("compensation", kit))
+    active = [(plus.lower(), minus.lower()) for plus, minus, _, _ in units if not plus == minus == "VSS"]
+    assert len(active) == table["divider"]["nulling_units"]
+
+    # walk the chain from Y; every inner node joins exactly two units
+    links = {}
+    for plus, minus in active:
+        links.setdefault(plus, []).append(minus)
+        links.setdefault(minus, []).append(plus)
+    node, previous, steps = "y", None, 0
+    while node != "z":
+        following = [other for other in links[node] if other != previous]
+        assert len(following) == 1, (node, links[node])
+        previous, node = node, following[0]
+        steps += 1
+    assert steps == len(active)
