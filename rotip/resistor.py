@@ -45,19 +45,28 @@ def checked_length(target_ohm, width_um, length_um, where):
     return solved
 
 
-def tie_dummies(cell, array, ring, shift=None):
-    """Metal1 from every dummy head of array, placed at shift in cell, to the nearer side bar of ring."""
+def tie_dummies(cell, array, ring, shift=None, up=False):
+    """Metal1 from every dummy head of array, placed at shift in cell, to ring.
+
+    Each head runs sideways to the nearer side bar, or with up, each dummy gets one strap over
+    itself to the top bar, for an array whose sides face something that no wire may cross.
+    """
     shift = shift or db.Vector()
+    heads = [port.box.moved(shift) for port in array.ports if port.layer == "Metal1"]
+    if up:
+        top = max((port.box for port in ring.ports), key=lambda box: box.top)
+        for column in {(head.left, head.right) for head in heads}:
+            bottom = min(head.bottom for head in heads if (head.left, head.right) == column)
+            wiring.rect(cell, "Metal1", db.Box(column[0], bottom, column[1], top.top))
+        return
     sides = [port.box for port in ring.ports if port.box.height() > port.box.width()]
     left, right = min(sides, key=lambda box: box.left), max(sides, key=lambda box: box.right)
     middle = array.cell.bbox().moved(shift).center().x
-    for port in array.ports:
-        if port.layer == "Metal1":
-            head = port.box.moved(shift)
-            if head.center().x < middle:
-                wiring.rect(cell, "Metal1", db.Box(left.left, head.bottom, head.right, head.top))
-            else:
-                wiring.rect(cell, "Metal1", db.Box(head.left, head.bottom, right.right, head.top))
+    for head in heads:
+        if head.center().x < middle:
+            wiring.rect(cell, "Metal1", db.Box(left.left, head.bottom, head.right, head.top))
+        else:
+            wiring.rect(cell, "Metal1", db.Box(head.left, head.bottom, right.right, head.top))
 
 
 def unit_spec(width_um, length_um):

@@ -64,3 +64,28 @@ def test_nulling_resistor_is_one_chain_from_y_to_z(kit):
         previous, node = node, following[0]
         steps += 1
     assert steps == len(active)
+
+
+def test_upper_metals_stay_in_compensation_and_off_the_capacitor():
+    import klayout.db as db
+
+    from rotip import tech
+
+    def region(layout, cell, name):
+        return db.Region(cell.begin_shapes_rec(tech.layer(layout, name)))
+
+    for cell_name in ("input_pairs", "feedback", "compensation"):
+        layout = db.Layout()
+        path = ROOT / "build" / "gds" / f"{cell_name}.gds"
+        if not path.is_file():
+            pytest.fail(f"{path} is not built; make test builds it first")
+        layout.read(str(path))
+        cell = layout.cell(cell_name)
+        upper = [name for name in ("Metal5", "TopMetal1", "MIM") if not region(layout, cell, name).is_empty()]
+        if cell_name == "compensation":
+            assert upper == ["Metal5", "TopMetal1", "MIM"]
+            plates = region(layout, cell, "MIM")
+            for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"):
+                assert (region(layout, cell, name) & plates).is_empty(), name
+        else:
+            assert upper == [], cell_name

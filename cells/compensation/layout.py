@@ -128,7 +128,8 @@ def build(size_path=SIZES):
     ring = guard_ring(layout, everything, "p", "VSS", name="substrate_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     outer = ring.cell.bbox()
-    tie_dummies(top, resistor, ring, origin)
+    # the plates lie left of the resistor, and no wire may pass under them
+    tie_dummies(top, resistor, ring, origin, up=True)
 
     # ports on Metal3 at the cell edge
     y_bar = db.Box(ports["Y"].left, ports["Y"].bottom, ports["Y"].right, outer.top)
