@@ -33,7 +33,7 @@ Findings of the first review
      - high
      - R2 as one 0.5 um rppd unit has a 1.4 % mismatch sigma, so a gain sample falls outside 38.8 to 41.2 V/V with a probability near 70 %.
      - The unit is sized for a ratio sigma of 0.15 % or less, and R2 is four units in two strings of two.
-     - Partly. rotip/rppd.py sizes the unit from the kit's mismatch model by Monte Carlo (2.25 um by 17.13 um, ratio sigma 0.139 % in ``make sizes``), and tests/test_rppd.py compares the ratio sigma with a 40-sample Monte Carlo of the divider. The resistor primitive and the gain rows are not built yet.
+     - rotip/rppd.py sizes the unit from the kit's mismatch model by Monte Carlo (2.25 um by 17.13 um, ratio sigma 0.139 % in ``make sizes``), and tests/test_rppd.py compares the ratio sigma with a 40-sample Monte Carlo of the divider. The cell feedback draws R2 as two strings of two units at the centre of its row, and the project's rows divider_ratio and divider_ratio_mc hold R1/R2 of the extracted cell within 0.5 % of 39 at every corner and in 40 samples: 39.000 at each corner and 38.899 to 39.087 in the samples (sigma 0.104 %) in the signoff run of commit 8079a1d. The gain rows of the laid-out preamplifier wait for its layout.
    * - DR4
      - The sign-off runs do not fit the CI time budget
      - high
@@ -75,7 +75,7 @@ Findings of the first review
      - low
      - A 23-square resistor solved with the plain formula simulates 1.1 % low.
      - The resistor primitive fits R = a l + b from two runs of the kit model and inverts it.
-     - Partly. rotip/rppd.py fits R = a l + b from two runs of the kit model, and tests/test_rppd.py holds a solved one-square resistor within 0.2 % and shows the fit without b more than 0.5 % off at 23 squares. The resistor primitive and its rows are not built yet.
+     - rotip/resistor.py solves every unit length with rotip/rppd.py's fit of R = a l + b from two runs of the kit model, and never with the sheet formula. tests/test_resistor.py holds a solved one-square resistor within 0.2 % of its target in a fresh simulation and the same resistor without b more than 5 % off, and tests/test_feedback.py holds the extracted unit within 1 % of a hand calculation from the kit's sheet resistance, end resistance and width offsets. The resistor block's rows and its head_term fault are not built yet.
    * - DR11
      - A 24 uA tail from a 5 uA reference is no integer mirror ratio
      - low
@@ -104,3 +104,49 @@ Both cases hold for the plan. Each was run on the preamplifier's schematic, and 
      - The peaking row is the only stability check. An AC analysis linearises about the operating point, so a loop with gain 1000 and three poles at 100 kHz peaks by only 0.8 dB and passes, although it oscillates near 173 kHz.
      - A transient row at every corner and sample: after a small input step with 30 pF on OUT, the output settles to its final value within a stated error by a stated time.
      - Fixed: the step bench of the preamp configuration applies a 1 mV differential step, and the project's rows peaking_settle (within 0.1 % of the step in 20 us) and peaking_ringing (at most 10 uV peak to peak from 20 us to 30 us after the step) hold it at every corner and in 40 samples. tests/test_benches.py shows a first-order stand-in settling in tau ln(1000) and an lc stand-in that rings on failing both.
+
+Findings of the layout review
+-----------------------------
+
+The Layout section of the plan was reviewed once, against the requirements and the whole plan, with the schematic's figures and simulations on copies. The plan was fixed for each finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 26 22 18
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR1
+     - The Miller capacitor cannot be wired without TopMetal1
+     - medium
+     - A cap_cmim's top plate is reached only from TopMetal1 through TopVia1, so with TopMetal1 banned none of the ten units could be wired.
+     - Metal5 and TopMetal1 are allowed in compensation only, with the bottom plates on O2, the top plates on Z and no other wire under the array.
+     - The cell compensation, clean in DRC, LVS and extraction in the signoff run of commit 8079a1d. tests/test_compensation.py holds every extracted top plate on Z and bottom plate on O2, Metal5, TopMetal1 and MIM in compensation only, and no Activ, poly or Metal1 to Metal4 under a MIM. The extracted bottom plate has 43.2 fF to VSS.
+   * - LR2
+     - End dummies on a drain diffusion become an extra device in LVS
+     - medium
+     - In ABBA with one finger a letter the end dummies share a drain, so with gate, source and bulk on VSS they are a device from that drain to VSS that the schematic lacks.
+     - Every end dummy is tied with all four terminals to the net of the diffusion it shares, and a device that would end a row on a drain is drawn as drain-sharing groups (A2 B2 B2 A2).
+     - Not built yet. The cell nmos_load, whose LVS covers it, is still to be drawn with the rest of the preamplifier's layout, for which preamp:spec:area* stands in signoff/pending.
+   * - LR3
+     - The extracted preamplifier is slower than the plan's 3 s a run
+     - medium
+     - With every cell extracted finger by finger, the ac deck took 4.1 to 5.2 s a run on one core, and four decks at five corners and in 40 samples make 180 runs.
+     - The limit is 5 s a run, measured, so that 180 runs stay within 8 minutes on two cores.
+     - Not built yet. The first run on the extracted preamplifier records its time in doc/preamp.rst. On the schematic one run takes 0.47 s to 0.97 s at commit 285305d.
+   * - LR4
+     - The drawn input_pairs breaks the wiring rules of the floorplan
+     - low
+     - Its ports are Metal3 bars 52.5 um long over eight active input fingers, and SP lies under SF on one track.
+     - Ports leave every cell as Metal3 bars at the cell edge, outside the end dummies, and input_pairs gets a channel on its left edge for SP, SF, X and Y.
+     - Partly. feedback and compensation bring their ports out as Metal3 bars at the cell edge, over no device. input_pairs is redrawn with the preamplifier's layout.
+   * - LR5
+     - pmos_bias was one unit short
+     - low
+     - The plan listed 17 PMOS units, but the schematic has an 18th that feeds the cascode-bias NMOS diode.
+     - pmos_bias holds 18 units and the current table sums to 76 uA.
+     - Not built yet. The cell pmos_bias, whose LVS covers it, is still to be drawn with the rest of the preamplifier's layout, for which preamp:spec:area* stands in signoff/pending.
