@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := input_pairs feedback compensation
-SCHEMATICS := input_pairs feedback compensation preamp
+CELLS := input_pairs feedback compensation nmos_load pmos_bias follower
+SCHEMATICS := $(CELLS) preamp
 CONFIGS := preamp
 SIZES := cells/preamp/sizes.toml
 

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -59,11 +60,13 @@ class Extraction:
         # geometry, flat
         activ = flat(layout, cell, "Activ")
         psd = flat(layout, cell, "pSD")
+        poly = flat(layout, cell, "GatPoly")
         self.well = flat(layout, cell, "NWell").merged()
-        self.gates = (flat(layout, cell, "GatPoly") & activ).merged()
+        self.gates = (poly & activ).merged()
         self.ptap_shapes = (activ & psd) - self.well
         self.ntap_shapes = (activ & self.well) - psd
         diffusion = activ - self.ptap_shapes - self.ntap_shapes
+        self.diffusion_pieces = pieces_of(diffusion - poly)
         resistors = flat(layout, cell, "PolyRes")
         plates = flat(layout, cell, "MIM")
         self.devices = (diffusion + self.gates + resistors + plates).merged()
@@ -79,9 +82,12 @@ class Extraction:
         self.l2n.register(self.ptap, "ptap")
         self.l2n.register(self.ntap, "ntap")
         self.poly = layer["GatPoly"]
-        for conductor in [self.poly, self.ptap, self.ntap, layer["Cont"]] + [layer[name] for name in METALS]:
+        self.diffusion = layer["Activ"] - self.poly - self.ptap - self.ntap
+        self.l2n.register(self.diffusion, "diffusion")
+        conductors = [self.poly, self.ptap, self.ntap, self.diffusion, layer["Cont"]]
+        for conductor in conductors + [layer[name] for name in METALS]:
             self.l2n.connect(conductor)
-        for lower in (self.poly, self.ptap, self.ntap):
+        for lower in (self.poly, self.ptap, self.ntap, self.diffusion):
             self.l2n.connect(lower, layer["Cont"])
         self.l2n.connect(layer["Cont"], layer["Metal1"])
         for lower, upper in zip(METALS, METALS[1:]):
@@ -288,6 +294,66 @@ def centroid_offset(gates, pair, where):
     return max(math.hypot(x - centre.x, y - centre.y) for x, y in centroids.values())
 
 
+def area_centroid(polygon):
+    """Area and centroid of a polygon, from the signed areas of its outline and holes."""
+    area = x = y = 0
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+    for points in contours:
+        for first, second in zip(points, points[1:] + points[:1]):
+            cross = first.x * second.y - second.x * first.y
+            area += cross
+            x += (first.x + second.x) * cross
+            y += (first.y + second.y) * cross
+    return abs(area) / 2, x / (3 * area), y / (3 * area)
+
+
+def diffusion_neighbours(extraction, gate):
+    """Nets of the diffusion pieces that share an edge with gate; a corner touch does not count."""
+    outline = db.Edges(gate)
+    box = gate.bbox().enlarged(1, 1)
+    nets = []
+    for piece in extraction.diffusion_pieces:
+        if piece.bbox().overlaps(box) and (outline & db.Edges(piece)).length() > 0:
+            nets.append(extraction.net_at(extraction.diffusion, inner_point(piece)))
+    return nets
+
+
+def mirror_offsets(extraction, gate, source, branches, where=None):
+    """Distance in dbu of each branch's gate centroid from the centre of the mirror's gates, by drain net."""
+    where = where or extraction.cell.name
+    if source in branches or len(set(branches)) != len(branches):
+        raise CheckError(f"{where}: mirror on {gate} lists branches {', '.join(branches)} "
+                         f"with a repeat or the source {source}")
+    sums = {branch: [0, 0, 0] for branch in branches}
+    spread = db.Box()
+    for net, polygon in gates_by_net(extraction.layout, extraction.cell, extraction):
+        if net != gate:
+            continue
+        place = extraction.where(polygon.bbox())
+        nets = diffusion_neighbours(extraction, polygon)
+        if len(nets) != 2:
+            raise CheckError(f"{where}: gate on {gate} at {place} has {len(nets)} diffusion neighbours, not 2")
+        drains = [name for name in nets if name != source]
+        if len(drains) != 1 or drains[0] not in sums:
+            found = " and ".join(sorted(name or "unlabelled" for name in nets))
+            raise CheckError(f"{where}: gate on {gate} at {place} lies between {found}, "
+                             f"which fits no branch from source {source}")
+        area, x, y = area_centroid(polygon)
+        total = sums[drains[0]]
+        total[0] += area
+        total[1] += area * x
+        total[2] += area * y
+        spread += polygon.bbox()
+    if spread.empty():
+        raise CheckError(f"{where}: no gate on net {gate}")
+    empty = [branch for branch, total in sums.items() if total[0] == 0]
+    if empty:
+        raise CheckError(f"{where}: mirror on {gate} has no gate in branch {', '.join(empty)}")
+    centre = spread.center()
+    return {branch: math.hypot(x / area - centre.x, y / area - centre.y) for branch, (area, x, y) in sums.items()}
+
+
 def gate_widths(path, cell_name):
     """Summed channel width of the gates on each net, in um."""
     layout, cell = read(path, cell_name)
@@ -305,6 +371,15 @@ class CellFigures:
     notes: list
     resistor_units: int = 0
     resistor_body_errors: int = 0
+    mirrors: dict = field(default_factory=dict)
+
+
+@dataclass
+class Mirror:
+    name: str
+    gate: str
+    source: str
+    branches: list
 
 
 @dataclass
@@ -312,10 +387,57 @@ class Geometry:
     substrate: str
     pairs: list
     resistor: tuple = None
+    mirrors: list = field(default_factory=list)
+
+
+MIRROR_KEYS = {"name", "gate", "source", "branches"}
+
+
+def net_name(value):
+    return isinstance(value, str) and bool(value)
+
+
+def figure_word(text):
+    return re.sub(r"\W", "_", text, flags=re.ASCII).lower()
+
+
+def mirrors_of(path, table):
+    """The [[mirror]] tables of a geometry file."""
+    entries = table.get("mirror", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CheckError(f"{path}: key mirror must be a list of tables, written [[mirror]]")
+    mirrors = []
+    for index, entry in enumerate(entries):
+        label = entry.get("name")
+        place = f"{path}: mirror {label if isinstance(label, str) and label else index + 1}"
+        unknown = sorted(set(entry) - MIRROR_KEYS)
+        if unknown:
+            raise CheckError(f"{place}: unknown key {', '.join(unknown)}")
+        missing = sorted(MIRROR_KEYS - set(entry))
+        if missing:
+            raise CheckError(f"{place}: key {', '.join(missing)} is missing")
+        if not isinstance(entry["name"], str) or not re.fullmatch(r"[A-Za-z0-9_]+", entry["name"]):
+            raise CheckError(f"{place}: key name must be a word of letters, digits and underscores")
+        for key in ("gate", "source"):
+            if not net_name(entry[key]):
+                raise CheckError(f"{place}: key {key} must be a net name")
+        if entry["gate"] == entry["source"]:
+            raise CheckError(f"{place}: keys gate and source name the same net {entry['gate']}")
+        branches = entry["branches"]
+        if not isinstance(branches, list) or not branches or not all(net_name(net) for net in branches):
+            raise CheckError(f"{place}: key branches must be a list of drain net names")
+        figures = [figure_word(net) for net in branches]
+        if len(set(figures)) != len(figures) or entry["source"] in branches:
+            raise CheckError(f"{place}: key branches repeats a net, or names one only by case or punctuation, "
+                             f"or holds the source {entry['source']}")
+        if any(figure_word(other.name) == figure_word(entry["name"]) for other in mirrors):
+            raise CheckError(f"{place}: key name is taken by another mirror")
+        mirrors.append(Mirror(entry["name"], entry["gate"], entry["source"], list(branches)))
+    return mirrors
 
 
 def describe(path):
-    """The cell's geometry file: substrate net, matched pairs and the sizes of its rppd unit."""
+    """The cell's geometry file: substrate net, matched pairs, mirrors and the sizes of its rppd unit."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such geometry file")
@@ -323,7 +445,7 @@ def describe(path):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: cannot be read ({error})") from None
-    unknown = sorted(set(table) - {"substrate", "pairs", "resistor"})
+    unknown = sorted(set(table) - {"substrate", "pairs", "resistor", "mirror"})
     if unknown:
         raise CheckError(f"{path}: unknown key {', '.join(unknown)}")
     substrate = table.get("substrate")
@@ -342,7 +464,7 @@ def describe(path):
                 and all(isinstance(value, str) and value for value in resistor.values())):
             raise CheckError(f"{path}: key resistor must hold exactly sizes (a file) and table (its section)")
         resistor = (resistor["sizes"], resistor["table"])
-    return Geometry(substrate, pairs, resistor)
+    return Geometry(substrate, pairs, resistor, mirrors_of(path, table))
 
 
 def solved_unit(sizes_path, table):
@@ -434,7 +556,21 @@ def bulk_mismatches(schematic, extracted):
     return notes
 
 
-def measure(gds, cell_name, substrate, pairs, bulks, extracted=None, unit=None):
+def holding(patterns, cell_name):
+    """The first of the netlists that defines cell_name."""
+    looked = []
+    for pattern in patterns:
+        path = Path(pattern.format(cell=cell_name))
+        looked.append(str(path))
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                words = line.split()
+                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell_name:
+                    return path
+    raise CheckError(f"no extracted netlist defines {cell_name} (looked in {', '.join(looked)})")
+
+
+def measure(gds, cell_name, substrate, pairs, bulks, extracted=None, unit=None, mirrors=()):
     layout, cell = read(gds, cell_name)
     extraction = Extraction(layout, cell)
     bodies = resistor_bodies(layout, cell)
@@ -450,16 +586,21 @@ def measure(gds, cell_name, substrate, pairs, bulks, extracted=None, unit=None):
         rings.notes.append(f"rppd body at ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) is "
                            f"{width:.3f} x {length:.3f} um, not the solved {unit[0]:.3f} x {unit[1]:.3f} um")
     counts = (len(bodies), len(wrong))
-    if not pairs:
-        return CellFigures(rings.defects, None, None, rings.notes, *counts)
-    gates = gates_by_net(layout, cell, extraction)
     where = f"{gds} {cell_name}"
+    nm = layout.dbu * 1000
+    offsets = {}
+    for mirror in mirrors:
+        found = mirror_offsets(extraction, mirror.gate, mirror.source, mirror.branches, where)
+        offsets[mirror.name] = {branch: value * nm for branch, value in found.items()}
+    if not pairs:
+        return CellFigures(rings.defects, None, None, rings.notes, *counts, offsets)
+    gates = gates_by_net(layout, cell, extraction)
     offset = max(centroid_offset(gates, pair, where) for pair in pairs) * layout.dbu * 1000
     paired = {net for pair in pairs for net in pair}
     area = sum(polygon.area() for name, polygon in gates if name in paired)
     box = cell.bbox()
     ratio = area / (box.width() * box.height())
-    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts)
+    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts, offsets)
 
 
 def combine(figures):
@@ -473,17 +614,32 @@ def combine(figures):
     return (defects, max(item.centroid_offset_nm for item in paired), min(item.gate_area_ratio for item in paired))
 
 
+def mirror_figures(cells):
+    """Figure name and offset in nm of every branch, from (cell name, CellFigures) pairs."""
+    found = {}
+    for cell_name, figures in cells:
+        for mirror, branches in figures.mirrors.items():
+            for branch, offset in branches.items():
+                name = f"mirror_{figure_word(cell_name)}_{figure_word(mirror)}_{figure_word(branch)}_nm"
+                if name in found:
+                    raise CheckError(f"two mirror branches print as {name}")
+                found[name] = offset
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rotip.checks",
-                                     description="ring, centroid and gate area figures of built cells")
+                                     description="ring, centroid, gate area and mirror figures of built cells")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--geometry", default="cells/{cell}/geometry.toml")
     parser.add_argument("--netlist", required=True,
                         help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry")
-    parser.add_argument("--extracted", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist whose PMOS bulks must be the schematic's (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--extracted", action="append",
+                        help="extracted netlist, {cell} for the cell's name, whose PMOS bulks must be the schematic's; "
+                             "several are searched in turn for the cell (default $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
+    sources = arguments.extracted or ([os.environ["SIGNOFF_NETLIST"]] if os.environ.get("SIGNOFF_NETLIST") else [])
     figures = []
     try:
         for name in arguments.cells:
@@ -492,14 +648,19 @@ def main(argv=None):
             extracted = None
             if not bulks:
                 print(f"{name}: no PMOS device, so no well and no extracted bulk to compare", file=sys.stderr)
-            elif arguments.extracted:
-                extracted = pmos_bulks(arguments.extracted.format(cell=name), name)
+            elif sources:
+                try:
+                    extracted = pmos_bulks(holding(sources, name), name)
+                except CheckError as error:
+                    if not str(error).startswith("no extracted netlist defines"):
+                        raise
+                    print(f"{name}: {error}, so its bulks are not compared with the schematic's", file=sys.stderr)
             else:
                 print(f"{name}: no extracted netlist given, so its bulks are not compared with the schematic's",
                       file=sys.stderr)
             unit = solved_unit(*geometry.resistor) if geometry.resistor else None
             found = measure(arguments.gds.format(cell=name), name, geometry.substrate, geometry.pairs, bulks,
-                            extracted, unit)
+                            extracted, unit, geometry.mirrors)
             for note in found.notes:
                 print(f"{name}: {note}", file=sys.stderr)
             summary = f"{name}: {found.ring_defects} ring defects"
@@ -508,9 +669,13 @@ def main(argv=None):
             if found.centroid_offset_nm is not None:
                 summary += (f", centroid offset {found.centroid_offset_nm:.1f} nm, "
                             f"gate area ratio {found.gate_area_ratio:.4f}")
+            for mirror, branches in found.mirrors.items():
+                offsets = ", ".join(f"{branch} {value:.1f} nm" for branch, value in branches.items())
+                summary += f", mirror {mirror} offsets {offsets}"
             print(summary, file=sys.stderr)
             figures.append(found)
         defects, offset, ratio = combine(figures)
+        mirrors = mirror_figures(zip(arguments.cells, figures))
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -522,6 +687,12 @@ def main(argv=None):
         print(f"gate_area_ratio = {ratio:.4f}")
     print(f"resistor_units = {sum(item.resistor_units for item in figures)}")
     print(f"resistor_body_errors = {sum(item.resistor_body_errors for item in figures)}")
+    for name, value in mirrors.items():
+        print(f"{name} = {value:.1f}")
+    if mirrors:
+        print(f"mirror_offset_nm = {max(mirrors.values()):.1f}")
+    else:
+        print("no measured cell has a mirror, so no mirror figure is printed", file=sys.stderr)
     return 0
 
 

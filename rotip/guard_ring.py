@@ -81,3 +81,11 @@ def guard_ring(layout, inner, kind, net, name=None, width=WIDTH, pitch=CONTACT_P
         wiring.rect(cell, "NWell", outer.enlarged(um(RULES["NW.e"]), um(RULES["NW.e"])))
     ports = [Port(net, "Metal1", bar) for bar in bars(inner, size) + middle]
     return Primitive(cell, ports)
+
+
+def drop_onto(cell, stub, bar):
+    """Join a Metal3 port bar that runs down from stub over a ring's bottom bar to the ring, with Via2 and Via1."""
+    site = db.Box(stub.left, bar.bottom, stub.right, bar.top)
+    wiring.rect(cell, "Metal2", db.Box(site.left, site.bottom, site.right, stub.top))
+    wiring.cut_array(cell, "Via1", site.enlarged(-um(RULES["V1.c"]), -um(RULES["V1.c1"])))
+    wiring.cut_array(cell, "Via2", site.enlarged(-um(RULES["V2.c"]), -um(RULES["V2.c1"])))

@@ -85,7 +85,8 @@ def finger_row(cell, spec, gate_nets, strip_nets, top_nets, bottom_nets, bus_net
     # diffusion buses
     strip_low = max(box.bottom for box in geometry.strips)
     strip_high = min(box.top for box in geometry.strips)
-    pitch = (strip_high - strip_low) // (len(bus_nets) + 1)
+    # on the 5 nm grid, as the kit rules want every edge
+    pitch = (strip_high - strip_low) // (len(bus_nets) + 1) // 5 * 5
     width = min(um(BUS_WIDTH), (pitch - um(RULES["M2.e"])) // 10 * 10)
     if width < um(RULES["M2.a"]):
         raise ValueError(f"{spec.cell_name()}: fingers too short for {len(bus_nets)} buses")

@@ -6,6 +6,8 @@ from rotip import tech
 from rotip.primitive import Port
 from rotip.tech import RULES, um
 
+GRID = 5
+
 VIAS = {
     # cut layer: (lower metal, upper metal, size, space, lower enclosure, upper enclosure)
     "Cont": (None, "Metal1", RULES["Cnt.a"], RULES["Cnt.b"], 0.0, 0.0),
@@ -28,8 +30,9 @@ def cut_array(cell, cut, box, pitch=None):
     rows = max(0, (box.height() - size) // step + 1)
     if columns == 0 or rows == 0:
         raise ValueError(f"{cut} of {VIAS[cut][2]} um does not fit in {box}")
-    x0 = box.left + (box.width() - (columns - 1) * step - size) // 2
-    y0 = box.bottom + (box.height() - (rows - 1) * step - size) // 2
+    # centred, then down onto the kit's 5 nm grid
+    x0 = (box.left + (box.width() - (columns - 1) * step - size) // 2) // GRID * GRID
+    y0 = (box.bottom + (box.height() - (rows - 1) * step - size) // 2) // GRID * GRID
     shapes = cell.shapes(tech.layer(cell.layout(), cut))
     for column in range(columns):
         for row in range(rows):

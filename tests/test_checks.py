@@ -454,8 +454,186 @@ def test_command_line_compares_the_extracted_bulks(tmp_path, monkeypatch, capsys
     assert capsys.readouterr().out.startswith("ring_defects = 1\n")
     assert checks.main(common + ["--extracted", str(netlist)]) == 0
     assert capsys.readouterr().out.startswith("ring_defects = 0\n")
-    assert checks.main(common + ["--extracted", str(tmp_path / "none.spice")]) == 1
-    assert "no such netlist" in capsys.readouterr().err
+    assert checks.main(common + ["--extracted", str(tmp_path / "none.spice")]) == 0
+    printed = capsys.readouterr()
+    assert "no extracted netlist defines dut" in printed.err and "not compared" in printed.err
+    assert printed.out.startswith("ring_defects = 0\n")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos\n")
+    assert checks.main(common + ["--extracted", str(bad)]) == 1
+    assert "has no .ends" in capsys.readouterr().err
+    # the first netlist that defines the cell is taken, in either order of a missing and a good one
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A\n.ends\n")
+    for first, second in ((other, netlist), (tmp_path / "none.spice", netlist)):
+        assert checks.main(common + ["--extracted", str(first), "--extracted", str(second)]) == 0
+        assert capsys.readouterr().out.startswith("ring_defects = 0\n")
+    assert checks.main(common + ["--extracted", str(netlist), "--extracted", str(extracted)]) == 0
+    assert capsys.readouterr().out.startswith("ring_defects = 0\n")
+    assert checks.main(common + ["--extracted", str(extracted), "--extracted", str(netlist)]) == 0
+    assert capsys.readouterr().out.startswith("ring_defects = 1\n")
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert checks.main(common) == 0
     assert "bulks are not compared" in capsys.readouterr().err
+
+
+def finger_row(cell, units, gate="IB", source="VSS", origin=(0, 0), dummies=False, edges=None):
+    """Two-finger units S D S side by side, drains named by units, on one activ 2 um tall.
+
+    Diffusion strips are 600 wide and gates 200 long, so finger j spans 800 j + 600 to
+    800 j + 800 from origin; edges moves the left and right edge of finger j by (dl, dr).
+    End dummies have their poly on source and an unlabelled outer strip.
+    """
+    x0, y0 = origin
+    strips = [source if index % 2 == 0 else units[index // 2] for index in range(2 * len(units) + 1)]
+    fingers = 2 * len(units)
+    outer = 800 if dummies else 0
+    draw(cell, "Activ", db.Box(x0 - outer, y0, x0 + 800 * fingers + 600 + outer, y0 + 2000))
+
+    for index, net in enumerate(strips):
+        middle = x0 + 800 * index + 300
+        strip = db.Box(middle - 150, y0 + 200, middle + 150, y0 + 1800)
+        draw(cell, "Metal1", strip)
+        draw(cell, "Cont", db.Box(middle - 80, y0 + 920, middle + 80, y0 + 1080))
+        cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(net, db.Trans(middle, y0 + 1000)))
+
+    for finger in range(fingers):
+        left, right = (edges or {}).get(finger, (0, 0))
+        start = x0 + 800 * finger + 600
+        draw(cell, "GatPoly", db.Box(start + left, y0 - 300, start + 200 + right, y0 + 2400))
+    bar = db.Box(x0 + 600, y0 + 2400, x0 + 800 * fingers, y0 + 2800)
+    draw(cell, "GatPoly", bar)
+    draw(cell, "Cont", db.Box(x0 + 620, y0 + 2520, x0 + 780, y0 + 2680))
+    draw(cell, "Metal1", db.Box(x0 + 600, y0 + 2450, x0 + 800, y0 + 2750))
+    cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(gate, db.Trans(x0 + 700, y0 + 2600)))
+
+    if dummies:
+        for middle in (x0 - 100, x0 + 800 * fingers + 700):
+            draw(cell, "GatPoly", db.Box(middle - 100, y0 - 440, middle + 100, y0 + 2300))
+            pad = db.Box(middle - 180, y0 - 800, middle + 180, y0 - 440)
+            draw(cell, "GatPoly", pad)
+            draw(cell, "Cont", pad.enlarged(-100, -100))
+            draw(cell, "Metal1", pad)
+            cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(source, db.Trans(middle, y0 - 620)))
+
+
+def mirror_of(units, branches, **options):
+    layout, cell = new_cell()
+    finger_row(cell, units, **options)
+    return checks.mirror_offsets(checks.Extraction(layout, cell), "IB", "VSS", branches, "case")
+
+
+@pytest.mark.parametrize("branches", [["A", "B"], ["B", "A"]])
+def test_mirror_abba_is_zero_and_aabb_is_not(branches):
+    assert mirror_of("ABBA", branches, dummies=True) == {"A": pytest.approx(0), "B": pytest.approx(0)}
+    # finger centres 700 + 800 j; A on fingers 0 to 3 averages 1900, B on 4 to 7 averages 5100,
+    # and the gates span 600 to 6400 about 3500
+    assert mirror_of("AABB", branches) == {"A": pytest.approx(1600), "B": pytest.approx(1600)}
+    # A B B B: A averages 1100 and B (fingers 2 to 7) 4300, about 3500
+    assert mirror_of("ABBB", branches, dummies=True) == {"A": pytest.approx(2400), "B": pytest.approx(800)}
+
+
+def test_mirror_diode_branch_is_the_gate_net():
+    assert mirror_of(["IB", "A", "A", "IB"], ["IB", "A"]) == {"IB": pytest.approx(0), "A": pytest.approx(0)}
+
+
+def test_mirror_one_database_unit_off():
+    # finger 2 (the first of B) moved 1 right: B's mean of 2300, 3100, 3900, 4700 gains 1/4,
+    # and the span 600 to 6400 stays
+    assert mirror_of("ABBA", ["A", "B"], edges={2: (1, 1)}) == {"A": pytest.approx(0), "B": pytest.approx(0.25)}
+    # finger 2 one wider on its right: B = (201 * 2300.5 + 200 * 11700) / 801 = 3500 - 1099.5 / 801
+    assert mirror_of("ABBA", ["A", "B"], edges={2: (0, 1)}) == {"A": pytest.approx(0), "B": pytest.approx(1099.5 / 801)}
+
+
+def test_mirror_that_cannot_be_decided_fails():
+    with pytest.raises(checks.CheckError, match="no gate in branch C"):
+        mirror_of("ABBA", ["A", "B", "C"])
+    with pytest.raises(checks.CheckError, match="between C and VSS, which fits no branch"):
+        mirror_of("ABBC", ["A", "B"])
+    with pytest.raises(checks.CheckError, match="no gate on net IB"):
+        mirror_of("ABBA", ["A", "B"], gate="IN")
+    with pytest.raises(checks.CheckError, match="repeat or the source"):
+        mirror_of("ABBA", ["A", "VSS"])
+
+
+def test_mirror_gate_on_the_edge_of_activ_fails():
+    # poly over the left end of the activ leaves that gate one diffusion neighbour
+    layout, cell = new_cell()
+    finger_row(cell, "ABBA")
+    draw(cell, "GatPoly", db.Box(-100, -300, 100, 2400))
+    draw(cell, "GatPoly", db.Box(-100, 2400, 600, 2800))
+    with pytest.raises(checks.CheckError, match=r"gate on IB at \(0.00, 0.00\) has 1 diffusion neighbours"):
+        checks.mirror_offsets(checks.Extraction(layout, cell), "IB", "VSS", ["A", "B"], "case")
+
+
+MIRROR = '[[mirror]]\nname = "{name}"\ngate = "{gate}"\nsource = "VSS"\nbranches = {branches}\n'
+
+
+def mirror_geometry(tmp_path, *mirrors):
+    text = 'substrate = "VSS"\npairs = []\n' + "".join(MIRROR.format(**mirror) for mirror in mirrors)
+    return geometry_file(tmp_path, text)
+
+
+def test_geometry_mirrors(tmp_path):
+    path = mirror_geometry(tmp_path, {"name": "tail", "gate": "IB", "branches": '["A", "B"]'})
+    assert checks.describe(path).mirrors == [checks.Mirror("tail", "IB", "VSS", ["A", "B"])]
+    garbled = [
+        ('mirror = "tail"\n', "key mirror must be a list of tables"),
+        (MIRROR.format(name="tail", gate="IB", branches='["A"]') + 'drain = "A"\n', "mirror tail: unknown key drain"),
+        ('[[mirror]]\nname = "tail"\ngate = "IB"\nbranches = ["A"]\n', "mirror tail: key source is missing"),
+        (MIRROR.format(name="tail end", gate="IB", branches='["A"]'), "key name must be a word"),
+        (MIRROR.format(name="tail", gate="", branches='["A"]'), "key gate must be a net name"),
+        (MIRROR.format(name="tail", gate="VSS", branches='["A"]'), "keys gate and source"),
+        (MIRROR.format(name="tail", gate="IB", branches='"A"'), "key branches must be a list"),
+        (MIRROR.format(name="tail", gate="IB", branches='[]'), "key branches must be a list"),
+        (MIRROR.format(name="tail", gate="IB", branches='["A", "a"]'), "key branches repeats"),
+        (MIRROR.format(name="tail", gate="IB", branches='["A", "VSS"]'), "key branches repeats"),
+        (MIRROR.format(name="tail", gate="IB", branches='["A"]') * 2, "key name is taken"),
+    ]
+    for text, message in garbled:
+        with pytest.raises(checks.CheckError, match=message):
+            checks.describe(geometry_file(tmp_path, 'substrate = "VSS"\npairs = []\n' + text))
+
+
+def two_mirror_cell(tmp_path):
+    """Mirror IB in A A B B (1.6 um off) and mirror IC in C D C D (0.8 um off), in one p+ ring."""
+    layout, cell = new_cell()
+    finger_row(cell, "AABB", dummies=True)
+    finger_row(cell, "CDCD", gate="IC", origin=(0, 5 * UM), dummies=True)
+    ring(cell, db.Box(-2 * UM, -2 * UM, 8 * UM, 9 * UM), "p", "VSS")
+    return save(layout, tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [("IB", "IC"), ("IC", "IB")])
+def test_command_line_prints_mirror_figures(tmp_path, capsys, first, second):
+    branches = {"IB": '["B", "A"]', "IC": '["C", "D"]'}
+    names = {"IB": "bias", "IC": "Cascode"}
+    mirrors = [{"name": names[gate], "gate": gate, "branches": branches[gate]} for gate in (first, second)]
+    netlist = tmp_path / "dut.spice"
+    netlist.write_text(".subckt dut IB IC VSS\nX0 A IB VSS VSS sg13_hv_nmos\n.ends\n")
+    arguments = ["dut", "--gds", str(two_mirror_cell(tmp_path)), "--netlist", str(netlist), "--geometry"]
+    assert checks.main(arguments + [str(mirror_geometry(tmp_path, *mirrors))]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "ring_defects = 0"
+    assert sorted(printed[3:]) == ["mirror_dut_bias_a_nm = 1600.0", "mirror_dut_bias_b_nm = 1600.0",
+                                   "mirror_dut_cascode_c_nm = 800.0", "mirror_dut_cascode_d_nm = 800.0",
+                                   "mirror_offset_nm = 1600.0"]
+    assert printed[-1] == "mirror_offset_nm = 1600.0"
+
+    assert checks.main(arguments + [str(geometry_file(tmp_path, 'substrate = "VSS"\npairs = []\n'))]) == 0
+    captured = capsys.readouterr()
+    assert "mirror" not in captured.out and "no measured cell has a mirror" in captured.err
+    mirrors[0]["branches"] = '["A", "B", "E"]' if first == "IB" else '["C", "D", "E"]'
+    assert checks.main(arguments + [str(mirror_geometry(tmp_path, *mirrors))]) == 1
+    assert "no gate in branch E" in capsys.readouterr().err
+
+
+def test_mirror_figures_keep_every_branch_and_refuse_a_clash():
+    first = checks.CellFigures(0, None, None, [], mirrors={"tail": {"OUT<0>": 2.0, "B": 5.0}})
+    second = checks.CellFigures(0, None, None, [], mirrors={"tail": {"A": 7.5}})
+    for cells in ([("dut", first), ("other", second)], [("other", second), ("dut", first)]):
+        found = checks.mirror_figures(cells)
+        assert found == {"mirror_dut_tail_out_0__nm": 2.0, "mirror_dut_tail_b_nm": 5.0, "mirror_other_tail_a_nm": 7.5}
+        assert max(found.values()) == 7.5
+    with pytest.raises(checks.CheckError, match="print as mirror_dut_tail_out_0__nm"):
+        checks.mirror_figures([("dut", first), ("Dut", first)])

@@ -1,0 +1,325 @@
+"""Current mirrors of whole units of one device, interdigitated, with an optional cascode row."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from rotip import devices, wiring
+from rotip.mosfet import finger_row
+from rotip.primitive import Port, Primitive
+from rotip.tech import RULES, um
+
+MAX_UNITS = 7
+ROW_GAP = 0.3
+BLOCK_GAP = 0.6
+JOG_WIDTH = 0.4
+JOG_SPACE = 0.4
+JOG_CLEARANCE = 0.6
+EXIT_DROP = 1.2
+EXIT_PAD = 0.4
+TAP_WIDTH = 0.4
+TAP_SPACE = 0.4
+
+
+class MirrorError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cascode:
+    """Cascode units over some branches: drains maps a branch's drain net to the cascode's drain net."""
+    width: float
+    length: float
+    gate: str
+    drains: dict
+    fingers: int = 2
+
+
+def check_branches(branches):
+    if not isinstance(branches, list) or not branches:
+        raise MirrorError(f"a mirror needs a list of (drain net, units) branches, got {branches!r}")
+    nets = []
+    for branch in branches:
+        if not (isinstance(branch, tuple) and len(branch) == 2 and isinstance(branch[0], str) and branch[0]):
+            raise MirrorError(f"a branch is (drain net, units), got {branch!r}")
+        net, units = branch
+        if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= MAX_UNITS:
+            raise MirrorError(f"branch {net} must have 1 to {MAX_UNITS} whole units, got {units!r}")
+        nets.append(net)
+    twice = sorted({net for net in nets if nets.count(net) > 1})
+    if twice:
+        raise MirrorError(f"branch {', '.join(twice)} is listed more than once")
+
+
+def spread(counts):
+    """The units of several branches in one sequence, each branch's units evenly apart."""
+    keyed = []
+    for order, (net, count) in enumerate(counts):
+        keyed += [((index + 0.5) / count, order, net) for index in range(count)]
+    return [net for _, _, net in sorted(keyed)]
+
+
+def unit_patterns(branches, rows=1):
+    """Branch drain nets of the units, row by row from the bottom, left to right.
+
+    One row is a palindrome, with the odd units of the branches in the middle. Two rows
+    hold half of every branch each, the upper row the mirror image of the lower, so that
+    every branch with an even count is centred in both axes; an odd unit sits at the
+    centre of a row.
+    """
+    check_branches(branches)
+    if rows == 1:
+        half = spread([(net, count // 2) for net, count in branches if count // 2])
+        middle = [net for net, count in branches if count % 2]
+        return [half + middle + half[::-1]]
+    if rows != 2:
+        raise MirrorError(f"a mirror is drawn in 1 or 2 rows, got {rows!r}")
+    odd = [net for net, count in branches if count % 2]
+    if len(odd) > 2:
+        raise MirrorError(f"two rows centre at most two odd branches, got {', '.join(odd)}")
+    half = spread([(net, count // 2) for net, count in branches if count // 2])
+    middle = len(half) // 2
+    lower = half[:middle] + odd[:1] + half[middle:]
+    upper = (half[:middle] + odd[1:2] + half[middle:])[::-1]
+    if len(lower) != len(upper):
+        raise MirrorError(f"the odd branches {', '.join(odd)} leave the two rows of unequal length")
+    return [lower, upper]
+
+
+def centroid_offsets(patterns):
+    """(dx, dy) of each branch's centroid from the array centre, in unit pitches and rows."""
+    width = max(len(row) for row in patterns)
+    sums = {}
+    for row, names in enumerate(patterns):
+        start = (width - len(names)) / 2
+        for column, net in enumerate(names):
+            total = sums.setdefault(net, [0, 0.0, 0.0])
+            total[0] += 1
+            total[1] += start + column + 0.5 - width / 2
+            total[2] += row + 0.5 - len(patterns) / 2
+    return {net: (x / count, y / count) for net, (count, x, y) in sums.items()}
+
+
+@dataclass
+class Mirror(Primitive):
+    patterns: list = field(default_factory=list)
+    offsets: dict = field(default_factory=dict)
+    cascode_offsets: dict = field(default_factory=dict)
+    jogs: dict = field(default_factory=dict)
+    records: list = field(default_factory=list)
+
+
+def unit_strips(pattern, source, fingers):
+    """Strip nets of a row of units, each unit fingers wide with its drains between sources."""
+    strips = [source]
+    for net in pattern:
+        for finger in range(fingers):
+            strips.append(net if finger % 2 == 0 else source)
+    return strips
+
+
+@dataclass
+class Piece:
+    side: str
+    spec: devices.DeviceSpec
+    gate_nets: list
+    strips: list
+    top_nets: set
+    bus_nets: list
+    units: list = field(default_factory=list)
+    buses: dict = field(default_factory=dict)
+    gates: list = field(default_factory=list)
+
+
+def bus_net(key):
+    return key[0] if isinstance(key, tuple) else key
+
+
+def branch_offsets(pieces, fingers):
+    """(dx, dy) in database units of each branch's gate centroid from the centre of the pieces' gates."""
+    spread_box = db.Box()
+    sums = {}
+    for piece in pieces:
+        active = [gate for gate in piece.gates if not gate.dummy]
+        for index, gate in enumerate(active):
+            net = piece.units[index // fingers]
+            area = gate.box.width() * gate.box.height()
+            total = sums.setdefault(net, [0, 0, 0])
+            total[0] += area
+            total[1] += area * gate.box.center().x
+            total[2] += area * gate.box.center().y
+            spread_box += gate.box
+    centre = spread_box.center()
+    return {net: (x / area - centre.x, y / area - centre.y) for net, (area, x, y) in sums.items()}
+
+
+def on_grid(value, grid=10):
+    return (value // grid) * grid
+
+
+def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, fingers=2, cascode=None, extras=(),
+           side="left", well_taps=False, name=None):
+    """A mirror of whole units, every unit fingers wide with its drain strips inside.
+
+    branches lists (drain net, units); a branch whose drain is the gate net is the
+    reference diode. Every row has a dummy finger at each end, tied to the source, which
+    must be the bulk so that the dummy has one net on all four terminals. With cascode, a
+    row above holds the cascode units of one or two branches, the first at the left and
+    the second at the right, each its own diffusion, and a separate dummy at each end on
+    the source. extras are further devices, (spec, gate nets, strip nets, top gate nets,
+    bus nets) as rotip.mosfet.finger_row takes them, drawn at the left end of the cascode
+    row. Every net is brought to a Metal1 jog beside the rows, on side or, for a net that
+    the right-hand cascode needs, at both sides, and leaves each jog at its bottom end as a
+    Metal3 stub, which is the net's port. well_taps puts an n+ tap between every two rows,
+    joined to the source's jogs, for a PMOS mirror in an n-well.
+    """
+    if side not in ("left", "right"):
+        raise MirrorError(f"jogs stand left or right of the rows, got {side!r}")
+    if extras and not cascode:
+        raise MirrorError("extra devices are drawn in the cascode row, and there is none")
+    check_branches(branches)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise MirrorError(f"a unit has an even number of fingers, 2 or more, got {fingers!r}")
+    patterns = unit_patterns(branches, rows)
+    drains = [net for net, _ in branches]
+    finger_width = round(unit_width / fingers, 3)
+    pieces = []
+    for pattern in patterns:
+        spec = devices.DeviceSpec(device, finger_width, length, fingers * len(pattern) + 2)
+        if spec.nf > 40:
+            raise MirrorError(f"a row of {len(pattern)} units of {fingers} fingers has {spec.nf} fingers, above 40")
+        pieces.append(Piece("mirror", spec, [source] + [gate] * (fingers * len(pattern)) + [source],
+                            [source] + unit_strips(pattern, source, fingers) + [source], {gate},
+                            [net for net in drains if net in pattern] + [source], list(pattern)))
+
+    cascoded = []
+    if cascode:
+        cascoded = [net for net in drains if net in cascode.drains]
+        if not 1 <= len(cascoded) <= 2 or set(cascode.drains) - set(drains):
+            raise MirrorError(f"a cascode row covers one or two of the branches {', '.join(drains)}, "
+                              f"got {', '.join(cascode.drains)}")
+        width = round(cascode.width / cascode.fingers, 3)
+        count = dict(branches)
+        row = [Piece("left", *extra) for extra in extras]
+        row.append(Piece("left", devices.DeviceSpec(device, width, cascode.length, 1), [source], [source, source],
+                         set(), [source]))
+        for index, net in enumerate(cascoded):
+            units = count[net]
+            spec = devices.DeviceSpec(device, width, cascode.length, cascode.fingers * units)
+            if spec.nf > 40:
+                raise MirrorError(f"the cascode of {net} has {spec.nf} fingers, above 40")
+            side = "right" if index == 1 else "left"
+            row.append(Piece(side, spec, [cascode.gate] * spec.nf,
+                             unit_strips([cascode.drains[net]] * units, net, cascode.fingers), {cascode.gate},
+                             [cascode.drains[net], net], [cascode.drains[net]] * units))
+        row.append(Piece("right", devices.DeviceSpec(device, width, cascode.length, 1), [source], [source, source],
+                         set(), [source]))
+        pieces.append(row)
+
+    cell = layout.create_cell(name or f"mirror_{pieces[0].spec.key()}_{rows}")
+    records = []
+
+    # rows bottom up, each centred on x = 0
+    top = None
+    taps = []
+    for order, entry in enumerate(pieces):
+        group = entry if isinstance(entry, list) else [entry]
+        boxes = [devices.instantiate(layout, piece.spec).bbox() for piece in group]
+        total = sum(box.width() for box in boxes) + um(BLOCK_GAP) * (len(group) - 1)
+        x = on_grid(-total // 2)
+        base = 0 if top is None else top + um(ROW_GAP)
+        if top is not None and well_taps:
+            taps.append(base)
+            base += um(TAP_WIDTH) + 2 * um(TAP_SPACE)
+        for piece, box in zip(group, boxes):
+            _, piece.buses, piece.gates = finger_row(cell, piece.spec, piece.gate_nets, piece.strips, piece.top_nets,
+                                                     set(), piece.bus_nets,
+                                                     origin=(on_grid(x - box.left), on_grid(base - box.bottom)))
+            x += box.width() + um(BLOCK_GAP)
+            records.append((f"{'cascode' if isinstance(entry, list) else 'row'}{order}", piece.spec))
+        top = cell.bbox().top
+    flat = [piece for entry in pieces for piece in (entry if isinstance(entry, list) else [entry])]
+
+    # jogs: nets at the left, and at the right too where a right-hand piece needs them
+    # the source's jog is the innermost, so that well taps between the rows reach it on Metal1
+    order = [source]
+    for piece in flat:
+        for key in piece.buses:
+            if bus_net(key) not in order:
+                order.append(bus_net(key))
+    needed = {net: set() for net in order}
+    for piece in flat:
+        if piece.side in ("left", "right"):
+            for key in piece.buses:
+                needed[bus_net(key)].add(piece.side)
+    for net in order:
+        needed[net] = needed[net] or {side}
+    outline = cell.bbox()
+    bottom = outline.bottom - um(EXIT_DROP)
+    step = um(JOG_WIDTH + JOG_SPACE)
+    jogs = {}
+    for side in ("left", "right"):
+        nets = [net for net in order if side in needed[net]]
+        for index, net in enumerate(nets):
+            if side == "left":
+                right = outline.left - um(JOG_CLEARANCE) - index * step
+                jogs[(net, side)] = db.Box(right - um(JOG_WIDTH), bottom, right, outline.top)
+            else:
+                left = outline.right + um(JOG_CLEARANCE) + index * step
+                jogs[(net, side)] = db.Box(left, bottom, left + um(JOG_WIDTH), outline.top)
+
+    reach = {}
+    for piece in flat:
+        for key, bus in piece.buses.items():
+            net = bus_net(key)
+            sides = [piece.side] if piece.side in ("left", "right") else sorted(needed[net])
+            for side in sides:
+                jog = jogs[(net, side)]
+                span = db.Box(jog.left, bus.bottom, bus.left, bus.top) if side == "left" \
+                    else db.Box(bus.right, bus.bottom, jog.right, bus.top)
+                wiring.rect(cell, "Metal2", span)
+                site = db.Box(jog.left, bus.bottom, jog.right, bus.top)
+                wiring.cut_array(cell, "Via1", site.enlarged(-um(RULES["V1.c1"]), -um(RULES["V1.c"])))
+                reach[(net, side)] = max(reach.get((net, side), bottom), bus.top)
+
+    # a net at both sides that no mirror row carries is bridged along the cascode row
+    carried = {bus_net(key) for piece in flat if piece.side == "mirror" for key in piece.buses}
+    for net in order:
+        if needed[net] == {"left", "right"} and net not in carried:
+            spans = sorted((bus for piece in flat if piece.side != "mirror" and piece.units
+                            for key, bus in piece.buses.items() if bus_net(key) == net), key=lambda box: box.left)
+            for left, right in zip(spans, spans[1:]):
+                if left.bottom != right.bottom or left.top != right.top:
+                    raise MirrorError(f"{net} runs at two heights in the cascode row and cannot be bridged")
+                wiring.rect(cell, "Metal2", db.Box(left.right, left.bottom, right.left, left.top))
+
+    # n+ taps between rows for the latch-up distance, tied to the source's jogs
+    for y in taps:
+        inner = [jog for (net, side), jog in jogs.items() if net == source]
+        left = min(jog.left for jog in inner)
+        right = max(jog.right for jog in inner)
+        strip = db.Box(left, y + um(TAP_SPACE), right, y + um(TAP_SPACE) + um(TAP_WIDTH))
+        wiring.rect(cell, "Metal1", strip)
+        tap = db.Box(outline.left, strip.bottom, outline.right, strip.top)
+        wiring.rect(cell, "Activ", tap)
+        wiring.cut_array(cell, "Cont", tap.enlarged(-um(RULES["Cnt.c"]), -um(RULES["Cnt.c"])), 0.5)
+
+    ports = []
+    for (net, side), jog in jogs.items():
+        jog = db.Box(jog.left, jog.bottom, jog.right, reach[(net, side)])
+        jogs[(net, side)] = wiring.rect(cell, "Metal1", jog)
+        pad = db.Box(jog.left, bottom, jog.right, bottom + um(EXIT_PAD))
+        wiring.rect(cell, "Metal2", pad)
+        wiring.cut_array(cell, "Via1", pad.enlarged(-um(RULES["V1.c"]), -um(RULES["V1.c1"])))
+        wiring.cut_array(cell, "Via2", pad.enlarged(-um(RULES["V2.c"]), -um(RULES["V2.c1"])))
+        stub = wiring.rect(cell, "Metal3", pad)
+        ports.append(Port(net, "Metal3", stub))
+        ports.append(Port(net, "Metal1", jogs[(net, side)]))
+
+    mirror_pieces = [entry for entry in pieces if not isinstance(entry, list)]
+    gates = [gate for piece in flat for gate in piece.gates if not gate.dummy]
+    result = Mirror(cell, ports, gates, [piece.spec for piece in flat], [], patterns=patterns,
+                    offsets=branch_offsets(mirror_pieces, fingers), jogs=jogs, records=records)
+    if cascode:
+        result.cascode_offsets = branch_offsets([piece for piece in pieces[-1] if piece.units], cascode.fingers)
+    return result
