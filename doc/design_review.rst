@@ -131,7 +131,7 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - medium
      - In ABBA with one finger a letter the end dummies share a drain, so with gate, source and bulk on VSS they are a device from that drain to VSS that the schematic lacks.
      - Every end dummy is tied with all four terminals to the net of the diffusion it shares, and a device that would end a row on a drain is drawn as drain-sharing groups (A2 B2 B2 A2).
-     - Not built yet. The cell nmos_load, whose LVS covers it, is still to be drawn with the rest of the preamplifier's layout, for which preamp:spec:area* stands in signoff/pending.
+     - rotip.mirror ties every end dummy with all four terminals to the row's source, its bulk, and draws every unit with its drains between sources. nmos_load draws the load as A2 B2 B2 A2 and the second stage as two fingers with VSS outside, and passes LVS in the signoff run of commit d5adc72. tests/test_mirror.py reads the extracted nmos_load, pmos_bias and follower and finds every device that no schematic device explains with its four terminals on one net.
    * - LR3
      - The extracted preamplifier is slower than the plan's 3 s a run
      - medium
@@ -143,10 +143,10 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - low
      - Its ports are Metal3 bars 52.5 um long over eight active input fingers, and SP lies under SF on one track.
      - Ports leave every cell as Metal3 bars at the cell edge, outside the end dummies, and input_pairs gets a channel on its left edge for SP, SF, X and Y.
-     - Partly. feedback and compensation bring their ports out as Metal3 bars at the cell edge, over no device. input_pairs is redrawn with the preamplifier's layout.
+     - Partly. feedback, compensation, nmos_load, pmos_bias and follower bring their ports out as Metal3 bars at the cell edge, over no device, which tests/test_mirror.py and tests/test_follower.py hold for the last three. input_pairs is redrawn with the preamplifier's layout.
    * - LR5
      - pmos_bias was one unit short
      - low
      - The plan listed 17 PMOS units, but the schematic has an 18th that feeds the cascode-bias NMOS diode.
      - pmos_bias holds 18 units and the current table sums to 76 uA.
-     - Not built yet. The cell pmos_bias, whose LVS covers it, is still to be drawn with the rest of the preamplifier's layout, for which preamp:spec:area* stands in signoff/pending.
+     - pmos_bias draws the 18 units in two rows of nine and passes LVS against its schematic of 18 units in the signoff run of commit d5adc72.
