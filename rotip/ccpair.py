@@ -29,11 +29,12 @@ def row_spec(device, finger_width, length, fingers, rows=1, dummies=1):
 
 
 def ccpair(layout, device, finger_width, length, fingers, rows=1, dummies=1, name=None,
-           nets=("GA", "GB", "S", "DA", "DB")):
+           nets=("GA", "GB", "S", "DA", "DB"), join_rows=True):
     """Two devices of fingers each, units of two fingers with a shared drain.
 
     Rows are stacked upwards and each row after the first has the sides
-    exchanged, so that a folded pair is a cross-quad.
+    exchanged, so that a folded pair is a cross-quad. Without join_rows the rows'
+    buses are left for the caller to join.
     """
     gate_a, gate_b, source, drain_a, drain_b = nets
     spec = row_spec(device, finger_width, length, fingers, rows, dummies)
@@ -68,7 +69,7 @@ def ccpair(layout, device, finger_width, length, fingers, rows=1, dummies=1, nam
     for buses in row_buses:
         for key in keys:
             ports.append(Port(key[0] if isinstance(key, tuple) else key, "Metal2", buses[key]))
-    if rows > 1:
+    if rows > 1 and join_rows:
         ports += risers(cell, row_buses, keys)
     return Primitive(cell, ports, [gate for gate in gates if not gate.dummy], [spec] * rows, outlines)
 

@@ -94,8 +94,8 @@ def strapped_wells(layout, top):
     if removed != 4:
         raise RuntimeError(f"expected two ties of Metal2 and Via1 in pair_p, found {removed} shapes")
 
-    # the left bars of both rings lie on one column, where the ties landed
-    bar = db.Box(lower.left + um(0.24), 0, lower.left + um(0.54), 0)
+    # the right bars of both rings lie on one column, clear of the buses that run out left
+    bar = db.Box(lower.right - um(0.54), 0, lower.right - um(0.24), 0)
     low_via = db.Box(bar.left + 55, lower.bottom + um(0.6), bar.left + 245, lower.bottom + um(0.79))
     high_via = db.Box(bar.left + 55, upper.bottom + um(0.6), bar.left + 245, upper.bottom + um(0.79))
     strap = db.Box(bar.left, low_via.bottom - 100, bar.right, high_via.top + 100)

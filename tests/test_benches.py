@@ -134,10 +134,10 @@ def loop_module():
 
 def test_loop_breaks_the_hierarchical_netlist():
     module = loop_module()
-    text = ".subckt preamp VDD VSS INP INN VREF IBIAS OUT\nxpairs INP INN VREF FB Y X Y X SP SF VSS input_pairs\n" \
+    text = ".subckt preamp VDD VSS INP INN VREF IBIAS OUT\nxpairs INP INN VREF FB Y X SP SF VSS input_pairs\n" \
            "xr1 OUT FB VSS rppd w=1u l=1u\n.ends\n"
     result = module.broken(text)
-    assert "xpairs INP INN VREF fb_gate Y X Y X SP SF VSS input_pairs" in result
+    assert "xpairs INP INN VREF fb_gate Y X SP SF VSS input_pairs" in result
     assert "xr1 OUT FB VSS rppd" in result
     assert "vloop fb_gate fb dc 0 ac 1\n.ends" in result
 

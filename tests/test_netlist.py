@@ -11,10 +11,10 @@ CELL = ROOT / "cells" / "input_pairs"
 SIZES = ROOT / "cells" / "preamp" / "sizes.toml"
 
 DEVICES = {
-    "MM1": ["DP1", "INP", "SP", "SP"],
-    "MM2": ["DP2", "INN", "SP", "SP"],
-    "MM3": ["DF1", "VREF", "SF", "SF"],
-    "MM4": ["DF2", "FB", "SF", "SF"],
+    "MM1": ["Y", "INP", "SP", "SP"],
+    "MM2": ["X", "INN", "SP", "SP"],
+    "MM3": ["Y", "VREF", "SF", "SF"],
+    "MM4": ["X", "FB", "SF", "SF"],
 }
 
 

@@ -16,9 +16,16 @@ ROWS = 2
 MAX_FINGERS = 40
 
 PAIRS = {
-    "pair_p": ("INP", "INN", "SP", "DP1", "DP2"),
-    "pair_f": ("VREF", "FB", "SF", "DF1", "DF2"),
+    "pair_p": ("INP", "INN", "SP", "Y", "X"),
+    "pair_f": ("VREF", "FB", "SF", "Y", "X"),
 }
+
+# the channel left of the wells, from the wells outwards; the drains of both pairs on one
+# side of the mirror share a riser
+CHANNEL = ["SF", "SP", "Y", "X", "INN", "INP", "FB", "VREF"]
+RISER_WIDTH = 0.6
+RISER_SPACE = 0.6
+CHANNEL_CLEARANCE = 1.0
 
 
 def read_sizes(path):
@@ -43,13 +50,19 @@ def tie_well(cell, bus, bar):
     wiring.cut_array(cell, "Via1", site.enlarged(-um(RULES["V1.c1"]), -um(RULES["M2.c1"])))
 
 
-def port_labels(cell, ports, shift):
-    """One label a net, on the highest metal that carries it."""
-    chosen = {}
-    for port in ports:
-        if port.net not in chosen or port.layer > chosen[port.net].layer:
-            chosen[port.net] = port
-    return [wiring.label(cell, port.net, port.layer, port.box.transformed(shift)) for port in chosen.values()]
+def channel_risers(cell, buses, right, bottom, top):
+    """A Metal3 riser a net in the channel left of the wells, each bus run out to its riser."""
+    step = um(RISER_WIDTH + RISER_SPACE)
+    columns = {}
+    for index, net in enumerate(CHANNEL):
+        x = right - (index + 1) * step
+        columns[net] = db.Box(x, bottom, x + um(RISER_WIDTH), top)
+    for net, bus in buses:
+        column = columns[net]
+        wiring.rect(cell, "Metal2", db.Box(column.left, bus.bottom, bus.left, bus.top))
+        site = db.Box(column.left, bus.bottom, column.right, bus.top)
+        wiring.cut_array(cell, "Via2", site.enlarged(-um(RULES["V2.c1"]), -um(RULES["V2.c"])))
+    return columns
 
 
 def build(size_path=SIZES):
@@ -58,11 +71,12 @@ def build(size_path=SIZES):
     layout.dbu = tech.DBU
     top = layout.create_cell("input_pairs")
     records = []
-    ports = []
+    buses = []
     wells = []
     y = 0
     for name, nets in PAIRS.items():
-        pair = ccpair(layout, "sg13_hv_pmos", width / fingers, length, fingers, rows=ROWS, name=name, nets=nets)
+        pair = ccpair(layout, "sg13_hv_pmos", width / fingers, length, fingers, rows=ROWS, name=name, nets=nets,
+                      join_rows=False)
         inner = clearance_box(pair.cell)
         # an n+ tap between the rows keeps every p+ point within the latch-up distance
         across = [(below.top + above.bottom) // 2 for below, above in zip(pair.rows, pair.rows[1:])]
@@ -76,16 +90,25 @@ def build(size_path=SIZES):
         for port in pair.ports:
             if port.net == nets[2] and port.layer == "Metal2":
                 tie_well(top, port.box.transformed(shift), left_bar)
-        ports += port_labels(top, pair.ports, shift)
+        buses += [(port.net, port.box.transformed(shift)) for port in pair.ports if port.layer == "Metal2"]
         wells.append(well.transformed(shift))
         records += [(f"{name}/row{row}", spec) for row, spec in enumerate(pair.devices)]
         y = well.transformed(shift).top + um(RULES["NW.b1"])
 
+    # the channel lies inside the p+ ring, and its risers run over the ring to the cell edge
     substrate = clearance_box(top, substrate=True)
+    right = min(well.left for well in wells) - um(CHANNEL_CLEARANCE)
+    left = right - len(CHANNEL) * um(RISER_WIDTH + RISER_SPACE) - um(CHANNEL_CLEARANCE)
+    substrate = db.Box(left, substrate.bottom, substrate.right, substrate.top)
     ring = guard_ring(layout, substrate, "p", "VSS", name="substrate_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    outer = ring.cell.bbox()
+    columns = channel_risers(top, buses, right, outer.bottom, outer.top)
+    for net, column in columns.items():
+        wiring.rect(top, "Metal3", column)
+        wiring.label(top, net, "Metal3", column)
     bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
-    ports.append(wiring.label(top, "VSS", "Metal1", bottom_bar))
+    wiring.label(top, "VSS", "Metal1", bottom_bar)
     return layout, top, records
 
 

@@ -20,8 +20,6 @@ C {devices/lab_pin.sym} -140 40 0 0 {name=l3 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -140 80 0 0 {name=l4 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 140 -80 0 1 {name=l5 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 140 -40 0 1 {name=l6 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 140 40 0 1 {name=l7 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 140 80 0 1 {name=l8 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -60 -160 0 0 {name=l9 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 60 -160 0 1 {name=l10 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 0 160 0 0 {name=l11 sig_type=std_logic lab=VSS}
