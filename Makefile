@@ -54,12 +54,16 @@ build/devices/ready: $(CELLS:%=cells/%/layout.py) rotip/devices.py $(SIZES) $(VE
 	$(PY) -m rotip.devices --sizes $(SIZES) $(CELLS:%=cells/%/layout.py)
 	touch $@
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/preamp.gds
 
 build/gds/%.gds: cells/%/layout.py $(wildcard rotip/*.py) $(SIZES) build/devices/ready
 	$(PY) cells/$*/layout.py --sizes $(SIZES) --out $@
 
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
+
+# the whole preamplifier, from the built cells
+build/gds/preamp.gds: cells/preamp/layout.py $(wildcard rotip/*.py) $(CELLS:%=build/gds/%.gds)
+	$(PY) cells/preamp/layout.py --gds build/gds --out $@
 
 # xschem wants a .xschem folder in HOME, and undo in memory when several run at once
 build/netlist/%.spice: cells/%/$$*.sch $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc $(SIZES)

@@ -41,6 +41,9 @@ def read(path, cell_name):
         raise CheckError(f"{path}: no cell {cell_name}")
     if cell.bbox().empty():
         raise CheckError(f"{path}: cell {cell_name} is empty")
+    # flat, so that the labels of every level name the nets that the probes find; the
+    # subcells stay in the layout for callers that look them up
+    cell.flatten(-1, False)
     return layout, cell
 
 
@@ -509,8 +512,8 @@ def body_errors(bodies, width, length, step):
 PMOS = {"sg13_hv_pmos", "sg13_lv_pmos"}
 
 
-def pmos_bulks(path, cell_name):
-    """Bulk nets of the PMOS devices of cell_name in a SPICE netlist, by gate net."""
+def subcircuits(path):
+    """Every subcircuit of a SPICE netlist: its ports and its element lines as words."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such netlist")
@@ -520,24 +523,60 @@ def pmos_bulks(path, cell_name):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    inside = False
-    bulks = {}
+    found = {}
+    current = None
     for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell_name
-        elif keyword == ".ends" and inside:
-            return bulks
-        elif inside and keyword[0] in "xm":
+            if len(words) < 2:
+                raise CheckError(f"{path}: a .subckt line without a name")
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise CheckError(f"{path}: .ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    if current is not None:
+        raise CheckError(f"{path}: subcircuit {current} has no .ends")
+    return found
+
+
+def pmos_bulks(path, cell_name):
+    """Bulk nets of the PMOS devices of cell_name in a SPICE netlist, by gate net, through its subcircuits.
+
+    Nets inside a called subcircuit that are none of its ports take the instance's name
+    as a prefix, so only nets that reach cell_name keep their plain names.
+    """
+    cells = subcircuits(path)
+    if cell_name not in cells:
+        raise CheckError(f"{path}: no subcircuit {cell_name}")
+    bulks = {}
+
+    def walk(name, mapping, prefix, depth):
+        if depth > 20:
+            raise CheckError(f"{path}: subcircuit {name} calls itself")
+        ports, elements = cells[name]
+        for words in elements:
+            if words[0][0].lower() not in "xm":
+                continue
             names = [word for word in words[1:] if "=" not in word]
-            if len(names) >= 5 and names[-1] in PMOS:
-                bulks.setdefault(names[1], set()).add(names[3])
-    if inside:
-        raise CheckError(f"{path}: subcircuit {cell_name} has no .ends")
-    raise CheckError(f"{path}: no subcircuit {cell_name}")
+            local = [mapping.get(net, prefix + net) for net in names[:-1]]
+            if names and names[-1] in PMOS and len(names) >= 5:
+                bulks.setdefault(local[1], set()).add(local[3])
+            elif names and names[-1] in cells:
+                called = cells[names[-1]][0]
+                if len(called) != len(local):
+                    raise CheckError(f"{path}: {words[0]} gives {len(local)} nets to {names[-1]} of {len(called)} ports")
+                walk(names[-1], dict(zip(called, local)), f"{prefix}{words[0]}/", depth + 1)
+
+    ports = cells[cell_name][0]
+    walk(cell_name, {net: net for net in ports}, "", 0)
+    return bulks
 
 
 def bulk_mismatches(schematic, extracted):

@@ -80,6 +80,10 @@ RULES = {
     "V2.b": 0.22,
     "V2.c": 0.005,
     "V2.c1": 0.05,
+    "V3.a": 0.19,
+    "V3.b": 0.22,
+    "V3.c": 0.005,
+    "V3.c1": 0.05,
     "LU.a": 20.0,           # p+ activ in nwell to its nwell tie, at most
     "M5.f": 0.60,           # metal5 space where a line is over 10 um wide and runs over 10 um
     "TM1.a": 1.64,

@@ -13,6 +13,7 @@ VIAS = {
     "Cont": (None, "Metal1", RULES["Cnt.a"], RULES["Cnt.b"], 0.0, 0.0),
     "Via1": ("Metal1", "Metal2", RULES["V1.a"], RULES["V1.b"], RULES["V1.c"], RULES["V1.c"]),
     "Via2": ("Metal2", "Metal3", RULES["V2.a"], RULES["V2.b"], RULES["V2.c"], RULES["V2.c"]),
+    "Via3": ("Metal3", "Metal4", RULES["V3.a"], RULES["V3.b"], RULES["V3.c"], RULES["V3.c"]),
 }
 
 

@@ -15,6 +15,8 @@ CHARGE = 1.602176634e-19
 def run_deck(tmp_path, deck, standin, params="", temperature=27, replace=()):
     """Run a bench deck on a stand-in cell, with the header that signoff would give it."""
     title, body = (BENCHES / deck).read_text().split("\n", 1)
+    # a stand-in has none of the inner nodes that the deck's first guess names
+    body = re.sub(r"^\.nodeset .*\n(\+.*\n)*", "", body, flags=re.MULTILINE)
     for old, new in replace:
         assert old in body
         body = body.replace(old, new)

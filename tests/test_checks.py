@@ -637,3 +637,25 @@ def test_mirror_figures_keep_every_branch_and_refuse_a_clash():
         assert max(found.values()) == 7.5
     with pytest.raises(checks.CheckError, match="print as mirror_dut_tail_out_0__nm"):
         checks.mirror_figures([("dut", first), ("Dut", first)])
+
+
+HIERARCHY = """.subckt top A B VDD
+X1 A n1 VDD pair
+X2 B n2 VDD pair
+.ends
+.subckt pair G D S
+M1 D G S S sg13_hv_pmos w=1u l=1u
+M2 D inner S S sg13_hv_pmos w=1u l=1u
+.ends
+"""
+
+
+def test_pmos_bulks_through_subcircuits(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(HIERARCHY)
+    # the inner gate of each instance keeps its instance's name, and the ports map through
+    assert checks.pmos_bulks(path, "top") == {"A": {"VDD"}, "B": {"VDD"}, "X1/inner": {"VDD"}, "X2/inner": {"VDD"}}
+    assert checks.pmos_bulks(path, "pair") == {"G": {"S"}, "inner": {"S"}}
+    path.write_text(HIERARCHY.replace("X2 B n2 VDD pair", "X2 B n2 pair"))
+    with pytest.raises(checks.CheckError, match="gives 2 nets to pair of 3 ports"):
+        checks.pmos_bulks(path, "top")

@@ -21,8 +21,8 @@ PAIRS = {
 }
 
 # the channel left of the wells, from the wells outwards; the drains of both pairs on one
-# side of the mirror share a riser
-CHANNEL = ["SF", "SP", "Y", "X", "INN", "INP", "FB", "VREF"]
+# side of the mirror share a riser, and X lies right of Y as it does on the turned nmos_load
+CHANNEL = ["SF", "SP", "X", "Y", "INN", "INP", "FB", "VREF"]
 RISER_WIDTH = 0.6
 RISER_SPACE = 0.6
 CHANNEL_CLEARANCE = 1.0
