@@ -137,13 +137,13 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - medium
      - With every cell extracted finger by finger, the ac deck took 4.1 to 5.2 s a run on one core, and four decks at five corners and in 40 samples make 180 runs.
      - The limit is 5 s a run, measured, so that 180 runs stay within 8 minutes on two cores.
-     - Not built yet. The first run on the extracted preamplifier records its time in doc/preamp.rst. On the schematic one run takes 0.47 s to 0.97 s at commit 285305d.
+     - doc/preamp.rst gives one run of each deck on the extracted preamplifier on one core at commit 3f61d8a: ac 1.11 s, noise 0.92 s, op 0.67 s and step 4.17 s. The decks give the solver a first guess of the operating point, without which the ac deck took 6.3 s a run.
    * - LR4
      - The drawn input_pairs breaks the wiring rules of the floorplan
      - low
      - Its ports are Metal3 bars 52.5 um long over eight active input fingers, and SP lies under SF on one track.
      - Ports leave every cell as Metal3 bars at the cell edge, outside the end dummies, and input_pairs gets a channel on its left edge for SP, SF, X and Y.
-     - Partly. feedback, compensation, nmos_load, pmos_bias and follower bring their ports out as Metal3 bars at the cell edge, over no device, which tests/test_mirror.py and tests/test_follower.py hold for the last three. input_pairs is redrawn with the preamplifier's layout.
+     - Every cell brings its ports out as Metal3 bars at the cell edge, over no device, which tests/test_mirror.py and tests/test_follower.py hold for the mirror cells and the follower. input_pairs brings its ports out on risers in a channel at its left edge, X and Y among them, and the preamplifier's wires run in channels only, which tests/test_preamp_layout.py holds: no top-level Metal3 or Metal4 over a gate of input_pairs, nmos_load or pmos_bias.
    * - LR5
      - pmos_bias was one unit short
      - low

@@ -17,7 +17,7 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 | `make sizes` | build/sizes/preamp.toml, and the budgets of the preamplifier at every corner |
 | `make accept-sizes` | cells/preamp/sizes.toml, a copy of build/sizes/preamp.toml |
 | `make devices` | build/devices/*.gds, drawn by Magic's sg13g2 generators in one batch run |
-| `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device |
+| `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device, and build/gds/preamp.gds, the whole preamplifier placed and wired from the built cells |
 | `make netlists` | build/netlist/CELL.spice, written by xschem with `lvs_netlist 1` |
 | `make signoff` | build/signoff/NAME/report.json, from `signoff run signoff/NAME.toml` |
 | `make characterise` | loop gain and operating points of the preamplifier at every corner, from `signoff sim`, for the datasheet |
