@@ -19,7 +19,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff characterise plots clean
+.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff characterise plots datasheet picture crossings clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -88,6 +88,22 @@ characterise: netlists
 
 plots: $(VENV)/ready
 	$(PY) benches/preamp/plot.py --run build/signoff/preamp/spec --out doc
+
+# the datasheet's table of every row: the schematic's runs beside the extracted ones of the last signoff run
+datasheet: netlists $(VENV)/ready
+	for bench in ac noise op step; do signoff sim signoff/preamp.toml $$bench --schematic > /dev/null || exit 1; done
+	$(PY) benches/preamp/rows.py --out doc/preamp_rows.rst
+
+# every bench once at the crossings that the configuration leaves out, outside CI
+crossings: gds netlists
+	for bench in ac noise op step; do \
+		for corner in ss_cold_high ff_hot_high ss_hot_bcs ff_cold_wcs; do \
+			signoff sim benches/preamp/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench $$corner" || exit 1; \
+		done; \
+	done
+
+picture: build/gds/preamp.gds build/netlist/preamp.spice $(VENV)/ready
+	$(PY) cells/preamp/picture.py --out doc/preamp_layout.png
 
 clean:
 	rm -rf build/gds build/netlist build/devices build/signoff build/xschem build/lut build/sizes

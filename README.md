@@ -22,6 +22,9 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 | `make signoff` | build/signoff/NAME/report.json, from `signoff run signoff/NAME.toml` |
 | `make characterise` | loop gain and operating points of the preamplifier at every corner, from `signoff sim`, for the datasheet |
 | `make plots` | doc/preamp_bode.png and doc/preamp_noise.png, from the bench output of the last signoff run |
+| `make datasheet` | doc/preamp_rows.rst, every row on the schematic (from `signoff sim --schematic`) beside the extracted figures of the last signoff run |
+| `make crossings` | every bench once on the extracted netlist at the four crossings of benches/preamp/crossings.toml that the configuration leaves out, outside CI |
+| `make picture` | doc/preamp_layout.png, a picture of build/gds/preamp.gds, and the preamplifier's area and gate area |
 
 Device sizes live in cells/preamp/sizes.toml, which the schematics and layouts read. It is written by the sizing code in cells/preamp/sizing.py and changes only through `make accept-sizes`, and signoff's rebuilt check holds it equal to a fresh `make sizes`. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
 
@@ -39,7 +42,7 @@ The project needs these tools on PATH, with the ihp-sg13g2 kit under PDK_ROOT:
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, with its reason.
 
-The Python packages are those of requirements.txt, from PyPI: klayout, numpy, spicelib (which runs ngspice for the device tables), matplotlib (the datasheet plots) and pytest. Every package that the project uses is served there, so none is replaced.
+The Python packages are those of requirements.txt, from PyPI: klayout, numpy, spicelib (which runs ngspice for the device tables), matplotlib and pillow (the datasheet's plots and layout picture) and pytest. Every package that the project uses is served there, so none is replaced.
 
 ## Layout
 
