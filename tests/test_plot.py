@@ -47,7 +47,7 @@ def fake_git(tmp_path, status="", head="1234abc", code=0):
 if [ {code} -ne 0 ]; then echo "fatal: not a git repository" >&2; exit {code}; fi
 case "$*" in
 "rev-parse --short HEAD") printf '%s\\n' '{head}' ;;
-"status --porcelain --untracked-files=no") printf '%s' '{status}' ;;
+"status --porcelain --untracked-files=no -- . :!doc") printf '%s' '{status}' ;;
 *) echo "unexpected git $*" >&2; exit 2 ;;
 esac
 """)

@@ -62,7 +62,8 @@ def commit():
     name = git("rev-parse", "--short", "HEAD").strip()
     if not name:
         raise PlotError(f"git rev-parse --short HEAD printed no commit in {ROOT}")
-    if git("status", "--porcelain", "--untracked-files=no").strip():
+    # the datasheet's own generated files in doc/ do not make the sources dirty
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc").strip():
         name += "-dirty"
     return name
 
