@@ -19,7 +19,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all venv lut sizes accept-sizes devices gds netlists test signoff characterise plots datasheet picture crossings clean
+.PHONY: all venv lut sizes accept-sizes search devices gds netlists test signoff characterise plots datasheet picture crossings clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -42,11 +42,15 @@ build/lut/ready: rotip/lut.py $(VENV)/ready
 # sizing writes build/sizes; only accept-sizes changes the committed file, which rebuilt compares
 sizes: build/sizes/preamp.toml
 
-build/sizes/preamp.toml: cells/preamp/sizing.py rotip/gmid.py rotip/rppd.py build/lut/ready
+build/sizes/preamp.toml: cells/preamp/sizing.py cells/preamp/choice.toml rotip/gmid.py rotip/rppd.py build/lut/ready
 	$(PY) cells/preamp/sizing.py --tables build/lut --out $@
 
 accept-sizes: build/sizes/preamp.toml
 	cp $< $(SIZES)
+
+# the sizes' front of least area against noise, each built and measured in a folder of its own
+search: build/lut/ready $(VENV)/ready
+	$(PY) cells/preamp/search.py --tables build/lut --out build/search --built 5 --jobs 6 --table doc/preamp_search.rst
 
 devices: build/devices/ready
 

@@ -31,12 +31,12 @@ def test_extracted_miller_capacitor_against_the_kit_terms(kit):
     assert {(top.lower(), bottom) for top, bottom, _, _ in units} == {("z", "O2")}
     assert {(width, length) for _, _, width, length in units} == {(unit, unit)}
 
-    # ten units of 1.5 fF/um2 over 400 um2 and 0.04 fF/um over 80 um: 6.032 pF
+    # nine units of 1.5 fF/um2 over 400 um2 and 0.04 fF/um over 80 um: 5.4288 pF
     terms = capacitor.model_terms()
     hand = len(units) * (1.5e-15 * unit * unit + 0.04e-15 * 4 * unit)
     assert terms.carea == pytest.approx(1.5e-15, rel=1e-9, abs=0)
     assert terms.cperi == pytest.approx(0.04e-15, rel=1e-9, abs=0)
-    assert hand == pytest.approx(6.032e-12, rel=1e-6, abs=0)
+    assert hand == pytest.approx(5.4288e-12, rel=1e-6, abs=0)
 
     result = subprocess.run(["signoff", "sim", "signoff/preamp.toml", "miller", "--corner", "tt"], cwd=ROOT,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)

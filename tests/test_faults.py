@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rotip import tech
+from rotip import sizes, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -52,10 +52,18 @@ def test_input_finger_takes_what_its_comment_says(tmp_path):
     finger = row[1]
     strip = db.Box(finger.left, finger.bottom - 600, finger.right, finger.top + 600)
 
+    # the strip is the gate length wide and runs 0.37 um past the channel at each end
+    table = sizes.load(ROOT / "cells/preamp/sizes.toml")
+    length = round(table["input"]["length_um"] * 1000)
+    finger_width = round(table["input"]["width_um"] / table["input"]["fingers"] * 1000)
     broken = broken_layout.cell("pair_p")
-    assert column(layout, pair, "GatPoly", strip).area() == 1000 * 25740
+    assert column(layout, pair, "GatPoly", strip).area() == length * (finger_width + 2 * 370)
     assert column(broken_layout, broken, "GatPoly", strip).is_empty()
-    assert column(layout, pair, "Cont", strip).count() == 6
+    # one row of contacts across the gate length at each end of the strip
+    contacts = [polygon.bbox() for polygon in column(layout, pair, "Cont", strip).each()]
+    upper = [box for box in contacts if box.bottom > finger.top]
+    lower = [box for box in contacts if box.top < finger.bottom]
+    assert len(upper) == len(lower) > 0 and len(upper) + len(lower) == len(contacts)
     assert column(broken_layout, broken, "Cont", strip).is_empty()
     assert column(broken_layout, broken, "Activ", finger).is_empty()
     assert column(broken_layout, broken, "Metal1", strip).area() == column(layout, pair, "Metal1", strip).area()

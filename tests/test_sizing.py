@@ -368,7 +368,7 @@ def test_report_prints_the_dropped_candidates(luts):
 
 def test_run_prints_drops_and_keeps_them_out_of_the_sizes_file(quick_divider, tmp_path, capsys, monkeypatch):
     module = quick_divider
-    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "clean.toml")]) == 0
+    assert module.main(["--tables", "build/lut", "--choice", "none", "--out", str(tmp_path / "clean.toml")]) == 0
     capsys.readouterr()
 
     noise_split = module.noise_split
@@ -379,7 +379,7 @@ def test_run_prints_drops_and_keeps_them_out_of_the_sizes_file(quick_divider, tm
         return noise_split(luts, design, condition)
 
     monkeypatch.setattr(module, "noise_split", short_table)
-    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "dropped.toml")]) == 0
+    assert module.main(["--tables", "build/lut", "--choice", "none", "--out", str(tmp_path / "dropped.toml")]) == 0
     assert "size_inputs: 7 of 42 candidates dropped, outside the tables (250 x 8, " in capsys.readouterr().out
     assert (tmp_path / "dropped.toml").read_bytes() == (tmp_path / "clean.toml").read_bytes()
 
@@ -391,7 +391,7 @@ def test_run_with_every_candidate_dropped_fails(quick_divider, tmp_path, capsys,
         raise module.gmid.TableError("length is outside the table")
 
     monkeypatch.setattr(module, "noise_split", no_table)
-    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert module.main(["--tables", "build/lut", "--choice", "none", "--out", str(tmp_path / "preamp.toml")]) == 1
     assert "error: size_inputs: all 42 candidates are outside the tables" in capsys.readouterr().err
     assert not (tmp_path / "preamp.toml").exists()
 
@@ -400,7 +400,7 @@ def test_run_with_a_missed_budget_fails(quick_divider, tmp_path, capsys, monkeyp
     # ss_hot is sized to 2.67 uVrms, so a limit of 2.6 is missed there
     module = quick_divider
     monkeypatch.setattr(module, "NOISE_LIMIT_UV", 2.6)
-    assert module.main(["--tables", "build/lut", "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert module.main(["--tables", "build/lut", "--choice", "none", "--out", str(tmp_path / "preamp.toml")]) == 1
     captured = capsys.readouterr()
     assert "budget missed: ss_hot: noise 2.67" in captured.out
     assert "budgets missed" in captured.err
@@ -425,3 +425,14 @@ def test_run_with_a_garbled_table_fails(tmp_path, capsys):
     assert module.main(["--tables", str(tables), "--out", str(tmp_path / "preamp.toml")]) == 1
     assert "sg13_hv_pmos_ss_hot.npz: cannot be read as a table" in capsys.readouterr().err
     assert not (tmp_path / "preamp.toml").exists()
+
+
+def test_run_at_a_choice_of_odd_tails_fails(quick_divider, tmp_path, capsys):
+    choice = tmp_path / "choice.toml"
+    choice.write_text("[choice]\ninput_width_um = 750.0\ninput_length_um = 2.0\nmirror_gm_id = 3.0\n"
+                      "mirror_length_um = 20.0\nsource_length_um = 3.0\nibias_ua = 4.0\ntail_ratio = 6.5\n"
+                      "unit_ohm = 2000.0\n")
+    out = tmp_path / "preamp.toml"
+    assert quick_divider.main(["--tables", "build/lut", "--choice", str(choice), "--out", str(out)]) == 1
+    assert "tail ratio 6.5 is not a whole number" in capsys.readouterr().err
+    assert not out.exists()

@@ -1,6 +1,7 @@
 """Sizes of the preamplifier from its targets and the gm/ID tables."""
 
 import argparse
+import contextlib
 import math
 import sys
 from dataclasses import dataclass, field
@@ -236,11 +237,11 @@ def size_mirror(luts, design):
     design.devices["second"] = Device("sg13_hv_nmos", round(width * second / current, 2), length, second)
 
 
-def size_sources(luts, design):
+def size_sources(luts, design, lengths=None):
     """PMOS unit of the bias tree, long enough that two tails match."""
     table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
     chosen = None
-    for length in sorted(SOURCE_LENGTHS):
+    for length in sorted(lengths or SOURCE_LENGTHS):
         # judge the width that is written, as rounding it down can take the tails past the limit
         width = round(table.width_for(IBIAS_A, length, SOURCE_GM_ID), 2)
         if pair_mismatch(width * length * RATIOS["tail_p"], SOURCE_GM_ID) <= PAIR_MISMATCH_3SIGMA:
@@ -301,6 +302,91 @@ def size_divider(design, unit=None):
     unit = unit or rppd.size_unit(UNIT_OHM, RATIO_SIGMA)
     design.unit_width, design.unit_length = unit.width, unit.length
     design.ratio_sigma, design.unit_sigma = unit.ratio_sigma, unit.unit_sigma
+
+
+# the point of least built area that cells/preamp/search.py measured, as choice.toml names it
+CHOICE = Path("cells/preamp/choice.toml")
+CHOICE_KEYS = ("input_width_um", "input_length_um", "mirror_gm_id", "mirror_length_um", "source_length_um",
+               "ibias_ua", "tail_ratio", "unit_ohm")
+PHASE_MARGIN_DEG = 60.0
+
+
+@contextlib.contextmanager
+def bias_point(ibias_ua, tail_ratio, unit_ohm):
+    """IBIAS, the ratio of both tails and the rppd unit set for the steps of the sizing, and put back after."""
+    global IBIAS_A, RATIOS, UNIT_OHM
+    if not (isinstance(tail_ratio, int) or float(tail_ratio).is_integer()):
+        raise SizingError(f"tail ratio {tail_ratio} is not a whole number")
+    ratios = dict(RATIOS, tail_p=int(tail_ratio), tail_f=int(tail_ratio))
+    check_ratios(ratios)
+    if not ibias_ua > 0 or not unit_ohm > 0:
+        raise SizingError(f"IBIAS {ibias_ua} uA and rppd unit {unit_ohm} ohm must be above zero")
+    saved = IBIAS_A, RATIOS, UNIT_OHM
+    IBIAS_A, RATIOS, UNIT_OHM = ibias_ua * 1e-6, ratios, float(unit_ohm)
+    try:
+        yield
+    finally:
+        IBIAS_A, RATIOS, UNIT_OHM = saved
+
+
+def read_choice(path):
+    """The searched point that the sizes are drawn at, from the choice file."""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: choice file is missing; cells/preamp/search.py measures the point to write there")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: cannot be read as TOML ({error})") from None
+    point = table.get("choice")
+    if not isinstance(point, dict):
+        raise SizingError(f"{path}: table [choice] is missing")
+    values = []
+    for key in CHOICE_KEYS:
+        value = point.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"{path}: key choice.{key} is missing or not a positive number ({value!r})")
+        values.append(float(value))
+    unknown = sorted(set(point) - set(CHOICE_KEYS))
+    if unknown:
+        raise SizingError(f"{path}: unknown key choice.{', choice.'.join(unknown)}")
+    return tuple(values)
+
+
+def size_point(luts, unit, width, length, mirror_gm_id, mirror_length, source_length):
+    """The sizes of one point of the search, through the steps of the sizing."""
+    check_ratios(RATIOS)
+    design = Design()
+    size_divider(design, unit)
+    current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
+    table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
+    # narrower means deeper in strong inversion, so round the width down
+    mirror_width = math.floor(table.width_for(current, mirror_length, mirror_gm_id) * 10) / 10
+    design.devices["mirror"] = Device("sg13_hv_nmos", mirror_width, mirror_length, current)
+    second = IBIAS_A * RATIOS["second_load"]
+    design.devices["second"] = Device("sg13_hv_nmos", round(mirror_width * second / current, 2), mirror_length, second)
+    design.devices["input"] = input_device(width, length)
+    check_fingers(design.devices["input"].fingers)
+    size_sources(luts, design, [source_length])
+    size_follower(luts, design)
+    size_compensation(luts, design)
+    return design
+
+
+def point_misses(luts, design):
+    """Every budget that the design misses, with the design margins of the sizing."""
+    found = list(low_margins(luts, design))
+    for condition in CONDITIONS:
+        figures = budgets(luts, design, condition)
+        noise = figures["noise"]["total"] * 1e6
+        if not noise <= NOISE_DESIGN_UV:
+            found.append(f"{condition}: noise {noise:.3f} uVrms, above the design figure {NOISE_DESIGN_UV}")
+        margin = figures["dynamics"]["phase_margin_deg"]
+        if not margin >= PHASE_MARGIN_DEG:
+            found.append(f"{condition}: phase margin {margin:.1f} deg, below {PHASE_MARGIN_DEG}")
+    return found
 
 
 def size(luts, unit=None):
@@ -480,12 +566,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="size the preamplifier from its targets")
     parser.add_argument("--tables", default="build/lut")
     parser.add_argument("--out", default="build/sizes/preamp.toml")
+    parser.add_argument("--choice", default=str(CHOICE), help="the searched point to draw, or 'none' for the "
+                                                                "first sizing, step by step")
     arguments = parser.parse_args(argv)
     try:
         luts = load_tables(arguments.tables)
-        design = size(luts)
-        report(luts, design)
-        misses = low_margins(luts, design)
+        if arguments.choice == "none":
+            design = size(luts)
+            misses = low_margins(luts, design)
+        else:
+            point = read_choice(arguments.choice)
+            with bias_point(*point[5:]):
+                design = size_point(luts, rppd.size_unit(UNIT_OHM, RATIO_SIGMA), *point[:5])
+                misses = point_misses(luts, design)
+                report(luts, design)
+                text = sizes_text(design)
+        if arguments.choice == "none":
+            report(luts, design)
+            text = sizes_text(design)
     except (SizingError, gmid.TableError, rppd.RppdError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -496,7 +594,7 @@ def main(argv=None):
         return 1
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizes_text(design))
+    out.write_text(text)
     print(f"wrote {out}")
     return 0
 

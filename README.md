@@ -16,6 +16,7 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 | `make lut` | build/lut/DEVICE_CONDITION.npz, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from DC sweeps in ngspice |
 | `make sizes` | build/sizes/preamp.toml, and the budgets of the preamplifier at every corner |
 | `make accept-sizes` | cells/preamp/sizes.toml, a copy of build/sizes/preamp.toml |
+| `make search` | build/search/candidateN, the preamplifier built from every candidate of least area against noise, and doc/preamp_search.rst, their built areas, outside CI |
 | `make devices` | build/devices/*.gds, drawn by Magic's sg13g2 generators in one batch run |
 | `make gds` | build/gds/CELL.gds and build/gds/CELL.devices.csv, which names the generator of every device, and build/gds/preamp.gds, the whole preamplifier placed and wired from the built cells |
 | `make netlists` | build/netlist/CELL.spice, written by xschem with `lvs_netlist 1` |
@@ -26,7 +27,7 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 | `make crossings` | every bench once on the extracted netlist at the four crossings of benches/preamp/crossings.toml that the configuration leaves out, outside CI |
 | `make picture` | doc/preamp_layout.png, a picture of build/gds/preamp.gds, and the preamplifier's area and gate area |
 
-Device sizes live in cells/preamp/sizes.toml, which the schematics and layouts read. It is written by the sizing code in cells/preamp/sizing.py and changes only through `make accept-sizes`, and signoff's rebuilt check holds it equal to a fresh `make sizes`. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
+Device sizes live in cells/preamp/sizes.toml, which the schematics and layouts read. It is written by the sizing code in cells/preamp/sizing.py at the point that cells/preamp/choice.toml names, which `make search` measures on built layouts, and changes only through `make accept-sizes`, and signoff's rebuilt check holds it equal to a fresh `make sizes`. A missing or garbled sizes file, or one that lacks a key, stops the build with an error that names the file and the key.
 
 ## Tools
 
