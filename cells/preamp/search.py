@@ -160,8 +160,8 @@ def built_area(candidate, folder):
     raise sizing.SizingError(f"the preamplifier's layout printed no area for {candidate.key}")
 
 
-STRETCH = [("NEF at most 6", lambda item: item.nef <= 6.0),
-           ("offset within 1 mV at three sigma", lambda item: item.offset_mv <= 1.0)]
+STRETCH = [("NEF at most 6", lambda item: item.nef <= 6.0, lambda item: item.nef),
+           ("offset within 1 mV at three sigma", lambda item: item.offset_mv <= 1.0, lambda item: item.offset_mv)]
 
 
 def reasons(dropped):
@@ -268,13 +268,15 @@ def main(argv=None):
               f"{len(dropped)} cannot be sized (outside the tables or the sizing's rules)")
         for reason, count in sorted(reasons(dropped).items()):
             print(f"not sized: {count} candidates, as: {reason}")
-        for words, passes in STRETCH:
+        for words, passes, figure in STRETCH:
             meeting = [item for item in kept if passes(item)]
             if meeting:
                 print(f"stretch {words}: {len(meeting)} candidates meet it, least estimated area "
                       f"{least(meeting).area:.0f} um2 ({describe(least(meeting))})")
-            else:
-                print(f"stretch {words}: none of the {len(kept)} candidates meets it")
+            elif kept:
+                best = least(kept, figure)
+                print(f"stretch {words}: none of the {len(kept)} candidates meets it, the best is {figure(best):.2f} "
+                      f"at {best.area:.0f} um2 estimated ({describe(best)})")
         chosen = to_build(kept, arguments.built, incumbent(kept, arguments.choice))
         print(f"front of least area against noise at {sizing.BUDGET_CONDITION}: {len(front(kept))} candidates; "
               f"{len(chosen)} built")
