@@ -436,3 +436,17 @@ def test_run_at_a_choice_of_odd_tails_fails(quick_divider, tmp_path, capsys):
     assert quick_divider.main(["--tables", "build/lut", "--choice", str(choice), "--out", str(out)]) == 1
     assert "tail ratio 6.5 is not a whole number" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_area_estimate_counts_every_drawn_device():
+    # four input devices of 750 x 2 um, two mirror devices of 28.4 x 20 um and one second stage of
+    # 9.47 x 20 um: 1.5 x 7325.4 um2 of gate; nine MIM units of 21.5 um; 61 rppd units of 3.25 x 19.13 um
+    module = sizing()
+    design = module.Design()
+    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
+    design.devices["mirror"] = module.Device("sg13_hv_nmos", 28.4, 20.0, 24e-6)
+    design.devices["second"] = module.Device("sg13_hv_nmos", 9.47, 20.0, 8e-6)
+    design.miller_units, design.nulling_units = 9, 18
+    design.unit_width, design.unit_length = 2.25, 17.13
+    hand = 1.5 * (4 * 1500 + 2 * 568 + 189.4) + 9 * 21.5 ** 2 + 61 * 3.25 * 19.13
+    assert module.area_estimate(design) == pytest.approx(hand, rel=1e-9)

@@ -466,9 +466,13 @@ def budgets(luts, design, condition):
             "saturation": saturation(luts, design, condition), "nef": nef}
 
 
+# devices that the design holds once and the preamplifier draws more than once
+COPIES = {"input": 4, "mirror": 2}
+
+
 def area_estimate(design):
     """Gate area at the input cell's drawn overhead, MIM units and rppd units with their spacing."""
-    gates = sum(device.area for device in design.devices.values())
+    gates = sum(device.area * COPIES.get(name, 1) for name, device in design.devices.items())
     capacitor = design.miller_units * (MIM_UNIT_UM + 1.5) ** 2
     resistors = (R1_UNITS + R2_UNITS + design.nulling_units) * (design.unit_width + 1.0) * (design.unit_length + 2.0)
     return 1.5 * gates + capacitor + resistors
