@@ -188,3 +188,12 @@ def test_table_marks_the_least_built_area_in_both_orders(search):
     assert "     - build failed" in lines
     assert "     - input 750/2, mirror 28.4/20 at gm/ID 3, PMOS unit L 3, IBIAS 4 uA, tails 6, Miller 9 units, " \
            "rppd unit 2 kohm" in search.table_lines([first], [55968.0], "abc1234")
+
+
+def test_offset_model_by_hand(search):
+    # 4.5 mV um over the root of 750 x 2 um2 is 0.1162 mV a device; two pairs give 2 x 3 sigma
+    class Design:
+        devices = {"input": type("Input", (), {"width": 750.0, "length": 2.0})()}
+
+    assert search.offset_3sigma_mv(Design()) == pytest.approx(6 * 4.5 / 1500 ** 0.5, rel=1e-9)
+    assert search.offset_3sigma_mv(Design()) == pytest.approx(0.697, abs=5e-4)

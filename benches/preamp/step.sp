@@ -13,7 +13,7 @@ cload out vss {cload}
 
 * a first guess at the operating point, from the points bench on the schematic, which saves the
 * gmin stepping that a cold start of the extracted netlist takes; the solution is found with it released
-.nodeset v(out)={vdd/2} v(xdut.fb)={vdd/2} v(xdut.sp)={vdd-1.08} v(xdut.sf)={vdd-1.08} v(ibias)={vdd-0.825}
+.nodeset v(out)={vdd/2} v(xdut.fb)={vdd/2} v(xdut.sp)={vdd-1.02} v(xdut.sf)={vdd-1.02} v(ibias)={vdd-0.825}
 + v(xdut.tp)={vdd-0.21} v(xdut.tf)={vdd-0.21} v(xdut.pc)={vdd-0.98} v(xdut.x)=0.9 v(xdut.y)=0.9 v(xdut.o2)=1.05
 + v(xdut.nb)=1.0
 

@@ -25,7 +25,7 @@ loader.loader.exec_module(sizing)
 # the space searched: both tails take the same ratio, the other branches keep theirs of sizing.py
 INPUT_WIDTHS = [500.0, 750.0, 1000.0, 1250.0, 1500.0]
 INPUT_LENGTHS = [1.0, 2.0, 3.0]
-MIRROR_GM_IDS = [3.0, 4.0, 5.0, 6.0, 7.0]
+MIRROR_GM_IDS = [2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0]
 MIRROR_LENGTHS = [8.0, 12.0, 16.0, 20.0, 26.0, 32.0]
 SOURCE_LENGTHS = [2.0, 3.0, 4.0]
 IBIAS_UAS = [3.0, 4.0, 5.0]
