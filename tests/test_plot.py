@@ -60,7 +60,7 @@ def real_commit():
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
 
     name = git("rev-parse", "--short", "HEAD").strip()
-    return name + "-dirty" if git("status", "--porcelain", "--untracked-files=no").strip() else name
+    return name + "-dirty" if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc").strip() else name
 
 
 def test_figures_name_their_run(plot, run, out, capsys, monkeypatch):
