@@ -27,7 +27,7 @@ Findings of the first review
      - high
      - A 100/1 um NMOS mirror near a 0.65 V gate runs in weak inversion and adds 8.9 uVrms at the input.
      - The mirror runs in strong inversion at a gm/ID of 5 or less with 3000 um2 of gate or more, budgeted at 0.9 uVrms.
-     - cells/preamp/sizing.py first picked the shortest mirror length that gave 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide, commit 285305d). The least-area search of cells/preamp/search.py then treated the floor and the gm/ID of 5 as a first estimate and let the noise budget at every corner decide. The accepted mirror is 28.4/20 um at a gm/ID of 3, with 568 um2 of gate. At ss_hot the sizing gives it 1.31 uVrms, over the plan's budget of 0.9 uVrms, and the total, 2.67 uVrms with 2.24 uVrms from the input devices and 0.61 uVrms from the divider, stays within the sizing's design target of 2.7 uVrms (``make sizes`` in the .ci/run of commit 2bafb44). tests/test_sizing.py and tests/test_search.py hold the budgets, with cases just past them. The noise row holds on the extracted preamplifier at every corner, 2.683 uVrms at ss_hot against 3, in the signoff run of that .ci/run.
+     - cells/preamp/sizing.py first picked the shortest mirror length that gave 3000 um2 at a gm/ID of 5 or less (26 um at 119.8 um wide, commit 285305d). The least-area search of cells/preamp/search.py then treated the floor and the gm/ID of 5 as a first estimate and let the noise budget at every corner decide. The accepted mirror is 28.4/20 um at a gm/ID of 3, with 568 um2 of gate. At ss_hot the sizing gives it 1.31 uVrms, over the plan's budget of 0.9 uVrms, and the total, 2.67 uVrms with 2.24 uVrms from the input devices and 0.61 uVrms from the divider, stays within the sizing's design target of 2.7 uVrms (``make sizes`` in the .ci/run of commit 73224ed). tests/test_sizing.py and tests/test_search.py hold the budgets, with cases just past them. The noise row holds on the extracted preamplifier at every corner, 2.683 uVrms at ss_hot against 3, in the signoff run of that .ci/run.
    * - DR3
      - A one-unit R2 breaks the gain rows under mismatch
      - high
