@@ -4,7 +4,6 @@ import argparse
 import io
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from rotip import revision  # noqa: E402
 SCRIPT = "benches/preamp/plot.py"
 
 
@@ -46,26 +48,11 @@ def columns(path, count, positive=()):
     return list(zip(*rows))
 
 
-def git(*arguments):
-    command = ["git", *arguments]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise PlotError(f"git cannot run ({error}); a figure must name its commit") from None
-    if result.returncode != 0:
-        message = result.stderr.strip() or f"exit status {result.returncode}"
-        raise PlotError(f"{' '.join(command)} failed in {ROOT}: {message}")
-    return result.stdout
-
-
 def commit():
-    name = git("rev-parse", "--short", "HEAD").strip()
-    if not name:
-        raise PlotError(f"git rev-parse --short HEAD printed no commit in {ROOT}")
-    # the datasheet's own generated files in doc/ do not make the sources dirty
-    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc").strip():
-        name += "-dirty"
-    return name
+    try:
+        return revision.commit(ROOT)
+    except revision.RevisionError as error:
+        raise PlotError(str(error)) from None
 
 
 def shown(path):

@@ -2,12 +2,14 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from rotip import revision  # noqa: E402
 SCRIPT = "benches/preamp/rows.py"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
 LIMITS = ["signoff/preamp.limits.toml", "signoff/preamp.toml"]
@@ -105,13 +107,9 @@ def table(rows, schematic, extracted):
 
 def commit():
     try:
-        name = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RowsError(f"git cannot name the commit ({error})") from None
-    return name + ("-dirty" if dirty else "")
+        return revision.commit(ROOT)
+    except revision.RevisionError as error:
+        raise RowsError(str(error)) from None
 
 
 def main(argv=None):

@@ -1,7 +1,6 @@
 """A picture of the built preamplifier layout for the datasheet, with its area figures."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from rotip import checks  # noqa: E402
+from rotip import checks, revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "cells/preamp/picture.py"
@@ -22,15 +21,9 @@ class PictureError(RuntimeError):
 
 def commit():
     try:
-        name = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise PictureError(f"git cannot name the commit ({error}); a picture must name its commit") from None
-    if not name:
-        raise PictureError("git rev-parse --short HEAD printed no commit")
-    return name + ("-dirty" if dirty else "")
+        return revision.commit(ROOT)
+    except revision.RevisionError as error:
+        raise PictureError(str(error)) from None
 
 
 def gate_area(netlist, cell):

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rotip import gmid, rppd  # noqa: E402
+from rotip import gmid, revision, rppd  # noqa: E402
 
 loader = importlib.util.spec_from_file_location("preamp_sizing", ROOT / "cells/preamp/sizing.py")
 sizing = importlib.util.module_from_spec(loader)
@@ -63,10 +63,10 @@ def offset_3sigma_mv(design):
     return 3 * math.sqrt(4) * sigma * 1e3
 
 
-def space_of(ibias_uas=None, tail_ratios=None, unit_ohms=None):
+def space_of():
     """Every point searched, each a key of the five sizes and the three bias choices."""
     return list(itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, MIRROR_GM_IDS, MIRROR_LENGTHS, SOURCE_LENGTHS,
-                                  ibias_uas or IBIAS_UAS, tail_ratios or TAIL_RATIOS, unit_ohms or UNIT_OHMS))
+                                  IBIAS_UAS, TAIL_RATIOS, UNIT_OHMS))
 
 
 def judge(luts, units, key):
@@ -77,10 +77,10 @@ def judge(luts, units, key):
             missed = misses(luts, design)
             if missed:
                 return "refused", missed
-            figures = [sizing.budgets(luts, design, condition) for condition in sizing.CONDITIONS]
-            noise = sizing.budgets(luts, design, sizing.BUDGET_CONDITION)["noise"]["total"] * 1e6
+            figures = {condition: sizing.budgets(luts, design, condition) for condition in sizing.CONDITIONS}
+            noise = figures[sizing.BUDGET_CONDITION]["noise"]["total"] * 1e6
             return "kept", Candidate(key, design, sizing.area_estimate(design), noise,
-                                     max(item["nef"] for item in figures), offset_3sigma_mv(design),
+                                     max(item["nef"] for item in figures.values()), offset_3sigma_mv(design),
                                      sizing.sizes_text(design))
     except (gmid.TableError, sizing.SizingError) as error:
         return "dropped", str(error)
@@ -210,13 +210,9 @@ def try_built_area(candidate, folder):
 
 def commit():
     try:
-        name = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise sizing.SizingError(f"git cannot name the commit ({error})") from None
-    return name + ("-dirty" if dirty else "")
+        return revision.commit(ROOT)
+    except revision.RevisionError as error:
+        raise sizing.SizingError(str(error)) from None
 
 
 def table_lines(chosen, areas, run):

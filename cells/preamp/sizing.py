@@ -230,6 +230,12 @@ def size_mirror(luts, design):
                           f"at a gm/ID of {MIRROR_GM_ID}")
     width, length, gm_id = chosen
     check_mirror(gm_id, width * length)
+    place_mirror(design, width, length)
+
+
+def place_mirror(design, width, length):
+    """The mirror load and the second stage."""
+    current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
     design.devices["mirror"] = Device("sg13_hv_nmos", width, length, current)
 
     # second stage at the mirror's current density, so that the gates match and the offset is zero
@@ -363,10 +369,7 @@ def size_point(luts, unit, width, length, mirror_gm_id, mirror_length, source_le
     current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
     table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
     # narrower means deeper in strong inversion, so round the width down
-    mirror_width = math.floor(table.width_for(current, mirror_length, mirror_gm_id) * 10) / 10
-    design.devices["mirror"] = Device("sg13_hv_nmos", mirror_width, mirror_length, current)
-    second = IBIAS_A * RATIOS["second_load"]
-    design.devices["second"] = Device("sg13_hv_nmos", round(mirror_width * second / current, 2), mirror_length, second)
+    place_mirror(design, math.floor(table.width_for(current, mirror_length, mirror_gm_id) * 10) / 10, mirror_length)
     design.devices["input"] = input_device(width, length)
     check_fingers(design.devices["input"].fingers)
     size_sources(luts, design, [source_length])
@@ -578,6 +581,8 @@ def main(argv=None):
         if arguments.choice == "none":
             design = size(luts)
             misses = low_margins(luts, design)
+            report(luts, design)
+            text = sizes_text(design)
         else:
             point = read_choice(arguments.choice)
             with bias_point(*point[5:]):
@@ -585,9 +590,6 @@ def main(argv=None):
                 misses = point_misses(luts, design)
                 report(luts, design)
                 text = sizes_text(design)
-        if arguments.choice == "none":
-            report(luts, design)
-            text = sizes_text(design)
     except (SizingError, gmid.TableError, rppd.RppdError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
