@@ -95,7 +95,7 @@ plots: $(VENV)/ready
 
 # the datasheet's table of every row: the schematic's runs beside the extracted ones of the last signoff run
 datasheet: netlists $(VENV)/ready
-	for bench in ac noise op step; do signoff sim signoff/preamp.toml $$bench --schematic > /dev/null || exit 1; done
+	for bench in ac noise op step divider; do signoff sim signoff/preamp.toml $$bench --schematic > /dev/null || exit 1; done
 	$(PY) benches/preamp/rows.py --out doc/preamp_rows.rst
 
 # every bench once at the crossings that the configuration leaves out, outside CI

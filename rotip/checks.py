@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -11,23 +10,84 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rotip import tech
+from rotip import rppd, tech
 
-METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-LABELS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
+METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+LABELS = {metal: f"{metal}.text" for metal in METALS if "Metal" in metal}
 
 # a gap up to twice this wide is bridged to count the gaps of an open ring one by one
 BRIDGE_UM = 0.5
 
-# the drawing grid of rppd lengths, as the solve rounds them
-RPPD_GRID_UM = 0.005
+# the drawing grid of rppd lengths, to which the solve snaps them
+RPPD_GRID_UM = rppd.GRID
 
 
 class CheckError(RuntimeError):
     pass
 
 
-def read(path, cell_name):
+@dataclass(frozen=True)
+class Label:
+    net: str
+    metal: str
+    x: int
+    y: int
+
+    @property
+    def point(self):
+        return db.Point(self.x, self.y)
+
+
+@dataclass
+class Placement:
+    name: str
+    box: db.Box
+    labels: list
+
+
+@dataclass
+class Hierarchy:
+    """Labels drawn in the top cell itself, and the placed cells that draw devices inside a p+ ring of their own."""
+    labels: list
+    placements: list
+
+
+def own_labels(layout, cell, trans=db.ICplxTrans()):
+    found = []
+    for metal, text in LABELS.items():
+        for shape in cell.shapes(tech.layer(layout, text)).each():
+            if shape.is_text():
+                point = trans * db.Point(shape.text_pos.x, shape.text_pos.y)
+                found.append(Label(shape.text_string, metal, point.x, point.y))
+    return found
+
+
+def rings_own_devices(layout, cell):
+    activ = flat(layout, cell, "Activ")
+    well = flat(layout, cell, "NWell")
+    psd = flat(layout, cell, "pSD")
+    ptap = (activ & psd) - well
+    diffusion = activ - ptap - ((activ & well) - psd)
+    devices = diffusion + flat(layout, cell, "PolyRes") + flat(layout, cell, "MIM")
+    return not ptap.is_empty() and not devices.is_empty()
+
+
+def hierarchy_of(layout, cell):
+    placements = []
+    ringed = {}
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        if child.cell_index() not in ringed:
+            ringed[child.cell_index()] = rings_own_devices(layout, child)
+        if not ringed[child.cell_index()]:
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            placements.append(Placement(child.name, child.bbox().transformed(trans), own_labels(layout, child, trans)))
+    return Hierarchy(own_labels(layout, cell), placements)
+
+
+def read_hierarchy(path, cell_name):
+    """The cell, flattened, with its own labels and placed cells as drawn before flattening."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such GDS")
@@ -41,9 +101,15 @@ def read(path, cell_name):
         raise CheckError(f"{path}: no cell {cell_name}")
     if cell.bbox().empty():
         raise CheckError(f"{path}: cell {cell_name} is empty")
+    hierarchy = hierarchy_of(layout, cell)
     # flat, so that the labels of every level name the nets that the probes find; the
     # subcells stay in the layout for callers that look them up
     cell.flatten(-1, False)
+    return layout, cell, hierarchy
+
+
+def read(path, cell_name):
+    layout, cell, _ = read_hierarchy(path, cell_name)
     return layout, cell
 
 
@@ -53,10 +119,14 @@ def flat(layout, cell, name):
     return region
 
 
+def over(region, point):
+    return not region.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+
+
 class Extraction:
     """Flattened layers of a cell, with taps, devices and labelled nets."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, hierarchy=None):
         self.layout = layout
         self.cell = cell
 
@@ -100,6 +170,26 @@ class Extraction:
         self.labels = labels_of(layout, cell)
         self.l2n.extract_netlist()
 
+        # ports: a Metal1 label over a tap is the ring's own and names no port
+        self.metals = {metal: layer[metal] for metal in LABELS}
+        hierarchy = hierarchy or hierarchy_of(layout, cell)
+        self.placements = hierarchy.placements
+        taps = self.ptap_shapes + self.ntap_shapes
+        self.ring_labels = [label for label in hierarchy.labels if label.metal == "Metal1" and over(taps, label.point)]
+        self.ports = self.nets_of(label for label in hierarchy.labels if label not in self.ring_labels)
+        placed = [label for placement in self.placements for label in placement.labels]
+        self.ring_labels += [label for label in placed if label.metal == "Metal1" and over(taps, label.point)]
+        self.cell_ports = self.nets_of(label for label in placed if label not in self.ring_labels)
+
+    def nets_of(self, labels):
+        """Names of the labels on each net, by its cluster id; a label on no metal names nothing."""
+        found = {}
+        for label in labels:
+            net = self.l2n.probe_net(self.metals[label.metal], label.point)
+            if net is not None:
+                found.setdefault(net.cluster_id, set()).add(label.net)
+        return found
+
     def net_at(self, region, point):
         net = self.l2n.probe_net(region, point)
         if net is None:
@@ -133,15 +223,18 @@ def pieces_of(region):
     return list(region.merged(True, 0).each())
 
 
-def ring_pieces(taps):
-    """Tap pieces on the outline of all taps, which the ring must be; inner taps are left out."""
-    pieces = pieces_of(taps)
+def outermost(pieces):
+    """Pieces on the outline of all pieces, which a ring must be; inner pieces are left out."""
     if not pieces:
         return []
     box = db.Region(pieces).bbox()
     return [piece for piece in pieces
             if piece.bbox().left == box.left or piece.bbox().right == box.right
             or piece.bbox().bottom == box.bottom or piece.bbox().top == box.top]
+
+
+def ring_pieces(taps):
+    return outermost(pieces_of(taps))
 
 
 def holes_of(pieces):
@@ -186,7 +279,24 @@ class RingReport:
         self.notes.append(note)
 
 
-def judge_ring(extraction, probe, taps, devices, place, expected, report):
+def ring_ports(extraction, probe, piece, expected, ports):
+    """Port names on the net of a ring piece, and the labels drawn on the ring itself.
+
+    Names come from the labels of the top cell. Only a ring whose expected net is
+    internal to the block, none of the schematic's ports, takes the names of the
+    placed cells' ports.
+    """
+    own = sorted({label.net for label in extraction.ring_labels if piece.inside(label.point)})
+    net = extraction.l2n.probe_net(probe, inner_point(piece))
+    if net is None:
+        return set(), own
+    names = extraction.ports.get(net.cluster_id, set())
+    if not names and expected is not None and ports is not None and expected not in ports:
+        names = extraction.cell_ports.get(net.cluster_id, set())
+    return names, own
+
+
+def judge_ring(extraction, probe, taps, devices, place, expected, report, ports=None):
     """Count the defects of the ring that taps must close around devices, on net expected."""
     pieces = ring_pieces(taps)
     if not pieces:
@@ -208,11 +318,16 @@ def judge_ring(extraction, probe, taps, devices, place, expected, report):
     for piece in pieces:
         if devices.interacting(holes_of([piece])).is_empty():
             continue
-        net = extraction.net_at(probe, inner_point(piece))
-        if expected is None:
-            report.add(1, f"{place}: ring on net '{net or 'unlabelled'}', but no bulk net is known for its devices")
-        elif net != expected:
-            report.add(1, f"{place}: ring on net '{net or 'unlabelled'}', not {expected}")
+        names, own = ring_ports(extraction, probe, piece, expected, ports)
+        if not names:
+            mark = f", and its own label {', '.join(own)} is no port" if own else ""
+            report.add(1, f"{place}: ring reaches no port{mark}")
+        elif len(names) > 1:
+            report.add(1, f"{place}: ring joins ports {' and '.join(sorted(names))}")
+        elif expected is None:
+            report.add(1, f"{place}: ring on net '{next(iter(names))}', but no bulk net is known for its devices")
+        elif names != {expected}:
+            report.add(1, f"{place}: ring on net '{next(iter(names))}', not {expected}")
 
 
 def well_bulk(extraction, well, bulks):
@@ -229,8 +344,60 @@ def well_bulk(extraction, well, bulks):
     return None, f"devices of bulks {', '.join(sorted(found))} in one well"
 
 
-def ring_defects(extraction, substrate, bulks):
-    """Defects of the substrate ring and of every well ring; bulks maps a PMOS gate net to its bulk nets."""
+def joined(boxes):
+    """Boxes that overlap without one holding the other are arcs of one ring, and become one box."""
+    boxes = list(boxes)
+    merging = True
+    while merging:
+        merging = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                one, other = boxes[first], boxes[second]
+                if one.overlaps(other) and not one.inside(other) and not other.inside(one):
+                    boxes[first] = one + other
+                    del boxes[second]
+                    merging = True
+                    break
+            if merging:
+                break
+    return boxes
+
+
+def inner_rings(extraction, devices):
+    """Box and name of every p+ ring inside the outermost one.
+
+    Each placed cell's ring is judged in the cell's box, with the devices of the
+    cell. A flat layout has no placed cells, so every tap piece inside the
+    outermost ring that holds devices in its box stands for a ring as well; the
+    two meet where the taps in both boxes span the same box.
+    """
+    taps = extraction.ptap_shapes
+    pieces = pieces_of(taps)
+    outer = outermost(pieces)
+    if not outer:
+        return []
+    outline = db.Region(outer).bbox()
+    # p+ under a gate is a device out of its well, which the stray check counts, not a ring
+    arcs = [piece.bbox() for piece in pieces
+            if piece not in outer and extraction.gates.interacting(db.Region(piece)).is_empty()
+            and not (devices & db.Region(piece.bbox())).is_empty()]
+    found = {}
+    for placement in extraction.placements:
+        span = (taps & db.Region(placement.box)).bbox()
+        if span != outline:
+            found[(span.left, span.bottom, span.right, span.top)] = (placement.box, placement.name)
+    for box in joined(arcs):
+        span = (taps & db.Region(box)).bbox()
+        found.setdefault((span.left, span.bottom, span.right, span.top), (box, None))
+    return [found[key] for key in sorted(found, key=lambda key: (key[1], key[0]))]
+
+
+def ring_defects(extraction, substrate, bulks, ports=None):
+    """Defects of the outermost p+ ring, of each p+ ring inside it and of every well ring.
+
+    bulks maps a PMOS gate net to its bulk nets, and ports lists the schematic's
+    ports of the cell, which tell a well on an internal net from one on a port.
+    """
     report = RingReport()
     devices = extraction.devices
     if devices.is_empty():
@@ -238,7 +405,13 @@ def ring_defects(extraction, substrate, bulks):
     if substrate not in extraction.labels:
         raise CheckError(f"{extraction.cell.name}: no label {substrate}")
 
-    judge_ring(extraction, extraction.ptap, extraction.ptap_shapes, devices, "substrate", substrate, report)
+    judge_ring(extraction, extraction.ptap, extraction.ptap_shapes, devices, "substrate", substrate, report, ports)
+    for box, name in inner_rings(extraction, devices):
+        place = f"p+ ring of {name}" if name else "p+ ring"
+        place += f" at {extraction.where(box)}"
+        taps = extraction.ptap_shapes & db.Region(box)
+        inside = devices.interacting(db.Region(box))
+        judge_ring(extraction, extraction.ptap, taps, inside, place, substrate, report, ports)
 
     stray = extraction.activ.interacting(extraction.pmos_gates - extraction.well)
     if not stray.is_empty():
@@ -254,7 +427,7 @@ def ring_defects(extraction, substrate, bulks):
         if reason:
             report.notes.append(f"{place}: {reason}")
         taps = extraction.ntap_shapes & db.Region(well)
-        judge_ring(extraction, extraction.ntap, taps, inside, place, expected, report)
+        judge_ring(extraction, extraction.ntap, taps, inside, place, expected, report, ports)
     return report
 
 
@@ -579,48 +752,22 @@ def pmos_bulks(path, cell_name):
     return bulks
 
 
-def bulk_mismatches(schematic, extracted):
-    """Notes on every schematic gate net whose extracted PMOS devices sit on other bulks.
-
-    Dummies are left out, as their gates lie on nets that no schematic device has.
-    """
-    notes = []
-    for net, bulks in sorted(schematic.items()):
-        found = extracted.get(net)
-        if found is None:
-            notes.append(f"no extracted PMOS device has its gate on {net}")
-        elif found != bulks:
-            notes.append(f"the extracted devices with their gate on {net} sit on bulk {', '.join(sorted(found))}, "
-                         f"the schematic's on {', '.join(sorted(bulks))}")
-    return notes
+def schematic_ports(path, cell_name):
+    cells = subcircuits(path)
+    if cell_name not in cells:
+        raise CheckError(f"{path}: no subcircuit {cell_name}")
+    return cells[cell_name][0]
 
 
-def holding(patterns, cell_name):
-    """The first of the netlists that defines cell_name."""
-    looked = []
-    for pattern in patterns:
-        path = Path(pattern.format(cell=cell_name))
-        looked.append(str(path))
-        if path.is_file():
-            for line in path.read_text().splitlines():
-                words = line.split()
-                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell_name:
-                    return path
-    raise CheckError(f"no extracted netlist defines {cell_name} (looked in {', '.join(looked)})")
-
-
-def measure(gds, cell_name, substrate, pairs, bulks, extracted=None, unit=None, mirrors=()):
-    layout, cell = read(gds, cell_name)
-    extraction = Extraction(layout, cell)
+def measure(gds, cell_name, substrate, pairs, bulks, unit=None, mirrors=(), ports=None):
+    layout, cell, hierarchy = read_hierarchy(gds, cell_name)
+    extraction = Extraction(layout, cell, hierarchy)
     bodies = resistor_bodies(layout, cell)
     if bodies and unit is None:
         raise CheckError(f"{gds} {cell_name}: draws {len(bodies)} rppd bodies, but its geometry file names no "
                          f"resistor unit to hold them to")
     wrong = body_errors(bodies, *unit, RPPD_GRID_UM) if unit else []
-    rings = ring_defects(extraction, substrate, bulks)
-    if extracted is not None:
-        for note in bulk_mismatches(bulks, extracted):
-            rings.add(1, note)
+    rings = ring_defects(extraction, substrate, bulks, ports)
     for width, length, box in wrong:
         rings.notes.append(f"rppd body at ({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) is "
                            f"{width:.3f} x {length:.3f} um, not the solved {unit[0]:.3f} x {unit[1]:.3f} um")
@@ -673,33 +820,19 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--geometry", default="cells/{cell}/geometry.toml")
     parser.add_argument("--netlist", required=True,
-                        help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry")
-    parser.add_argument("--extracted", action="append",
-                        help="extracted netlist, {cell} for the cell's name, whose PMOS bulks must be the schematic's; "
-                             "several are searched in turn for the cell (default $SIGNOFF_NETLIST)")
+                        help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry "
+                             "and whose ports tell a net of the block from one inside it")
     arguments = parser.parse_args(argv)
-    sources = arguments.extracted or ([os.environ["SIGNOFF_NETLIST"]] if os.environ.get("SIGNOFF_NETLIST") else [])
     figures = []
     try:
         for name in arguments.cells:
             geometry = describe(arguments.geometry.format(cell=name))
-            bulks = pmos_bulks(arguments.netlist.format(cell=name), name)
-            extracted = None
-            if not bulks:
-                print(f"{name}: no PMOS device, so no well and no extracted bulk to compare", file=sys.stderr)
-            elif sources:
-                try:
-                    extracted = pmos_bulks(holding(sources, name), name)
-                except CheckError as error:
-                    if not str(error).startswith("no extracted netlist defines"):
-                        raise
-                    print(f"{name}: {error}, so its bulks are not compared with the schematic's", file=sys.stderr)
-            else:
-                print(f"{name}: no extracted netlist given, so its bulks are not compared with the schematic's",
-                      file=sys.stderr)
+            netlist = arguments.netlist.format(cell=name)
+            bulks = pmos_bulks(netlist, name)
+            ports = schematic_ports(netlist, name)
             unit = solved_unit(*geometry.resistor) if geometry.resistor else None
             found = measure(arguments.gds.format(cell=name), name, geometry.substrate, geometry.pairs, bulks,
-                            extracted, unit, geometry.mirrors)
+                            unit, geometry.mirrors, ports)
             for note in found.notes:
                 print(f"{name}: {note}", file=sys.stderr)
             summary = f"{name}: {found.ring_defects} ring defects"

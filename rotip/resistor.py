@@ -25,7 +25,12 @@ class ResistorError(ValueError):
 
 
 def unit_length(target_ohm, width_um, corner="typ"):
-    """Body length of one unit of target_ohm, solved from the kit's model with its head term."""
+    """Drawn body length of one unit of target_ohm, solved from the kit's model with its head term.
+
+    The solve is snapped to the 10 nm step that Magic draws, which moves the length by at most
+    5 nm and the resistance by at most 5 nm times the sheet slope (0.6 ohm, 0.03 %, for the
+    2 kohm unit 2.25 um wide).
+    """
     if not target_ohm > 0:
         raise ResistorError(f"target resistance must be above zero, got {target_ohm} ohm")
     if not width_um >= rppd.MIN_WIDTH:
@@ -40,8 +45,8 @@ def checked_length(target_ohm, width_um, length_um, where):
     """The solved unit length, which must equal length_um, the one a sizes file holds, within one grid step."""
     solved = unit_length(target_ohm, width_um)
     if abs(solved - length_um) > rppd.GRID * 1.001:
-        raise ResistorError(f"{where}: the unit length is {length_um} um, but {target_ohm} ohm at {width_um} um "
-                            f"solves to {solved} um; run make sizes and make accept-sizes")
+        raise ResistorError(f"{where}: the unit length is {length_um:g} um, but {target_ohm:g} ohm at {width_um:g} um "
+                            f"solves to {solved:g} um; run make sizes and make accept-sizes")
     return solved
 
 
@@ -159,7 +164,8 @@ def resistor_array(layout, width_um, target_ohm, rows, units, dummy_net="VSS", p
     """
     ports = dict(ports or {})
     check_arrangement(rows, units)
-    length = length_um if length_um is not None else unit_length(target_ohm, width_um, corner)
+    # a given length is snapped as well, so that the array reports the body that Magic draws
+    length = rppd.on_grid(length_um) if length_um is not None else unit_length(target_ohm, width_um, corner)
     if not length >= rppd.MIN_LENGTH:
         raise ResistorError(f"rppd length {length} um is below the kit's minimum of {rppd.MIN_LENGTH} um")
     spec = unit_spec(width_um, length)
@@ -167,6 +173,9 @@ def resistor_array(layout, width_um, target_ohm, rows, units, dummy_net="VSS", p
     outline = unit_cell.bbox()
     heads_of = head_boxes(unit_cell)
     body = db.Region(unit_cell.begin_shapes_rec(tech.layer(layout, "PolyRes"))).bbox()
+    if (body.width(), body.height()) != (um(spec.w), um(spec.l)):
+        raise ResistorError(f"{unit_cell.name}: Magic drew the rppd body {body.width() * tech.DBU:.3f} x "
+                            f"{body.height() * tech.DBU:.3f} um, not {spec.w} x {spec.l} um")
     pitch = outline.width() + um(UNIT_SPACE)
 
     cell = layout.create_cell(name or f"resistor_{spec.key()}")

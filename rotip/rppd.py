@@ -15,7 +15,10 @@ from rotip import tech
 # rppd_minW and rppd_minL of the kit's pycell technology file
 MIN_WIDTH = 0.5
 MIN_LENGTH = 0.5
-GRID = 0.005
+
+# Magic draws the body out from its centre on its own 5 nm grid, so the drawn length is a whole
+# number of 10 nm steps (51.755 um is drawn 51.76 um) and lengths are solved on that step
+GRID = 0.01
 
 CORNERS = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
 MISMATCH = "res_typ_mismatch"
@@ -174,6 +177,7 @@ def fit(width_um, corner="typ"):
 
 
 def length_for(resistance_ohm, width_um, corner="typ"):
+    """Body length that Magic draws for resistance_ohm, within half a grid step (5 nm) of the exact solve."""
     if not resistance_ohm > 0:
         raise RppdError(f"target resistance must be above zero, got {resistance_ohm} ohm")
     check_width(width_um)

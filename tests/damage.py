@@ -43,6 +43,18 @@ def cut(layout, top, box, layers):
         shapes.insert(remaining)
 
 
+def ring_label_only(layout, top):
+    """The Metal3 VSS port label taken off, and VSS written on the p+ ring's bottom Metal1 bar instead."""
+    texts = top.shapes(tech.layer(layout, "Metal3.text"))
+    labels = [shape for shape in texts.each() if shape.text_string == "VSS"]
+    if len(labels) != 1:
+        raise RuntimeError(f"{CELL} has {len(labels)} Metal3 VSS labels, not 1")
+    texts.erase(labels[0])
+    ring = ring_activ(layout, top, "substrate_ring")
+    top.shapes(tech.layer(layout, "Metal1.text")).insert(
+        db.Text("VSS", db.Trans(ring.center().x, ring.bottom + um(0.15))))
+
+
 def stray_diffusion(layout, top):
     """An n-well with a 1 um p+ diffusion and a contact, 2 um right of the p+ ring."""
     ring = instance_box(layout, top, "substrate_ring")
@@ -119,6 +131,7 @@ CASES = {
     "corner_touch": corner_touch,
     "strapped_wells": strapped_wells,
     "two_cuts": two_cuts,
+    "ring_label_only": ring_label_only,
 }
 
 

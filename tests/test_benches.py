@@ -184,15 +184,13 @@ def test_ringing_is_seen(tmp_path):
 # 200 kHz sine of peak-to-peak p on top. timepoints are at most 50 ns apart, so each crest of the
 # 5 us period is sampled within 25 ns, pi / 100 of phase, and p loses at most p (1 - cos(pi / 100)),
 # 4.9e-4 p or 0.005 uV at 10.3 uV. the settled level that the deck subtracts is itself rounded, but
-# that moves both extremes alike. the old deck rounded the highest and lowest out to whole
-# microvolts (1.690005 V for 1.69000515 V), and 1.69 V lies on that grid, so it read p rounded to
-# an even number of microvolts: 0.6 as 0, 4.6 as 4, and 9.7 and 10.3 both as 10, either side of the limit
-RIPPLES = [(0.6, 0), (4.6, 4), (9.7, 10), (10.3, 10)]
-OLD_RIPPLE = [("max deviation from", "max v(out) from"), ("min deviation from", "min v(out) from")]
+# that moves both extremes alike. extremes of out itself, rounded to whole microvolts on the 1.69 V
+# level, would read p as an even number of microvolts: 0.6 as 0, 4.6 as 4, and 9.7 and 10.3 both as 10
+RIPPLES = [0.6, 4.6, 9.7, 10.3]
 
 
-@pytest.mark.parametrize("ripple, _", RIPPLES)
-def test_ripple_of_a_few_microvolts(tmp_path, ripple, _):
+@pytest.mark.parametrize("ripple", RIPPLES)
+def test_ripple_of_a_few_microvolts(tmp_path, ripple):
     code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ripple.spice", params=f"ripple={ripple}u")
     assert code == 0, output
     assert figures["ripple_uv"] == pytest.approx(ripple, abs=0.2)
@@ -201,13 +199,12 @@ def test_ripple_of_a_few_microvolts(tmp_path, ripple, _):
     assert figures["step_gain_vv"] == pytest.approx(40, rel=1e-4)
 
 
-@pytest.mark.parametrize("ripple, rounded", RIPPLES)
-def test_old_ripple_rounds_to_microvolts(tmp_path, ripple, rounded):
-    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ripple.spice", params=f"ripple={ripple}u",
-                                     replace=OLD_RIPPLE)
+# the extracted amplifier rings by about 1e-4 uV, and the deck prints six digits
+@pytest.mark.parametrize("ripple", [0.05, 1e-4])
+def test_ripple_far_below_a_microvolt(tmp_path, ripple):
+    code, figures, output = run_deck(tmp_path, "step.sp", "preamp_ripple.spice", params=f"ripple={ripple}u")
     assert code == 0, output
-    assert figures["ripple_uv"] == pytest.approx(rounded, abs=1e-3)
-    assert abs(figures["ripple_uv"] - ripple) > 0.2
+    assert ripple * (1 - 4.9e-4) * (1 - 1e-5) <= figures["ripple_uv"] <= ripple * (1 + 1e-5)
 
 
 @pytest.mark.parametrize("gain", [40, -40])

@@ -10,7 +10,7 @@ def draw(cell, name, box):
     cell.shapes(tech.layer(cell.layout(), name)).insert(box)
 
 
-def ring(cell, inner, kind, net, width=300, cut=None, label=True):
+def ring(cell, inner, kind, net, width=300, cut=None, port=True):
     """A tap ring of four bars; cut is an x span taken out of the top bar."""
     outer = inner.enlarged(width, width)
     bars = [
@@ -32,9 +32,27 @@ def ring(cell, inner, kind, net, width=300, cut=None, label=True):
         draw(cell, "Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
     if kind == "n":
         draw(cell, "NWell", outer.enlarged(240, 240))
-    if label:
-        centre = bars[0].center()
-        cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+    if port:
+        tail(cell, bars[0], net)
+
+
+def tail(cell, bar, net, metal="Metal2", length=600):
+    """A port: a wire up from the middle of a ring's bottom bar, through Via1, labelled at its end."""
+    middle = bar.center().x
+    draw(cell, "Via1", db.Box(middle - 95, bar.center().y - 95, middle + 95, bar.center().y + 95))
+    draw(cell, "Metal2", db.Box(middle - 150, bar.bottom, middle + 150, bar.top + length))
+    end = db.Box(middle - 150, bar.top + length - 300, middle + 150, bar.top + length)
+    for lower, cut, upper in STACK:
+        if lower == metal:
+            break
+        draw(cell, cut, end.enlarged(-55, -55))
+        draw(cell, upper, end)
+    cell.shapes(tech.layer(cell.layout(), f"{metal}.text")).insert(
+        db.Text(net, db.Trans(end.center().x, end.center().y)))
+
+
+STACK = [("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5"),
+         ("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", None, None)]
 
 
 def transistor(cell, centre, net, pmos=False, width=2 * UM, length=500):
@@ -65,8 +83,6 @@ def substrate_case(tmp_path, **options):
     layout, cell = new_cell()
     transistor(cell, (5 * UM, 5 * UM), "G")
     ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", options.pop("net", "VSS"), **options)
-    if options.get("label") is False:
-        cell.shapes(tech.layer(layout, "Metal2.text")).insert(db.Text("VSS", db.Trans(0, 0)))
     return save(layout, tmp_path)
 
 
@@ -433,16 +449,8 @@ def test_command_line_holds_each_well_to_its_bulk(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("ring_defects = 2\n")
 
 
-def test_extracted_bulks_must_be_the_schematics():
-    schematic = {"INP": {"SP"}, "VREF": {"SF"}}
-    assert checks.bulk_mismatches(schematic, {"INP": {"SP"}, "VREF": {"SF"}, "SF": {"SF"}}) == []
-    swapped = checks.bulk_mismatches(schematic, {"INP": {"SF"}, "VREF": {"SP"}})
-    assert len(swapped) == 2 and "bulk SF, the schematic's on SP" in swapped[0]
-    assert checks.bulk_mismatches(schematic, {"INP": {"SP", "SF"}, "VREF": {"SF"}}) != []
-    assert "no extracted PMOS device has its gate on VREF" in checks.bulk_mismatches(schematic, {"INP": {"SP"}})
-
-
-def test_command_line_compares_the_extracted_bulks(tmp_path, monkeypatch, capsys):
+def test_extracted_netlists_are_not_read(tmp_path, monkeypatch, capsys):
+    # the well bulks of an extracted netlist are LVS's to compare; the schematic alone names them
     gds = two_wells(tmp_path, True)
     netlist = tmp_path / "dut.spice"
     netlist.write_text(WELLS_NETLIST)
@@ -451,30 +459,13 @@ def test_command_line_compares_the_extracted_bulks(tmp_path, monkeypatch, capsys
     common = ["dut", "--gds", str(gds), "--geometry", str(geometry_file(tmp_path)), "--netlist", str(netlist)]
     monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
     assert checks.main(common) == 0
-    assert capsys.readouterr().out.startswith("ring_defects = 1\n")
-    assert checks.main(common + ["--extracted", str(netlist)]) == 0
-    assert capsys.readouterr().out.startswith("ring_defects = 0\n")
-    assert checks.main(common + ["--extracted", str(tmp_path / "none.spice")]) == 0
     printed = capsys.readouterr()
-    assert "no extracted netlist defines dut" in printed.err and "not compared" in printed.err
-    assert printed.out.startswith("ring_defects = 0\n")
-    bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos\n")
-    assert checks.main(common + ["--extracted", str(bad)]) == 1
-    assert "has no .ends" in capsys.readouterr().err
-    # the first netlist that defines the cell is taken, in either order of a missing and a good one
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt other A\n.ends\n")
-    for first, second in ((other, netlist), (tmp_path / "none.spice", netlist)):
-        assert checks.main(common + ["--extracted", str(first), "--extracted", str(second)]) == 0
-        assert capsys.readouterr().out.startswith("ring_defects = 0\n")
-    assert checks.main(common + ["--extracted", str(netlist), "--extracted", str(extracted)]) == 0
-    assert capsys.readouterr().out.startswith("ring_defects = 0\n")
-    assert checks.main(common + ["--extracted", str(extracted), "--extracted", str(netlist)]) == 0
-    assert capsys.readouterr().out.startswith("ring_defects = 1\n")
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    assert checks.main(common) == 0
-    assert "bulks are not compared" in capsys.readouterr().err
+    assert printed.out.startswith("ring_defects = 0\n") and "extracted" not in printed.err
+    with pytest.raises(SystemExit) as stop:
+        checks.main(common + ["--extracted", str(extracted)])
+    assert stop.value.code != 0
+    assert "--extracted" in capsys.readouterr().err
+    assert not hasattr(checks, "bulk_mismatches") and not hasattr(checks, "holding")
 
 
 def finger_row(cell, units, gate="IB", source="VSS", origin=(0, 0), dummies=False, edges=None):
@@ -659,3 +650,48 @@ def test_pmos_bulks_through_subcircuits(tmp_path):
     path.write_text(HIERARCHY.replace("X2 B n2 VDD pair", "X2 B n2 pair"))
     with pytest.raises(checks.CheckError, match="gives 2 nets to pair of 3 ports"):
         checks.pmos_bulks(path, "top")
+
+
+def ported_ring(tmp_path, ports=(("VSS", "Metal2"),), label_on_ring=None):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    inner = db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM)
+    ring(cell, inner, "p", "VSS", port=False)
+    bottom = db.Box(inner.left - 300, inner.bottom - 300, inner.right + 300, inner.bottom)
+    for index, (net, metal) in enumerate(ports):
+        tail(cell, bottom.moved(-2 * UM + index * 4 * UM, 0), net, metal)
+    if label_on_ring:
+        centre = bottom.center()
+        cell.shapes(tech.layer(layout, "Metal1.text")).insert(db.Text(label_on_ring, db.Trans(centre.x, centre.y)))
+    return save(layout, tmp_path)
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"])
+def test_ring_reaches_its_port_on_every_metal(tmp_path, metal):
+    assert defects(ported_ring(tmp_path, (("VSS", metal),))) == 0
+
+
+def test_label_on_the_ring_is_no_port(tmp_path):
+    path = ported_ring(tmp_path, (), label_on_ring="VSS")
+    figures = checks.measure(path, "dut", "VSS", [], {})
+    assert figures.ring_defects == 1
+    assert figures.notes == ["substrate: ring reaches no port, and its own label VSS is no port"]
+    # a port beside it names the ring, and the label on the ring neither helps nor hurts
+    assert defects(ported_ring(tmp_path, (("VSS", "Metal3"),), label_on_ring="OUT")) == 0
+
+
+@pytest.mark.parametrize("ports", [(("VSS", "Metal2"), ("OUT", "Metal4")), (("OUT", "Metal4"), ("VSS", "Metal2"))])
+def test_ring_on_two_ports_is_a_defect(tmp_path, ports):
+    figures = checks.measure(ported_ring(tmp_path, ports), "dut", "VSS", [], {})
+    assert figures.ring_defects == 1
+    assert figures.notes == ["substrate: ring joins ports OUT and VSS"]
+
+
+def test_label_on_no_metal_names_no_net(tmp_path):
+    layout, cell = new_cell()
+    transistor(cell, (5 * UM, 5 * UM), "G")
+    ring(cell, db.Box(1 * UM, 1 * UM, 9 * UM, 9 * UM), "p", "VSS", port=False)
+    cell.shapes(tech.layer(layout, "Metal3.text")).insert(db.Text("VSS", db.Trans(5 * UM, 850)))
+    figures = checks.measure(save(layout, tmp_path), "dut", "VSS", [], {})
+    assert figures.ring_defects == 1
+    assert figures.notes == ["substrate: ring reaches no port"]

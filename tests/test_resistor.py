@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from rotip import checks, resistor, rppd, tech
+from rotip import checks, devices, resistor, rppd, tech
 
 
 @pytest.fixture(autouse=True)
@@ -46,6 +46,62 @@ def test_one_square_solves_within_tolerance_and_fails_without_the_head_term():
 def test_bad_unit_is_refused(width, target, words):
     with pytest.raises(resistor.ResistorError, match=words):
         resistor.unit_length(target, width)
+
+
+# a sizes file may hold the unit one drawn step (10 nm) off the solve, and no more
+@pytest.mark.parametrize("offset, accepted", [(0.01, True), (-0.01, True), (0.0101, False), (-0.0101, False),
+                                              (0.17, False)])
+def test_checked_length_allows_one_drawn_step(offset, accepted):
+    solved = resistor.unit_length(2000, 2.25)
+    if accepted:
+        assert resistor.checked_length(2000, 2.25, solved + offset, "sizes [divider]") == solved
+    else:
+        with pytest.raises(resistor.ResistorError, match=r"sizes \[divider\]: the unit length is"):
+            resistor.checked_length(2000, 2.25, solved + offset, "sizes [divider]")
+
+
+def drawn_bodies(tmp_path, layout, array):
+    path = tmp_path / "array.gds"
+    layout.write(str(path))
+    written = db.Layout()
+    written.read(str(path))
+    return checks.resistor_bodies(written, written.cell(array.cell.name))
+
+
+@pytest.mark.parametrize("exact", [17.1251, 17.1349])
+def test_solved_length_is_the_drawn_one(tmp_path, exact):
+    # lengths on the old 5 nm step, 17.125 and 17.135 um, are drawn 17.13 and 17.14 um
+    slope, head = rppd.fit(2.25)
+    target = slope * exact + head
+    length = resistor.unit_length(target, 2.25)
+    assert length == 17.13
+    assert abs(length - exact) <= 0.005
+    layout = new_layout()
+    array = resistor.resistor_array(layout, 2.25, target, [["U0"]], chain(1))
+    assert array.length_um == 17.13
+    assert [(width, length) for width, length, _ in drawn_bodies(tmp_path, layout, array)] == [(2.25, 17.13)] * 3
+
+
+def test_given_length_is_snapped_to_the_drawn_step(tmp_path):
+    layout = new_layout()
+    array = resistor.resistor_array(layout, 2.25, 2000, [["U0"]], chain(1), length_um=17.127)
+    assert (array.width_um, array.length_um) == (2.25, 17.13)
+    assert [(width, length) for width, length, _ in drawn_bodies(tmp_path, layout, array)] == [(2.25, 17.13)] * 3
+
+
+def test_unit_drawn_off_its_spec_is_refused(monkeypatch):
+    # the cached 17.13 um unit stands in for a 17.12 um one that Magic would have drawn wrong
+    source = new_layout()
+    drawn = devices.instantiate(source, resistor.unit_spec(2.25, 17.13))
+
+    def instantiate(layout, spec):
+        copied = layout.create_cell(spec.cell_name())
+        copied.copy_tree(drawn)
+        return copied
+
+    monkeypatch.setattr(resistor.devices, "instantiate", instantiate)
+    with pytest.raises(resistor.ResistorError, match="drew the rppd body 2.250 x 17.130 um, not 2.25 x 17.12 um"):
+        resistor.resistor_array(new_layout(), 2.25, 2000, [["U0"]], chain(1), length_um=17.12)
 
 
 @pytest.mark.parametrize("rows, units, words", [

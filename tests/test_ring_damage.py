@@ -55,6 +55,8 @@ def test_built_cell_is_clean(built, bulks):
     ("corner_touch", 1, ["ring open, 1 gap"]),
     ("strapped_wells", 1, ["ring on net 'SF', not SP"]),
     ("two_cuts", 2, ["ring open, 2 gap"]),
+    # a label on the ring itself names no port
+    ("ring_label_only", 1, ["ring reaches no port, and its own label VSS is no port"]),
 ])
 def test_damaged_copy(built, bulks, tmp_path, case, count, words):
     report = ring_report(damage.damaged(built, case, tmp_path), bulks)

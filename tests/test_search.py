@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -190,10 +191,163 @@ def test_table_marks_the_least_built_area_in_both_orders(search):
            "rppd unit 2 kohm" in search.table_lines([first], [55968.0], "abc1234")
 
 
-def test_offset_model_by_hand(search):
-    # 4.5 mV um over the root of 750 x 2 um2 is 0.1162 mV a device; two pairs give 2 x 3 sigma
-    class Design:
-        devices = {"input": type("Input", (), {"width": 750.0, "length": 2.0})()}
+class Biased:
+    def __init__(self, gm_id):
+        self.gm_id = gm_id
 
-    assert search.offset_3sigma_mv(Design()) == pytest.approx(6 * 4.5 / 1500 ** 0.5, rel=1e-9)
-    assert search.offset_3sigma_mv(Design()) == pytest.approx(0.697, abs=5e-4)
+    def at_density(self, length_um, id_w):
+        return {"gm_id": self.gm_id}
+
+
+def test_offset_model_by_hand(search):
+    # input 750 x 2 um at 12 uA and a gm/ID of 20, mirror 28.4 x 20 um at 24 uA and a gm/ID of 3.5:
+    #   input devices 2 x hypot(4.5 mV, 0.4 % / 20) / sqrt(1500) = 0.2326 mV
+    #   mirror sqrt(2) x hypot(3.5 x 7 mV, 0.5 %) / sqrt(568) x 24 uA / 240 uS = 0.1483 mV
+    #   three sigma of the two in power: 0.8277 mV
+    sizing = search.sizing
+    design = sizing.Design()
+    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
+    design.devices["mirror"] = sizing.Device("sg13_hv_nmos", 28.4, 20.0, 24e-6)
+    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt"): Biased(3.5)}
+    inputs = 2 * math.hypot(4.5, 0.4e-2 / 20 * 1e3) / math.sqrt(1500)
+    mirror = math.sqrt(2) * math.hypot(3.5 * 7.0, 0.5e-2 * 1e3) / math.sqrt(568) * 24e-6 / 240e-6
+    assert search.offset_3sigma_mv(luts, design) == pytest.approx(3 * math.hypot(inputs, mirror), rel=1e-9)
+    assert search.offset_3sigma_mv(luts, design) == pytest.approx(0.8277, abs=5e-4)
+
+    # the input devices alone give 0.697 mV
+    assert search.offset_3sigma_mv(luts, design) > 1.15 * 0.697
+
+
+def test_offset_of_a_design_without_its_mirror_fails(search):
+    sizing = search.sizing
+    design = sizing.Design()
+    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
+    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt"): Biased(3.5)}
+    with pytest.raises(sizing.SizingError, match="the design has no mirror device"):
+        search.offset_3sigma_mv(luts, design)
+
+
+# worst NEF over the corners
+
+def judged(search, monkeypatch, nefs):
+    sizing = search.sizing
+    monkeypatch.setattr(search, "build_design", lambda luts, unit, *key: "design")
+    monkeypatch.setattr(search, "misses", lambda luts, design: [])
+    monkeypatch.setattr(search, "offset_3sigma_mv", lambda luts, design: 0.8)
+    monkeypatch.setattr(sizing, "area_estimate", lambda design: 14000.0)
+    monkeypatch.setattr(sizing, "sizes_text", lambda design: "sizes")
+    monkeypatch.setattr(sizing, "budgets", lambda luts, design, condition: {
+        "noise": {"total": 2.5e-6 if condition == sizing.BUDGET_CONDITION else 2.0e-6}, "nef": nefs[condition]})
+    verdict, found = search.judge(None, {2000.0: None}, (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0))
+    assert verdict == "kept"
+    return found
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_cold"), ("ss_cold", "tt"), ("ff_cold", "ss_hot"),
+                                           ("ss_hot", "ff_cold")])
+def test_worst_nef_over_the_corners_in_both_orders(search, monkeypatch, first, second):
+    nefs = dict.fromkeys(search.sizing.CONDITIONS, 7.0)
+    nefs[first], nefs[second] = 8.17, 7.9
+    found = judged(search, monkeypatch, nefs)
+    assert found.nef == 8.17
+    assert found.noise_uv == pytest.approx(2.5)
+    nefs[first], nefs[second] = nefs[second], nefs[first]
+    assert judged(search, monkeypatch, nefs).nef == 8.17
+
+
+def test_least_nef_in_both_orders(search):
+    louder = search.Candidate((1,), None, 14000.0, 2.68, 6.2, 0.8)
+    quieter = search.Candidate((2,), None, 15000.0, 2.50, 6.1, 0.8)
+    for order in ([louder, quieter], [quieter, louder]):
+        assert search.least(order, lambda item: item.nef) is quieter
+        assert search.least(order) is louder
+
+
+@pytest.mark.parametrize("nef, offset, meets", [
+    (6.0, 1.0, (True, True)),
+    (6.0001, 1.0001, (False, False)),
+])
+def test_stretch_rows_just_past_each_limit(search, nef, offset, meets):
+    item = search.Candidate((1,), None, 14000.0, 2.68, nef, offset)
+    assert tuple(passes(item) for _, passes, _ in search.STRETCH) == meets
+
+
+# built area
+
+class Ran:
+    def __init__(self, returncode=0, stdout="", stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def build(search, monkeypatch, tmp_path, printed, failing=None):
+    steps = []
+
+    def run_step(step, folder, environment):
+        steps.append(step)
+        if failing is not None and failing in step[1]:
+            return Ran(1, "", "Traceback\nKeyError: 'mirror'\n")
+        return Ran(0, printed if step[1].endswith("preamp/layout.py") else "wrote cell\n")
+
+    monkeypatch.setattr(search, "run_step", run_step)
+    key = (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0)
+    candidate = search.Candidate(key, None, 14617.0, 2.68, 8.2, 0.82, "[input]\nwidth_um = 750.0\n")
+    area = search.built_area(candidate, tmp_path / "candidate0")
+    return area, steps
+
+
+LINE = "preamp: 200.00 x 100.00 um, 20000 um2, ring included\n"
+
+
+def test_built_area_reads_the_layout_line(search, monkeypatch, tmp_path):
+    printed = LINE + "preamp: drains from the pairs to the mirror, X 41.20 um and Y 41.20 um\n"
+    area, steps = build(search, monkeypatch, tmp_path, printed)
+    assert area == 20000.0
+    assert len(steps) == 2 + len(search.CELLS)
+    assert steps[-1][1].endswith("cells/preamp/layout.py")
+    assert (tmp_path / "candidate0" / "sizes.toml").read_text() == "[input]\nwidth_um = 750.0\n"
+
+
+@pytest.mark.parametrize("area, good", [(20002.0, True), (19998.0, True), (20003.0, False), (19997.0, False)])
+def test_built_area_just_past_its_sides(search, monkeypatch, tmp_path, area, good):
+    # 200.00 x 100.00 um printed to 0.01 um and the area to 1 um2 agree within 2 um2
+    printed = f"preamp: 200.00 x 100.00 um, {area:.0f} um2, ring included\n"
+    if good:
+        assert build(search, monkeypatch, tmp_path, printed)[0] == area
+    else:
+        with pytest.raises(search.sizing.SizingError, match=f"area of {area:.0f} um2 .* which is not 200 x 100 um"):
+            build(search, monkeypatch, tmp_path, printed)
+
+
+@pytest.mark.parametrize("printed", [
+    "preamp: 200.00 x 100.00 um, 20 000 um2, ring included\n",
+    "preamp: 200.00 x 100.00 um, abc um2, ring included\n",
+    "preamp: 200.00 x 100.00 um, 2.0.0 um2, ring included\n",
+    "preamp: 200.00 x 100.00 um, 20000 um2\n",
+    "preamp: 20000 um2\n",
+])
+def test_garbled_area_line_fails(search, monkeypatch, tmp_path, printed):
+    with pytest.raises(search.sizing.SizingError, match="printed a garbled area line for .*750.0"):
+        build(search, monkeypatch, tmp_path, printed)
+
+
+@pytest.mark.parametrize("printed", ["", "wrote build/gds/preamp.gds\n",
+                                     "preamp: drains from the pairs to the mirror, X 41.20 um and Y 41.20 um\n"])
+def test_missing_area_line_fails(search, monkeypatch, tmp_path, printed):
+    with pytest.raises(search.sizing.SizingError, match="printed no area for .*750.0"):
+        build(search, monkeypatch, tmp_path, printed)
+
+
+def test_failed_build_step_fails_with_its_last_line(search, monkeypatch, tmp_path):
+    with pytest.raises(search.sizing.SizingError, match="nmos_load/layout.py failed for .*KeyError: 'mirror'"):
+        build(search, monkeypatch, tmp_path, LINE, failing="nmos_load")
+
+    # the build list takes the reason and goes on
+    found = search.try_built_area(search.Candidate((1,), None, 1.0, 1.0, 1.0, 1.0, ""), tmp_path / "other")
+    assert "nmos_load/layout.py failed for (1,): KeyError: 'mirror'" in found
+
+
+def test_failed_build_step_without_output_fails(search, monkeypatch, tmp_path):
+    monkeypatch.setattr(search, "run_step", lambda step, folder, environment: Ran(1))
+    candidate = search.Candidate((1,), None, 1.0, 1.0, 1.0, 1.0, "")
+    with pytest.raises(search.sizing.SizingError, match="-m rotip.devices failed for \\(1,\\): no output"):
+        search.built_area(candidate, tmp_path)

@@ -1,6 +1,7 @@
 import importlib.util
 import io
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -450,3 +451,129 @@ def test_area_estimate_counts_every_drawn_device():
     design.unit_width, design.unit_length = 2.25, 17.13
     hand = 1.5 * (4 * 1500 + 2 * 568 + 189.4) + 9 * 21.5 ** 2 + 61 * 3.25 * 19.13
     assert module.area_estimate(design) == pytest.approx(hand, rel=1e-9)
+
+
+# input offset
+
+class Biased:
+    """A table at one gm/ID."""
+
+    def __init__(self, gm_id):
+        self.gm_id = gm_id
+
+    def at_density(self, length_um, id_w):
+        return {"gm_id": self.gm_id}
+
+
+def offset_design(module, mirror_width=30.0):
+    design = module.Design()
+    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
+    design.devices["mirror"] = module.Device("sg13_hv_nmos", mirror_width, 20.0, 24e-6)
+    return design
+
+
+def biased(pmos=20.0, nmos=4.0):
+    return {("sg13_hv_pmos", "tt"): Biased(pmos), ("sg13_hv_nmos", "tt"): Biased(nmos)}
+
+
+def test_offset_split_by_hand():
+    # input 750 x 2 um at a gm/ID of 20: 4.5 mV um and 0.4 % um over the root of 1500 um2, the beta
+    # part divided by gm/ID; mirror 30 x 20 um at a gm/ID of 4: 7 mV um and 0.5 % um over the root of
+    # 600 um2, its 24 uA error current over the input's gm of 240 uS
+    module = sizing()
+    split = module.offset_split(biased(), offset_design(module))
+    single = math.sqrt(4.5e-3 ** 2 + (0.4e-2 / 20) ** 2) / math.sqrt(1500)
+    mirror = math.sqrt((4 * 7e-3) ** 2 + 0.5e-2 ** 2) / math.sqrt(600) * 24e-6 / 240e-6
+    assert split["input devices"] == pytest.approx(2 * single, rel=1e-9)
+    assert split["mirror"] == pytest.approx(math.sqrt(2) * mirror, rel=1e-9)
+    assert split["total"] == pytest.approx(math.sqrt(4 * single ** 2 + 2 * mirror ** 2), rel=1e-9)
+    assert split["total"] * 1e3 == pytest.approx(0.2847, abs=5e-4)
+
+
+def test_offset_mirror_term_is_present():
+    module = sizing()
+    split = module.offset_split(biased(), offset_design(module))
+    assert split["total"] > 1.1 * split["input devices"]
+
+    # four times the gate halves the mirror's share and leaves the inputs' alone
+    larger = module.offset_split(biased(), offset_design(module, 120.0))
+    assert larger["mirror"] == pytest.approx(split["mirror"] / 2, rel=1e-9)
+    assert larger["input devices"] == split["input devices"]
+    assert larger["total"] < split["total"]
+
+
+def test_offset_follows_the_mirror_gm_id():
+    # the threshold part scales with the mirror's gm/ID, the beta part does not
+    module = sizing()
+    low = module.offset_split(biased(nmos=2.0), offset_design(module))["mirror"]
+    high = module.offset_split(biased(nmos=6.0), offset_design(module))["mirror"]
+    scale = math.sqrt(2) / math.sqrt(600) * 24e-6 / 240e-6
+    assert low == pytest.approx(scale * math.hypot(2 * 7e-3, 0.5e-2), rel=1e-9)
+    assert high == pytest.approx(scale * math.hypot(6 * 7e-3, 0.5e-2), rel=1e-9)
+
+
+def test_offset_at_the_accepted_point_by_hand(luts):
+    # at tt the input 750/2 at 12 uA sits at a gm/ID of 20.6 and the mirror 28.4/20 at 24 uA at 3.50:
+    #   input devices 2 x hypot(4.5 / sqrt(1500), 0.4e-2 / sqrt(1500) / 20.6 * 1e3) = 0.2326 mV
+    #   mirror sqrt(2) x hypot(3.50 x 7 / sqrt(568) * 1e-3, 0.5e-2 / sqrt(568)) x 24 / (20.6 x 12) V = 0.1441 mV
+    #   total 0.2736 mV, and 0.821 mV at three sigma
+    # The 40 extracted mismatch samples gave a sigma of 0.278 mV.
+    module = sizing()
+    from rotip import rppd
+
+    point = module.read_choice(module.CHOICE)
+    with module.bias_point(*point[5:]):
+        design = module.size_point(luts, rppd.Unit(2.25, 17.13, 2000.0, 0.00265, 0.00139), *point[:5])
+        split = module.offset_split(luts, design)
+    assert point[:5] == (750.0, 2.0, 3.0, 20.0, 3.0)
+    assert split["input devices"] * 1e3 == pytest.approx(0.2326, rel=0.05)
+    assert split["mirror"] * 1e3 == pytest.approx(0.1441, rel=0.05)
+    assert split["total"] * 1e3 == pytest.approx(0.2736, rel=0.05)
+
+
+def test_offset_coefficients_are_the_kits(kit):
+    models = Path(kit) / "ihp-sg13g2/libs.tech/ngspice/models"
+    text = (models / "sg13g2_moshv_mismatch.lib").read_text()
+    found = dict(re.findall(r"^\.param\s+sg13g2_(hv_\w+?)_mm\s*=\s*(\S+)", text, re.MULTILINE))
+    module = sizing()
+    assert float(found["hv_pmos_delvto"]) == module.PMOS_AVT_V_UM
+    assert float(found["hv_pmos_factuo"]) == module.PMOS_ABETA_UM
+    assert float(found["hv_nmos_delvto"]) == module.NMOS_AVT_V_UM
+    assert float(found["hv_nmos_factuo"]) == module.NMOS_ABETA_UM
+
+    # each coefficient is a sigma over the root of the device's W L in um2
+    devices = (models / "sg13g2_moshv_mod_mismatch.lib").read_text()
+    for kind in ("nmos", "pmos"):
+        for name in ("delvto", "factuo"):
+            assert f"sg13g2_hv_{kind}_{name}_mm/sqrt(m*l*w*1e12)" in devices
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda design: design.devices.pop("mirror"), "the design has no mirror device"),
+    (lambda design: design.devices.clear(), "the design has no input or mirror device"),
+    (lambda design: setattr(design.devices["mirror"], "kind", "sg13_lv_nmos"), "no mismatch coefficients"),
+    (lambda design: setattr(design.devices["mirror"], "width", 0.0), "sg13_hv_nmos of 0 x 20 um has no gate"),
+])
+def test_offset_of_a_broken_design_is_refused(change, words):
+    module = sizing()
+    design = offset_design(module)
+    change(design)
+    luts = biased()
+    luts[("sg13_lv_nmos", "tt")] = Biased(4.0)
+    with pytest.raises(module.SizingError, match=words):
+        module.offset_split(luts, design)
+
+
+def test_offset_without_its_table_is_refused():
+    module = sizing()
+    luts = biased()
+    del luts[("sg13_hv_nmos", "tt")]
+    with pytest.raises(module.SizingError, match="no gm/ID table of sg13_hv_nmos at tt"):
+        module.offset_split(luts, offset_design(module))
+
+
+@pytest.mark.parametrize("gm_id", [0.0, -3.0, float("nan")])
+def test_offset_at_a_garbled_gm_id_is_refused(gm_id):
+    module = sizing()
+    with pytest.raises(module.SizingError, match="sg13_hv_nmos of 30 x 20 um at a gm/ID of .* from the table at tt"):
+        module.offset_split(biased(nmos=gm_id), offset_design(module))

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from rotip import devices, rppd, sizes, tech, wiring  # noqa: E402
 from rotip.capacitor import CapacitorError, capacitor_array  # noqa: E402
-from rotip.guard_ring import guard_ring  # noqa: E402
+from rotip.guard_ring import drop_onto, guard_ring  # noqa: E402
 from rotip.resistor import ResistorError, checked_length, resistor_array, tie_dummies, unit_spec  # noqa: E402
 from rotip.tech import um  # noqa: E402
 
@@ -20,6 +20,8 @@ CELL = "compensation"
 # room between the resistor and the plates around its slot, and between the parts and the ring
 SLOT_MARGIN = 1.0
 RING_MARGIN = 1.0
+VSS_LENGTH = 1.0
+VSS_INSET = 1.0
 
 # Z climbs from the resistor to a top plate: Metal3, Metal4, Metal5, TopMetal1
 STACK = 1.2
@@ -138,8 +140,13 @@ def build(size_path=SIZES):
     o2_bar = db.Box(outer.left, tab.bottom, tab.right, tab.top)
     wiring.rect(top, "Metal3", o2_bar)
     wiring.label(top, "O2", "Metal3", o2_bar)
+
+    # VSS on the right end of the ring's bottom bar, which the preamplifier turns away from its channel
     bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
-    wiring.label(top, "VSS", "Metal1", bottom_bar)
+    right = bottom_bar.right - um(VSS_INSET)
+    vss = wiring.rect(top, "Metal3", db.Box(right - um(VSS_LENGTH), outer.bottom, right, bottom_bar.top))
+    drop_onto(top, vss, bottom_bar)
+    wiring.label(top, "VSS", "Metal3", vss)
 
     records = resistor.records + [(f"CC.{index}", spec) for index, spec in enumerate(capacitor.devices)]
     return layout, top, records, capacitor, resistor

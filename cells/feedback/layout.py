@@ -9,7 +9,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from rotip import devices, rppd, sizes, tech, wiring  # noqa: E402
-from rotip.guard_ring import clearance_box, guard_ring  # noqa: E402
+from rotip.guard_ring import clearance_box, drop_onto, guard_ring  # noqa: E402
 from rotip.resistor import ResistorError, checked_length, resistor_array, tie_dummies, unit_spec  # noqa: E402
 from rotip.tech import um  # noqa: E402
 
@@ -20,6 +20,9 @@ R2_SERIES = 2
 
 # room between the units' SalBlock and the ring
 RING_MARGIN = 0.5
+
+VSS_LENGTH = 1.0
+VSS_INSET = 1.0
 
 
 def read_sizes(path):
@@ -91,8 +94,13 @@ def build(size_path=SIZES):
                 bar = db.Box(bar.left, bar.bottom, bar.right, outer.top)
             wiring.rect(top, "Metal3", bar)
             wiring.label(top, port.net, "Metal3", bar)
+
+    # VSS on the right end of the ring's bottom bar, which the preamplifier turns away from its channel
     bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
-    wiring.label(top, "VSS", "Metal1", bottom_bar)
+    right = bottom_bar.right - um(VSS_INSET)
+    vss = wiring.rect(top, "Metal3", db.Box(right - um(VSS_LENGTH), outer.bottom, right, bottom_bar.top))
+    drop_onto(top, vss, bottom_bar)
+    wiring.label(top, "VSS", "Metal3", vss)
     return layout, top, array
 
 

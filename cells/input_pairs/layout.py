@@ -8,7 +8,7 @@ import klayout.db as db
 
 from rotip import devices, sizes, tech, wiring
 from rotip.ccpair import ccpair, row_spec
-from rotip.guard_ring import clearance_box, guard_ring
+from rotip.guard_ring import clearance_box, drop_onto, guard_ring
 from rotip.tech import RULES, um
 
 SIZES = Path("cells/preamp/sizes.toml")
@@ -26,6 +26,8 @@ CHANNEL = ["SF", "SP", "X", "Y", "INN", "INP", "FB", "VREF"]
 RISER_WIDTH = 0.6
 RISER_SPACE = 0.6
 CHANNEL_CLEARANCE = 1.0
+VSS_LENGTH = 1.0
+VSS_INSET = 1.0
 
 
 def read_sizes(path):
@@ -107,8 +109,13 @@ def build(size_path=SIZES):
     for net, column in columns.items():
         wiring.rect(top, "Metal3", column)
         wiring.label(top, net, "Metal3", column)
-    bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
-    wiring.label(top, "VSS", "Metal1", bottom_bar)
+
+    # VSS on the right end of the ring's top bar
+    top_bar = max(ring.ports, key=lambda port: port.box.top).box
+    right = top_bar.right - um(VSS_INSET)
+    vss = wiring.rect(top, "Metal3", db.Box(right - um(VSS_LENGTH), top_bar.bottom, right, outer.top))
+    drop_onto(top, vss, top_bar)
+    wiring.label(top, "VSS", "Metal3", vss)
     return layout, top, records
 
 

@@ -15,7 +15,7 @@ from rotip.tech import RULES, um  # noqa: E402
 
 SIZES = Path("cells/preamp/sizes.toml")
 CELL = "nmos_load"
-PORTS = ["X", "Y", "NB", "PC", "O2"]
+PORTS = ["X", "Y", "NB", "PC", "O2", "VSS"]
 GAP = 2.0
 LINK_SPACE = 1.0
 
@@ -85,14 +85,12 @@ def build(size_path=SIZES):
             if port.net == "VSS":
                 # each part's source drops onto the ring where its bar crosses the ring's bottom side
                 drop_onto(top, stub, ring_bottom)
-            elif port.net not in stubs:
-                stubs[port.net] = bar
+            stubs.setdefault(port.net, bar)
     missing = [net for net in PORTS if net not in stubs]
     if missing:
         raise MirrorError(f"{CELL}: no part brings out {', '.join(missing)}")
     for net in PORTS:
         wiring.label(top, net, "Metal3", stubs[net])
-    wiring.label(top, "VSS", "Metal1", ring_bottom)
 
     records = []
     for part in parts:

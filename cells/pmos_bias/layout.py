@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from rotip import devices, sizes, tech, wiring  # noqa: E402
 from rotip.guard_ring import clearance_box, drop_onto, guard_ring  # noqa: E402
 from rotip.mirror import Cascode, MirrorError, mirror  # noqa: E402
+from rotip.tech import um  # noqa: E402
 
 SIZES = Path("cells/preamp/sizes.toml")
 CELL = "pmos_bias"
@@ -18,6 +19,7 @@ PORTS = ["VDD", "IBIAS", "NB", "PC", "TP", "TF", "SP", "SF", "O2", "OUT"]
 ROWS = 2
 UNIT_FINGERS = 2
 CASCODE_FINGERS = 4
+VSS_LENGTH = 1.0
 
 # branch drain nets by their key in the [bias] table
 BRANCHES = [("reference", "IBIAS"), ("nmos_bias", "NB"), ("tail_p", "TP"), ("tail_f", "TF"),
@@ -84,8 +86,13 @@ def build(size_path=SIZES):
     ring_bottom = min((port.box for port in well.ports), key=lambda box: box.bottom)
     drop_onto(top, stubs["VDD"], ring_bottom)
 
+    # VSS on the middle of the p+ ring's bottom bar, between the two groups of port bars
     bottom_bar = min(substrate.ports, key=lambda port: port.box.bottom).box
-    wiring.label(top, "VSS", "Metal1", bottom_bar)
+    middle = bottom_bar.center().x // 10 * 10
+    half = um(VSS_LENGTH) // 2
+    vss = wiring.rect(top, "Metal3", db.Box(middle - half, edge, middle + half, bottom_bar.top))
+    drop_onto(top, vss, bottom_bar)
+    wiring.label(top, "VSS", "Metal3", vss)
     return layout, top, bias
 
 

@@ -317,8 +317,7 @@ def build(folder="build/gds"):
     for stub in drops:
         site = db.Box(stub.left, track.bottom, stub.right, track.top)
         wiring.cut_array(top, "Via3", site.enlarged(-um(RULES["V3.c1"]), -um(RULES["V3.c1"])))
-    bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
-    wiring.label(top, "VSS", "Metal1", bottom_bar)
+    wiring.label(top, "VSS", "Metal4", track)
     drains = {net: drain_length(wires[net], row["input_pairs"].ports[net][0], bottom.ports[net][0]) for net in ("X", "Y")}
     return layout, top, drains
 

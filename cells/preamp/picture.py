@@ -1,6 +1,7 @@
 """A picture of the built preamplifier layout for the datasheet, with its area figures."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -24,6 +25,11 @@ def commit():
         return revision.commit(ROOT)
     except revision.RevisionError as error:
         raise PictureError(str(error)) from None
+
+
+def target():
+    # make exports MAKELEVEL to its recipes, and only the picture target runs this script
+    return "make picture" if "MAKELEVEL" in os.environ else "run outside make"
 
 
 def gate_area(netlist, cell):
@@ -90,14 +96,15 @@ def main(argv=None):
 
     image = Image.open(out)
     text = PngImagePlugin.PngInfo()
-    text.add_text("Software", f"{SCRIPT} (make picture)")
+    text.add_text("Software", f"{SCRIPT} ({target()})")
     text.add_text("Source", f"{arguments.gds}, written by make gds")
-    text.add_text("Description", f"layout of the preamplifier, drawn by {SCRIPT} from {arguments.gds} at commit {name}")
+    text.add_text("Description", f"layout of the preamplifier, drawn by {SCRIPT} ({target()}) from {arguments.gds} "
+                                 f"at commit {name}")
     text.add_text("Commit", name)
     image.save(out, pnginfo=text)
 
     box = cell.dbbox()
-    print(f"{out}: written by {SCRIPT} (make picture) from {arguments.gds} at commit {name}")
+    print(f"{out}: written by {SCRIPT} ({target()}) from {arguments.gds} at commit {name}")
     print(f"preamp: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
           f"gate {area:.0f} um2, gate area over cell area {area / (box.width() * box.height()):.4f}")
     return 0

@@ -6,6 +6,7 @@ import itertools
 import math
 import multiprocessing
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -34,7 +35,7 @@ IBIAS_UAS = [3.0, 4.0, 5.0]
 TAIL_RATIOS = [2, 4, 6]
 UNIT_OHMS = [1000.0, 2000.0, 4000.0]
 CELLS = ["input_pairs", "feedback", "compensation", "nmos_load", "pmos_bias", "follower"]
-PMOS_AVT_V_UM = sizing.PMOS_AVT_V_UM
+AREA_LINE = re.compile(r"preamp: ([0-9.]+) x ([0-9.]+) um, ([0-9.]+) um2, ring included")
 
 
 @dataclass
@@ -56,11 +57,9 @@ def misses(luts, design):
     return sizing.point_misses(luts, design)
 
 
-def offset_3sigma_mv(design):
-    """Three sigma of the input offset from the input devices' threshold mismatch, both pairs."""
-    device = design.devices["input"]
-    sigma = PMOS_AVT_V_UM / math.sqrt(device.width * device.length)
-    return 3 * math.sqrt(4) * sigma * 1e3
+def offset_3sigma_mv(luts, design):
+    """Three sigma of the input offset at tt, from the input devices and the mirror load."""
+    return 3 * sizing.offset_split(luts, design)["total"] * 1e3
 
 
 def space_of():
@@ -80,7 +79,7 @@ def judge(luts, units, key):
             figures = {condition: sizing.budgets(luts, design, condition) for condition in sizing.CONDITIONS}
             noise = figures[sizing.BUDGET_CONDITION]["noise"]["total"] * 1e6
             return "kept", Candidate(key, design, sizing.area_estimate(design), noise,
-                                     max(item["nef"] for item in figures.values()), offset_3sigma_mv(design),
+                                     max(item["nef"] for item in figures.values()), offset_3sigma_mv(luts, design),
                                      sizing.sizes_text(design))
     except (gmid.TableError, sizing.SizingError) as error:
         return "dropped", str(error)
@@ -147,17 +146,39 @@ def built_area(candidate, folder):
     steps.append([python, scripts["preamp"], "--gds", str(folder / "gds"), "--out", str(folder / "gds" / "preamp.gds")])
     printed = ""
     for step in steps:
-        # run in the candidate's folder, so that its device cache under build/devices is its own
-        result = subprocess.run(step, cwd=folder, env=environment, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
+        result = run_step(step, folder, environment)
         if result.returncode != 0:
-            raise sizing.SizingError(f"{' '.join(step[1:3])} failed for {candidate.key}: "
-                                     f"{(result.stderr or result.stdout).strip().splitlines()[-1:]}")
-        printed = result.stdout
-    for line in printed.splitlines():
-        if line.startswith("preamp:") and "um2" in line:
-            return float(line.split(",")[1].split()[0])
-    raise sizing.SizingError(f"the preamplifier's layout printed no area for {candidate.key}")
+            said = (result.stderr or result.stdout or "").strip().splitlines()
+            name = " ".join(step[1:3]) if step[1] == "-m" else step[1]
+            raise sizing.SizingError(f"{name} failed for {candidate.key}: {said[-1] if said else 'no output'}")
+        printed = result.stdout or ""
+    return printed_area(printed, candidate.key)
+
+
+def run_step(step, folder, environment):
+    # run in the candidate's folder, so that its device cache under build/devices is its own
+    return subprocess.run(step, cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def printed_area(printed, key):
+    """The area of the line 'preamp: W x H um, A um2, ring included', which must agree with W x H."""
+    lines = [line.strip() for line in printed.splitlines() if line.startswith("preamp:") and "um2" in line]
+    if not lines:
+        raise sizing.SizingError(f"the preamplifier's layout printed no area for {key}")
+    found = AREA_LINE.fullmatch(lines[-1])
+    if found is None:
+        raise sizing.SizingError(f"the preamplifier's layout printed a garbled area line for {key}: {lines[-1]!r}")
+    try:
+        width, height, area = (float(value) for value in found.groups())
+    except ValueError:
+        raise sizing.SizingError(f"the preamplifier's layout printed a garbled area line for {key}: "
+                                 f"{lines[-1]!r}") from None
+
+    # the area is printed to 1 um2 and the sides to 0.01 um
+    if not area > 0 or abs(width * height - area) > 0.5 + 0.005 * (width + height) + 1e-6:
+        raise sizing.SizingError(f"the preamplifier's layout printed an area of {area:g} um2 for {key}, "
+                                 f"which is not {width:g} x {height:g} um")
+    return area
 
 
 STRETCH = [("NEF at most 6", lambda item: item.nef <= 6.0, lambda item: item.nef),

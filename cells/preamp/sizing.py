@@ -56,9 +56,11 @@ CASCODE_GM_ID = 14.0
 FOLLOWER_GM_ID = 18.0
 SINK_GM_ID = 8.0
 
-# kit facts: hv pmos mismatch of sg13g2_moshv_mismatch.lib, and the cmim density
+# kit facts: hv mismatch of sg13g2_moshv_mismatch.lib (sigma over the root of W L in um2), and the cmim density
 PMOS_AVT_V_UM = 4.5e-3
 PMOS_ABETA_UM = 0.4e-2
+NMOS_AVT_V_UM = 7e-3
+NMOS_ABETA_UM = 0.5e-2
 MIM_F_PER_UM2 = 1.5e-15
 MIM_UNIT_UM = 20.0
 UNIT_OHM = 2000.0
@@ -162,6 +164,9 @@ class Point:
         table = luts[(device.kind, condition)]
         state = table.at_density(device.length, device.unit_current / device.width)
         self.gm_id = state["gm_id"]
+        if not self.gm_id > 0:
+            raise SizingError(f"{device.kind} at L = {device.length:g} um, {condition}: gm/ID {self.gm_id} "
+                              f"from {table.path} is not positive")
         self.vgs = state["vgs_v"]
         self.vsat = 2 / self.gm_id
         self.gm = self.gm_id * device.current
@@ -182,6 +187,49 @@ def noise_split(luts, design, condition):
         "input devices": 2 * inputs.noise_rms,
         "mirror": math.sqrt(2) * mirror.noise_rms * mirror.gm / inputs.gm,
         "divider": math.sqrt(4 * BOLTZMANN * temperature * r1 * r2 / (r1 + r2) * (BAND_HZ[1] - BAND_HZ[0])),
+    }
+    split["total"] = math.sqrt(sum(value ** 2 for value in split.values()))
+    return split
+
+
+# threshold and beta coefficients of each kind, V um and um
+MISMATCH = {"sg13_hv_pmos": (PMOS_AVT_V_UM, PMOS_ABETA_UM), "sg13_hv_nmos": (NMOS_AVT_V_UM, NMOS_ABETA_UM)}
+# the mismatch samples run at tt only
+OFFSET_CONDITION = "tt"
+
+
+def current_mismatch(luts, device, condition):
+    """Relative sigma of one device's drain current at a fixed gate voltage, and the device's gm/ID."""
+    if device.kind not in MISMATCH:
+        raise SizingError(f"offset: no mismatch coefficients for a device of kind {device.kind}")
+    if (device.kind, condition) not in luts:
+        raise SizingError(f"offset: no gm/ID table of {device.kind} at {condition}")
+    if not device.width > 0 or not device.area > 0:
+        raise SizingError(f"offset: {device.kind} of {device.width:g} x {device.length:g} um has no gate")
+    gm_id = luts[(device.kind, condition)].at_density(device.length, device.unit_current / device.width)["gm_id"]
+    if not gm_id > 0 or not math.isfinite(gm_id):
+        raise SizingError(f"offset: {device.kind} of {device.width:g} x {device.length:g} um at a gm/ID of "
+                          f"{gm_id:g} from the table at {condition}")
+    threshold, beta = MISMATCH[device.kind]
+    return math.hypot(gm_id * threshold, beta) / math.sqrt(device.area), gm_id
+
+
+def offset_split(luts, design, condition=OFFSET_CONDITION):
+    """Input-referred offset sigma of each contributor, V."""
+    missing = [name for name in ("input", "mirror") if name not in design.devices]
+    if missing:
+        raise SizingError(f"offset: the design has no {' or '.join(missing)} device")
+    inputs, mirror = design.devices["input"], design.devices["mirror"]
+    input_spread, input_gm_id = current_mismatch(luts, inputs, condition)
+    mirror_spread, _ = current_mismatch(luts, mirror, condition)
+
+    # The tails and their cascodes feed both sides of their pair alike, so their mismatch is the pair
+    # mismatch of the gain error and not an offset. The second stage and the follower are divided by the
+    # first stage's gain of about 2000, and the kit's 3 nm width and length mismatch a finger moves the
+    # total by under 1 %, so both are left out.
+    split = {
+        "input devices": 2 * input_spread / input_gm_id,
+        "mirror": math.sqrt(2) * mirror_spread * mirror.current / (input_gm_id * inputs.current),
     }
     split["total"] = math.sqrt(sum(value ** 2 for value in split.values()))
     return split

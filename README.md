@@ -2,7 +2,7 @@
 
 Rotip is a Python library of layout primitives for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the cells of a nerve-cuff electroneurogram recording front end built from them. Area is the figure of merit, so every primitive reports its own area and drawn gate area, and every cell is held to an area limit.
 
-The first block is the preamplifier, an indirect-current-feedback instrumentation amplifier after the second chapter of Custom ASIC for Electroneurographic Recording Using Nerve Cuff Electrodes (Simon Fraser University, 2003). Its schematic is complete and held to the specification on the schematic (doc/preamp.rst). Six of its cells are laid out and signed off alone: `input_pairs` holds the two matched PMOS pairs as folded common-centroid arrays inside guard rings, `feedback` the rppd divider R1/R2, `compensation` the Miller capacitor of cap_cmim units with its rppd nulling resistor, `nmos_load` the mirror load, the second stage and the cascode-bias sink, `pmos_bias` the 18-unit PMOS mirror from IBIAS with the tail cascodes, and `follower` the PMOS source follower. The primitives `rotip.resistor`, `rotip.capacitor` and `rotip.mirror` draw their arrays.
+The first block is the preamplifier, an indirect-current-feedback instrumentation amplifier after the second chapter of Custom ASIC for Electroneurographic Recording Using Nerve Cuff Electrodes (Simon Fraser University, 2003). It is laid out whole from six cells and signed off on its extracted netlist at every corner and in 40 mismatch samples (doc/preamp.rst). `input_pairs` holds the two matched PMOS pairs as folded common-centroid arrays inside guard rings, `feedback` the rppd divider R1/R2, `compensation` the Miller capacitor of cap_cmim units with its rppd nulling resistor, `nmos_load` the mirror load, the second stage and the cascode-bias sink, `pmos_bias` the 18-unit PMOS mirror from IBIAS with the tail cascodes, and `follower` the PMOS source follower. Each cell is also clean in DRC and LVS alone. The primitives `rotip.resistor`, `rotip.capacitor` and `rotip.mirror` draw their arrays.
 
 ## Use
 
