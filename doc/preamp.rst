@@ -194,7 +194,7 @@ cells/preamp/search.py (``make search``, outside CI) sizes every point of a grid
 
 The Miller capacitor's units follow from each point (the closed-loop bandwidth of 180 kHz at tt), and so does the nulling resistor (1/gm of the second stage). Odd tail ratios are left out because the mirror primitive centres at most two odd branches in its two rows, and IBIAS and NB are odd already. Of the 51030 points, 5809 hold every budget, 20651 miss one, and 24570 cannot be sized, all of them because no PMOS unit length of the point matches the two tails within 1 % at three sigma. No point falls outside the gm/ID tables.
 
-Every candidate on the front of least estimated area against noise at ss_hot (28 candidates), and the point that cells/preamp/choice.toml names, is built from its own sizes file in a folder of its own under build/search, six at a time, and the preamplifier's bounding box, ring included, is read from the built GDS. The offset is three sigma of the input devices' threshold mismatch over both pairs, from the kit's hv PMOS mismatch coefficient, and leaves out the mirror and the tails.
+Every candidate on the front of least estimated area against noise at ss_hot (28 candidates), and the point that cells/preamp/choice.toml names, is built from its own sizes file in a folder of its own under build/search, six at a time, and the preamplifier's bounding box, ring included, is read from the built GDS. The offset is three sigma of the input-referred mismatch at tt, from the kit's hv mismatch coefficients (threshold 4.5 mV um and current factor 0.4 % um for the PMOS, 7 mV um and 0.5 % um for the NMOS, each divided by the square root of the gate area). It adds the four input devices and the mirror load, whose current mismatch is referred to the input through its current over the input device's gm. A tail mismatch changes both sides of its pair alike, so it moves the gain ratio of the pairs (counted in the gain error) and not the offset. The second stage and the follower are divided by the first stage's gain of about 2300 and add about 1 uV.
 
 The table is written by ``make search``, and its first line names the commit of the run.
 
@@ -202,7 +202,9 @@ The table is written by ``make search``, and its first line names the commit of 
 
 The least built area is that of the committed point, 55968 um2, which is not on the front of estimated area. The area row of the signoff run reads the same 55968 um2 from the GDS of ``make gds``. At that point the sizing estimates 22219 um2, so the built preamplifier is 2.52 times the estimate. The estimate counts 1.5 times the gate area of every drawn transistor, the MIM units and the rppd units with their spacing, and leaves out the channel, the rings and the wells. Over the front the ratio runs from 2.69 to 4.16. It is largest for input devices of 1 um length, whose fingers of 25 to 37.5 um make input_pairs the tallest cell of the top row, so the estimate does not rank the candidates as their layouts do. The front holds mirrors at a gm/ID of 2.5 and 3 and none at 2, the lowest of the grid. The committed point is the accepted one, and ``make accept-sizes`` writes its sizes. Its built area is 18230 um2 below the 74198 um2 of the sizes before the search (commit 820b00a).
 
-No candidate meets the stretch row of the noise efficiency factor. The best worst-corner NEF of the 5809 is 6.06 (input 1500/3, mirror 23.1/32 at a gm/ID of 2.5, IBIAS 3 uA, 40608 um2 estimated), against at most 6. Every candidate meets the stretch row of the input offset in the mismatch model, and the accepted one meets it on the extracted netlist (0.92 mV at three sigma in the signoff run).
+No candidate meets the stretch row of the noise efficiency factor. The best worst-corner NEF of the 5809 is 6.06 (input 1500/3, mirror 23.1/32 at a gm/ID of 2.5, IBIAS 3 uA, 40608 um2 estimated), against at most 6. In the mismatch model 5788 of the 5809 candidates meet the stretch row of the input offset, and the other 21 reach up to 1.027 mV. The front runs from 0.473 to 0.965 mV. These figures come from the enumeration of cells/preamp/search.py at commit 8d1c61e, whose counts and NEF are those of the table above, and the table's offset column predates the mirror term.
+
+At the accepted point the model gives a sigma of 0.2736 mV (0.2326 mV from the input devices and 0.1440 mV from the mirror), or 0.821 mV at three sigma. A hand calculation from the kit's mismatch file gives 0.276 mV. The 40 extracted samples of the signoff run give bounds of -0.7456 and 0.9238 mV at three sigma about their mean, so a sigma of 0.2782 mV and a mean of 0.089 mV, which the model does not hold because it has no systematic term. The stretch row is met on the extracted netlist.
 
 Operating point
 ---------------
@@ -352,7 +354,7 @@ Feedback divider
 
 The cell feedback holds R1 and R2 in one row of rppd units from rotip.resistor, all drawn from the unit of cells/preamp/sizes.toml (2.25 um wide, 17.13 um long, 2 kohm). R1 is 39 units in series from OUT to FB, split into two halves of 20 and 19 units, and R2 is two parallel strings of two units from FB to VREF, at the centre of the row. The units abut, share one SalBlock and one pSD, and are turned so that the heads of neighbours on one node are bridged on Metal1 and Metal2. The one node that crosses R2 runs on a Metal1 track above the row. FB and VREF leave the row next to R2, so that no strap that carries the divider current lies between R2 and its ports. A dummy unit at each end of the row is tied with both heads to the p+ ring on VSS. OUT, FB and VREF leave the cell as Metal3 bars at its top and bottom edges.
 
-The unit length is solved by rotip.resistor from the kit's rppd model with its head resistance (a fit of R = a l + b from two ngspice runs). The layout stops when the solved length and the one in sizes.toml differ by more than one grid step of 5 nm, and the geometry bench reads every rppd body back from the GDS and holds it to the solved unit (the project's row resistor_bodies, with the long_unit fault as its planted case).
+The unit length is solved by rotip.resistor from the kit's rppd model with its head resistance (a fit of R = a l + b from two ngspice runs). The layout stops when the solved length and the one in sizes.toml differ by more than one grid step of 10 nm, the step on which Magic's generator draws rppd lengths, and the geometry bench reads every rppd body back from the GDS and holds it to the solved unit (the project's row resistor_bodies, with the long_unit fault as its planted case).
 
 .. list-table::
    :header-rows: 1

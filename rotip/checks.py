@@ -548,6 +548,7 @@ class CellFigures:
     resistor_units: int = 0
     resistor_body_errors: int = 0
     mirrors: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -778,15 +779,62 @@ def measure(gds, cell_name, substrate, pairs, bulks, unit=None, mirrors=(), port
     for mirror in mirrors:
         found = mirror_offsets(extraction, mirror.gate, mirror.source, mirror.branches, where)
         offsets[mirror.name] = {branch: value * nm for branch, value in found.items()}
+    drawn = drawn_devices(extraction, bodies)
     if not pairs:
-        return CellFigures(rings.defects, None, None, rings.notes, *counts, offsets)
+        return CellFigures(rings.defects, None, None, rings.notes, *counts, offsets, drawn)
     gates = gates_by_net(layout, cell, extraction)
     offset = max(centroid_offset(gates, pair, where) for pair in pairs) * layout.dbu * 1000
     paired = {net for pair in pairs for net in pair}
     area = sum(polygon.area() for name, polygon in gates if name in paired)
     box = cell.bbox()
     ratio = area / (box.width() * box.height())
-    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts, offsets)
+    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts, offsets, drawn)
+
+
+# the extraction writes every finger, rppd body and MIM unit as a device of its own
+KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "rppd": "rppd", "cap_cmim": "mim"}
+
+
+def drawn_devices(extraction, bodies):
+    """Fingers of each MOS type, rppd bodies and MIM units of the flat cell."""
+    nmos = extraction.gates - extraction.pmos_gates
+    plates = flat(extraction.layout, extraction.cell, "MIM").merged()
+    return {"pmos": extraction.pmos_gates.count(), "nmos": nmos.count(), "rppd": len(bodies),
+            "mim": plates.count()}
+
+
+def extracted_devices(path, cell_name):
+    """Devices of cell_name in an extracted netlist by kind, through its subcircuits."""
+    cells = subcircuits(path)
+    if cell_name not in cells:
+        raise CheckError(f"{path}: no subcircuit {cell_name}")
+    counts = dict.fromkeys(KINDS.values(), 0)
+
+    def walk(name, depth):
+        if depth > 20:
+            raise CheckError(f"{path}: subcircuit {name} calls itself")
+        for words in cells[name][1]:
+            if words[0][0].lower() not in "xmrc":
+                continue
+            names = [word for word in words[1:] if "=" not in word]
+            model = names[-1] if names else ""
+            if model in KINDS:
+                counts[KINDS[model]] += 1
+            elif model in cells:
+                walk(model, depth + 1)
+            elif words[0][0].lower() in "xm":
+                raise CheckError(f"{path}: {words[0]} is a {model or 'nameless'} device, which no check here knows")
+
+    walk(cell_name, 0)
+    return counts
+
+
+def same_devices(drawn, extracted, where):
+    """The measured layout must hold exactly the devices of the extraction, or its figures are another layout's."""
+    differ = [f"{kind} {drawn[kind]} drawn, {extracted[kind]} extracted" for kind in KINDS.values()
+              if drawn[kind] != extracted[kind]]
+    if differ:
+        raise CheckError(f"{where}: the measured GDS is not the extracted layout ({'; '.join(differ)})")
 
 
 def combine(figures):
@@ -822,6 +870,8 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True,
                         help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry "
                              "and whose ports tell a net of the block from one inside it")
+    parser.add_argument("--extracted", help="extracted netlist of one of the cells, whose devices the measured GDS "
+                                            "must hold one for one")
     arguments = parser.parse_args(argv)
     figures = []
     try:
@@ -846,6 +896,14 @@ def main(argv=None):
                 summary += f", mirror {mirror} offsets {offsets}"
             print(summary, file=sys.stderr)
             figures.append(found)
+        if arguments.extracted:
+            defined = [name for name in arguments.cells if name in subcircuits(arguments.extracted)]
+            if len(defined) != 1:
+                raise CheckError(f"{arguments.extracted}: defines {len(defined)} of the measured cells, not 1")
+            name = defined[0]
+            found = figures[arguments.cells.index(name)].devices
+            same_devices(found, extracted_devices(arguments.extracted, name), f"{name}")
+            print(f"{name}: the GDS holds the {sum(found.values())} devices of {arguments.extracted}", file=sys.stderr)
         defects, offset, ratio = combine(figures)
         mirrors = mirror_figures(zip(arguments.cells, figures))
     except CheckError as error:

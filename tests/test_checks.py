@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -449,7 +451,7 @@ def test_command_line_holds_each_well_to_its_bulk(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("ring_defects = 2\n")
 
 
-def test_extracted_netlists_are_not_read(tmp_path, monkeypatch, capsys):
+def test_extracted_bulks_are_not_compared(tmp_path, monkeypatch, capsys):
     # the well bulks of an extracted netlist are LVS's to compare; the schematic alone names them
     gds = two_wells(tmp_path, True)
     netlist = tmp_path / "dut.spice"
@@ -461,10 +463,10 @@ def test_extracted_netlists_are_not_read(tmp_path, monkeypatch, capsys):
     assert checks.main(common) == 0
     printed = capsys.readouterr()
     assert printed.out.startswith("ring_defects = 0\n") and "extracted" not in printed.err
-    with pytest.raises(SystemExit) as stop:
-        checks.main(common + ["--extracted", str(extracted)])
-    assert stop.value.code != 0
-    assert "--extracted" in capsys.readouterr().err
+    assert checks.main(common + ["--extracted", str(extracted)]) == 0
+    printed = capsys.readouterr()
+    assert printed.out.startswith("ring_defects = 0\n"), printed.err
+    assert "dut: the GDS holds the" in printed.err
     assert not hasattr(checks, "bulk_mismatches") and not hasattr(checks, "holding")
 
 
@@ -695,3 +697,49 @@ def test_label_on_no_metal_names_no_net(tmp_path):
     figures = checks.measure(save(layout, tmp_path), "dut", "VSS", [], {})
     assert figures.ring_defects == 1
     assert figures.notes == ["substrate: ring reaches no port"]
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCK_DEVICES = {"pmos": 1, "nmos": 2, "rppd": 1, "mim": 1}
+
+
+def test_extracted_devices_count_through_subcircuits():
+    assert checks.extracted_devices(CASES / "extracted_block.spice", "block") == BLOCK_DEVICES
+
+
+@pytest.mark.parametrize("kind, step", [("pmos", 1), ("pmos", -1), ("nmos", 1), ("rppd", -1), ("mim", 1)])
+def test_measured_gds_must_hold_the_extracted_devices(kind, step):
+    drawn = dict(BLOCK_DEVICES, **{kind: BLOCK_DEVICES[kind] + step})
+    checks.same_devices(BLOCK_DEVICES, dict(BLOCK_DEVICES), "block")
+    with pytest.raises(checks.CheckError, match=f"{kind} {drawn[kind]} drawn, {BLOCK_DEVICES[kind]} extracted"):
+        checks.same_devices(drawn, BLOCK_DEVICES, "block")
+    with pytest.raises(checks.CheckError, match=f"{kind} {BLOCK_DEVICES[kind]} drawn, {drawn[kind]} extracted"):
+        checks.same_devices(BLOCK_DEVICES, drawn, "block")
+
+
+def test_extracted_devices_refuse_bad_netlists(tmp_path):
+    with pytest.raises(checks.CheckError, match="no such netlist"):
+        checks.extracted_devices(tmp_path / "absent.spice", "block")
+    with pytest.raises(checks.CheckError, match="no subcircuit other"):
+        checks.extracted_devices(CASES / "extracted_block.spice", "other")
+    with pytest.raises(checks.CheckError, match="sg13_lv_nmos device, which no check here knows"):
+        checks.extracted_devices(CASES / "extracted_unknown.spice", "block")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt block A B\nX0 A B VSS VSS sg13_hv_nmos w=2u l=1u\n")
+    with pytest.raises(checks.CheckError, match="has no .ends"):
+        checks.extracted_devices(garbled, "block")
+
+
+def test_command_line_fails_on_another_layouts_extraction(tmp_path, capsys):
+    gds = two_wells(tmp_path, True)
+    netlist = tmp_path / "dut.spice"
+    netlist.write_text(WELLS_NETLIST)
+    common = ["dut", "--gds", str(gds), "--geometry", str(geometry_file(tmp_path)), "--netlist", str(netlist)]
+    for text in (WELLS_NETLIST.replace(".ends", "X2 D G1 SF SF sg13_hv_pmos\n.ends"),
+                 WELLS_NETLIST.replace("X1 D G1 SF SF sg13_hv_pmos\n", ""),
+                 WELLS_NETLIST.replace("dut", "other")):
+        extracted = tmp_path / "extracted.spice"
+        extracted.write_text(text)
+        assert checks.main(common + ["--extracted", str(extracted)]) == 1
+        printed = capsys.readouterr()
+        assert printed.out == "" and "error:" in printed.err
