@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan and the locked specification were reviewed before any design work, which gave the findings DR1 to DR11. A second review added the cases SR1 and SR2, which were run on the preamplifier's schematic. Each entry below gives the failing case and the fix as the review gave them, and the test or run of this project that covers it. The figures of the last column come from the runs named there, at commit 285305d. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
+The plan and the locked specification were reviewed before any design work, which gave the findings DR1 to DR11. A second review added the cases SR1 and SR2, which were run on the preamplifier's schematic. Each entry below gives the failing case and the fix as the review gave them, and the test or run of this project that covers it. Every figure of the last column names the run that made it. A finding whose part is not built yet says so, and the part stands in signoff/pending until it is.
 
 Findings of the first review
 ----------------------------
@@ -39,7 +39,7 @@ Findings of the first review
      - high
      - Six decks at three corners and in 40 samples make about 300 runs of 10 s.
      - The ac, noise and op decks are merged to 129 runs, and one extracted run must take 3 s or less.
-     - The ac, noise, op and step decks make 220 runs a signoff run, five corners and 40 samples each, with op twice at each sample for its two supplies. One run on the schematic takes 0.92 s (ac), 0.80 s (noise), 0.47 s (op) and 0.97 s (step) on one core, timed with ``signoff sim`` as doc/preamp.rst gives, and the whole .ci/run 90 s on eight cores. A run on the extracted preamplifier is not timed yet, as its layout is not drawn.
+     - The ac, noise, op and step decks make 220 runs a signoff run, five corners and 40 samples each, with op twice at each sample for its two supplies. One run on the extracted preamplifier takes 1.43 s (ac), 1.09 s (noise), 0.80 s (op) and 4.70 s (step) on one core, timed with ``signoff sim`` at commit 36d402d as doc/preamp.rst gives, against the 5 s of LR3.
    * - DR5
      - The rebuilt check of sizes.toml compares the file with itself
      - medium
@@ -57,7 +57,7 @@ Findings of the first review
      - medium
      - A 1000 um device in 100 fingers loses 1 % with one finger deleted, within the LVS tolerance.
      - An input device has at most 40 fingers, 2.5 % each.
-     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The input_finger fault of the preamp configuration deletes the end finger of INP, and lvs refuses 975 um against 1000 um in the faults check of the signoff run. tests/test_faults.py holds the patch to what its comment says it deletes.
+     - tests/test_input_pairs.py: every input finger of the built cell is 2.5 % of its device or more, and 41 fingers are refused. The input_finger fault of the preamp configuration deletes the end finger of INP, and lvs refuses 731.25 um against 750 um (one of 40 fingers, 2.5 %) in the faults check of the signoff run in the .ci/run of commit 1e1ebf6. tests/test_faults.py holds the patch to what its comment says it deletes.
    * - DR8
      - The xschem netlist has no .subckt line for the cell
      - medium
@@ -137,7 +137,7 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - medium
      - With every cell extracted finger by finger, the ac deck took 4.1 to 5.2 s a run on one core, and four decks at five corners and in 40 samples make 180 runs.
      - The limit is 5 s a run, measured, so that 180 runs stay within 8 minutes on two cores.
-     - doc/preamp.rst gives one run of each deck on the extracted preamplifier on one core at commit 3f61d8a: ac 1.11 s, noise 0.92 s, op 0.67 s and step 4.17 s. The decks give the solver a first guess of the operating point, without which the ac deck took 6.3 s a run.
+     - doc/preamp.rst gives one run of each deck on the extracted preamplifier on one core at commit 36d402d: ac 1.43 s, noise 1.09 s, op 0.80 s and step 4.70 s. The decks give the solver a first guess of the operating point, without which the ac deck took 6.3 s a run at commit 3f61d8a.
    * - LR4
      - The drawn input_pairs breaks the wiring rules of the floorplan
      - low
@@ -150,3 +150,50 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - The plan listed 17 PMOS units, but the schematic has an 18th that feeds the cascode-bias NMOS diode.
      - pmos_bias holds 18 units and the current table sums to 76 uA.
      - pmos_bias draws the 18 units in two rows of nine and passes LVS against its schematic of 18 units in the signoff run of commit d5adc72.
+
+Findings of the third review
+----------------------------
+
+The plan's sections on the model range, the compact floorplan and the later blocks were reviewed once against the requirements and the locked rows, with each case worked on the kit models. None of the parts that these findings cover is built yet, so none is covered by a test or run of this project. Each stays open until the part that covers it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - BR1
+     - Fingers of at most 10 um and the 40-finger cap of DR7 limit an input device to 400 um, which puts the preamplifier's noise near 2.95 uVrms at ss_hot, over the sizing's design figure of 2.7 uVrms.
+     - high
+     - An input device may have up to 80 fingers. The kit's netgen setup compares sg13_hv_pmos widths within 1 %, so one deleted finger of 75 (1.33 %) still fails LVS.
+     - the input_finger fault on the in-range preamplifier, and the noise row
+     - open: the input devices are drawn in 40 fingers of 18.75 um, outside the model range
+   * - BR2
+     - The start-up's weak pull-up as one 0.3/10 um hv PMOS carries 5.05 uA at ff_cold, more than the 4 uA reference, so the start-up never turns off.
+     - medium
+     - The pull-up is a stack or a current that the core sets, its area counted, and the leftover start-up current is printed and held at 10 % of the reference or less.
+     - the bias cell's start-up bench and its leftover current figure
+     - open: the bias cell is not built (signoff/pending)
+   * - BR3
+     - An odd N in two rows is never centred (N = 3 as ABA over BAB leaves each side h/6 off centre), and N = 1 leaves h/2.
+     - medium
+     - An odd N of 3 or more is one row of 2N + 1 positions with a centre dummy, and N = 1 is refused.
+     - the common-centroid pair's centroid test for N = 1 to 40
+     - open: the common-centroid pair block is not built (signoff/pending)
+   * - BR4
+     - Wires that cross the compensation array, and a MIM that may cover any cell but the input pairs, contradict the rule that no wire runs under the capacitor and let metal cover one side of the mirror load or the tails.
+     - low
+     - The MIM may cover only the follower, the feedback array or its own nulling resistor, and wires cross only the follower and the feedback array.
+     - the compact floorplan's layout test of wires and MIM
+     - open: the compact floorplan is not drawn. In the present one the MIM lies inside compensation only, and tests/test_preamp_layout.py holds no top-level Metal3 or Metal4 over a gate of input_pairs, nmos_load or pmos_bias
+   * - BR5
+     - At the crossing of ss at 85 C with bcs resistors the bias current rises by about 38 %, which puts the front end near 116 uA against the 120 uA supply row.
+     - low
+     - The front end's supply row is run at that crossing as well.
+     - the front end's supply row at that crossing
+     - open: the front end is not built (signoff/pending)
+

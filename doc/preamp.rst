@@ -204,7 +204,7 @@ The least built area is that of the committed point, 55968 um2, which is not on 
 
 No candidate meets the stretch row of the noise efficiency factor. The best worst-corner NEF of the 5809 is 6.06 (input 1500/3, mirror 23.1/32 at a gm/ID of 2.5, IBIAS 3 uA, 40608 um2 estimated), against at most 6. In the mismatch model 5788 of the 5809 candidates meet the stretch row of the input offset, and the other 21 reach up to 1.027 mV. The front runs from 0.473 to 0.965 mV. These figures come from the enumeration of cells/preamp/search.py at commit 8d1c61e, whose counts and NEF are those of the table above, and the table's offset column predates the mirror term.
 
-At the accepted point the model gives a sigma of 0.2736 mV (0.2326 mV from the input devices and 0.1440 mV from the mirror), or 0.821 mV at three sigma. A hand calculation from the kit's mismatch file gives 0.276 mV. The 40 extracted samples of the signoff run give bounds of -0.7456 and 0.9238 mV at three sigma about their mean, so a sigma of 0.2782 mV and a mean of 0.089 mV, which the model does not hold because it has no systematic term. The stretch row is met on the extracted netlist.
+At the accepted point the model gives a sigma of 0.2736 mV (0.2326 mV from the input devices and 0.1440 mV from the mirror), or 0.821 mV at three sigma. A hand calculation from the kit's mismatch file gives 0.276 mV. The 40 extracted samples of the signoff run in the .ci/run of commit 1e1ebf6 give bounds of -0.7456 and 0.9238 mV at three sigma about their mean, so a sigma of 0.2782 mV and a mean of 0.089 mV, which the model does not hold because it has no systematic term. The stretch row is met on the extracted netlist.
 
 Operating point
 ---------------
