@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := input_pairs feedback compensation nmos_load pmos_bias follower
-SCHEMATICS := $(CELLS) preamp
-CONFIGS := preamp
+RESISTOR_CELLS := res_1sq res_4sq res_23sq res_ratio
+SCHEMATICS := $(CELLS) preamp $(RESISTOR_CELLS)
+CONFIGS := preamp resistor
 SIZES := cells/preamp/sizes.toml
 
 export PYTHONPATH := $(CURDIR)
@@ -35,7 +36,7 @@ $(VENV)/ready: requirements.txt
 
 lut: build/lut/ready
 
-build/lut/ready: rotip/lut.py $(VENV)/ready
+build/lut/ready: rotip/lut.py rotip/gmid.py $(VENV)/ready
 	$(PY) -m rotip.lut --out build/lut --jobs 4
 	touch $@
 
@@ -58,10 +59,14 @@ build/devices/ready: $(CELLS:%=cells/%/layout.py) rotip/devices.py $(SIZES) $(VE
 	$(PY) -m rotip.devices --sizes $(SIZES) $(CELLS:%=cells/%/layout.py)
 	touch $@
 
-gds: $(CELLS:%=build/gds/%.gds) build/gds/preamp.gds
+gds: $(CELLS:%=build/gds/%.gds) build/gds/preamp.gds $(RESISTOR_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%/layout.py $(wildcard rotip/*.py) $(SIZES) build/devices/ready
 	$(PY) cells/$*/layout.py --sizes $(SIZES) --out $@
+
+# the resistor block reads its own sizes and draws its rppd bodies as it goes
+$(RESISTOR_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml $(wildcard rotip/*.py) $(VENV)/ready
+	$(PY) cells/$*/layout.py --out $@
 
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 

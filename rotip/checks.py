@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rotip import rppd, tech
+from rotip import model_range, rppd, tech
 
 METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 LABELS = {metal: f"{metal}.text" for metal in METALS if "Metal" in metal}
@@ -485,14 +485,54 @@ def area_centroid(polygon):
 
 
 def diffusion_neighbours(extraction, gate):
-    """Nets of the diffusion pieces that share an edge with gate; a corner touch does not count."""
+    """Nets of the diffusion pieces that share an edge with gate; a corner touch does not count.
+
+    An unlabelled net keeps the extraction's own name, which starts with $, so that two
+    unlabelled strips tell apart.
+    """
     outline = db.Edges(gate)
     box = gate.bbox().enlarged(1, 1)
     nets = []
     for piece in extraction.diffusion_pieces:
         if piece.bbox().overlaps(box) and (outline & db.Edges(piece)).length() > 0:
-            nets.append(extraction.net_at(extraction.diffusion, inner_point(piece)))
+            net = extraction.l2n.probe_net(extraction.diffusion, inner_point(piece))
+            nets.append(net.expanded_name() if net is not None else f"$piece{piece.bbox()}")
     return nets
+
+
+def shown(net):
+    return "unlabelled" if net.startswith("$") else net
+
+
+def stack_owners(links, source, branches):
+    """The branch that each inner net of a stack leads to, or None.
+
+    links holds the two neighbour nets of every gate. A net that is neither the source nor
+    a branch is inner, and inner nets joined by a gate form one group, which belongs to a
+    branch only if its gates reach the source and exactly one branch.
+    """
+    ends = {source, *branches}
+    group = {}
+    for pair in links:
+        for net in pair:
+            if net not in ends:
+                group.setdefault(net, {net})
+        first, second = pair
+        if first not in ends and second not in ends and group[first] is not group[second]:
+            merged = group[first] | group[second]
+            for net in merged:
+                group[net] = merged
+    reached = {}
+    for pair in links:
+        for net in pair:
+            if net not in ends:
+                reached.setdefault(id(group[net]), set()).update(other for other in pair if other in ends)
+    owners = {}
+    for net, members in group.items():
+        found = reached[id(members)]
+        drains = found - {source}
+        owners[net] = next(iter(drains)) if source in found and len(drains) == 1 else None
+    return owners
 
 
 def mirror_offsets(extraction, gate, source, branches, where=None):
@@ -503,20 +543,27 @@ def mirror_offsets(extraction, gate, source, branches, where=None):
                          f"with a repeat or the source {source}")
     sums = {branch: [0, 0, 0] for branch in branches}
     spread = db.Box()
+    found = []
     for net, polygon in gates_by_net(extraction.layout, extraction.cell, extraction):
         if net != gate:
             continue
-        place = extraction.where(polygon.bbox())
         nets = diffusion_neighbours(extraction, polygon)
         if len(nets) != 2:
-            raise CheckError(f"{where}: gate on {gate} at {place} has {len(nets)} diffusion neighbours, not 2")
-        drains = [name for name in nets if name != source]
-        if len(drains) != 1 or drains[0] not in sums:
-            found = " and ".join(sorted(name or "unlabelled" for name in nets))
-            raise CheckError(f"{where}: gate on {gate} at {place} lies between {found}, "
+            raise CheckError(f"{where}: gate on {gate} at {extraction.where(polygon.bbox())} has {len(nets)} "
+                             f"diffusion neighbours, not 2")
+        found.append((polygon, nets))
+
+    # a gate of a stack counts for the branch whose drain ends the stack
+    owners = stack_owners([nets for _, nets in found], source, branches)
+    for polygon, nets in found:
+        ends = [net for net in nets if net == source or net in sums]
+        drains = {net if net in sums else owners[net] for net in nets if net != source}
+        if len(drains) != 1 or None in drains or len(set(ends)) != len(ends):
+            names = " and ".join(sorted(shown(net) for net in nets))
+            raise CheckError(f"{where}: gate on {gate} at {extraction.where(polygon.bbox())} lies between {names}, "
                              f"which fits no branch from source {source}")
         area, x, y = area_centroid(polygon)
-        total = sums[drains[0]]
+        total = sums[drains.pop()]
         total[0] += area
         total[1] += area * x
         total[2] += area * y
@@ -861,6 +908,11 @@ def mirror_figures(cells):
     return found
 
 
+def range_findings(cells, netlist):
+    """Devices out of the kit's model range in each cell's schematic netlist, from the cell's own subcircuit."""
+    return [finding for name in cells for finding in model_range.out_of_range(netlist.format(cell=name), name)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rotip.checks",
                                      description="ring, centroid, gate area and mirror figures of built cells")
@@ -868,13 +920,17 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--geometry", default="cells/{cell}/geometry.toml")
     parser.add_argument("--netlist", required=True,
-                        help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must carry "
-                             "and whose ports tell a net of the block from one inside it")
+                        help="schematic netlist, {cell} for the cell's name, whose PMOS bulks each well ring must "
+                             "carry, whose ports tell a net of the block from one inside it, and whose hv devices "
+                             "must lie in the kit's model range")
     parser.add_argument("--extracted", help="extracted netlist of one of the cells, whose devices the measured GDS "
                                             "must hold one for one")
     arguments = parser.parse_args(argv)
     figures = []
     try:
+        out_of_range = range_findings(arguments.cells, arguments.netlist)
+        for finding in out_of_range:
+            print(finding, file=sys.stderr)
         for name in arguments.cells:
             geometry = describe(arguments.geometry.format(cell=name))
             netlist = arguments.netlist.format(cell=name)
@@ -906,7 +962,7 @@ def main(argv=None):
             print(f"{name}: the GDS holds the {sum(found.values())} devices of {arguments.extracted}", file=sys.stderr)
         defects, offset, ratio = combine(figures)
         mirrors = mirror_figures(zip(arguments.cells, figures))
-    except CheckError as error:
+    except (CheckError, model_range.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"ring_defects = {defects}")
@@ -917,6 +973,7 @@ def main(argv=None):
         print(f"gate_area_ratio = {ratio:.4f}")
     print(f"resistor_units = {sum(item.resistor_units for item in figures)}")
     print(f"resistor_body_errors = {sum(item.resistor_body_errors for item in figures)}")
+    print(f"devices_out_of_range = {len(out_of_range)}")
     for name, value in mirrors.items():
         print(f"{name} = {value:.1f}")
     if mirrors:

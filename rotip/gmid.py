@@ -8,23 +8,51 @@ import numpy as np
 
 FOLDER = Path("build/lut")
 ARRAYS = ("id_w", "gm_id", "gds_id", "cgg_w", "thermal_w", "flicker_w")
-SCALARS = ("vds_v", "vdd_v", "temp_c", "process", "noise_hz", "flicker_exponent")
+SCALARS = ("device", "stack", "vds_v", "vdd_v", "temp_c", "process", "noise_hz", "flicker_exponent")
+NUMBERS = ("vds_v", "vdd_v", "temp_c", "noise_hz", "flicker_exponent")
 LOGARITHMIC = ("id_w", "thermal_w", "flicker_w")
+
+# valid lengths and finger widths of the kit's hv models, um
+MODEL_RANGE = {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
+FINGER_WIDTH_RANGE = (0.30, 10.0)
 
 
 class TableError(ValueError):
     pass
 
 
+def table_path(folder, device, condition, stack=1):
+    """The file of one table: a single device, or a series stack of stack devices."""
+    name = f"{device}_{condition}" if stack == 1 else f"{device}_stack{stack}_{condition}"
+    return Path(folder) / f"{name}.npz"
+
+
+def length_error(device, length_um, stack=1):
+    """Why length_um is outside the model range of device, or None."""
+    if device not in MODEL_RANGE:
+        return f"unknown device '{device}', the model range covers {', '.join(MODEL_RANGE)}"
+    low, high = MODEL_RANGE[device]
+    if not math.isfinite(length_um):
+        return f"{device}: length {length_um} um is not a number"
+    if length_um < low - 1e-9:
+        return f"{device}: length {length_um:g} um is below the model range's {low:g} um"
+    if length_um > high + 1e-9:
+        remedy = "draw a series stack" if stack == 1 else f"draw a stack of more than {stack} devices"
+        return f"{device}: length {length_um:g} um is above the model range's {high:g} um; {remedy}"
+    return None
+
+
 class Table:
     def __init__(self, path, data):
         self.path = Path(path)
+        self.device = str(data["device"])
+        self.stack = int(data["stack"])
         self.lengths_um = data["lengths_um"]
         self.vgs_v = data["vgs_v"]
         self.arrays = {name: data[name] for name in ARRAYS}
         self.process = str(data["process"])
         self.vds_v, self.vdd_v, self.temp_c, self.noise_hz, self.flicker_exponent = (
-            float(data[name]) for name in ("vds_v", "vdd_v", "temp_c", "noise_hz", "flicker_exponent"))
+            float(data[name]) for name in NUMBERS)
 
         # strong to weak inversion only: below the gm/ID peak the leakage takes over
         self.starts = []
@@ -37,8 +65,13 @@ class Table:
             self.starts.append(start)
 
     @classmethod
-    def load(cls, device, condition, folder=FOLDER):
-        path = Path(folder) / f"{device}_{condition}.npz"
+    def load(cls, device, condition, folder=FOLDER, stack=1):
+        """The table of device at condition, of one device (stack 1) or of a series stack."""
+        if device not in MODEL_RANGE:
+            raise TableError(f"unknown device '{device}', the tables cover {', '.join(MODEL_RANGE)}")
+        if isinstance(stack, bool) or not isinstance(stack, (int, np.integer)) or stack < 1:
+            raise TableError(f"stack must be a whole number of 1 or more, got {stack!r}")
+        path = table_path(folder, device, condition, stack)
         if not path.is_file():
             raise TableError(f"{path}: table is missing (make lut writes it)")
         try:
@@ -63,19 +96,37 @@ class Table:
         for name in LOGARITHMIC:
             if np.any(data[name] <= 0):
                 raise TableError(f"{path}: array {name} is not positive")
-        for name in SCALARS:
-            if name == "process":
-                continue
+        for name in NUMBERS:
             try:
                 number = float(data[name])
             except (TypeError, ValueError):
                 number = math.nan
             if not math.isfinite(number):
                 raise TableError(f"{path}: {name} {data[name]} is not a finite number")
+
+        if str(data["device"]) != device:
+            raise TableError(f"{path}: table is of device {data['device']}, not {device}")
+        try:
+            count = float(data["stack"])
+        except (TypeError, ValueError):
+            count = math.nan
+        if count != stack:
+            raise TableError(f"{path}: stack {data['stack']} does not match the {stack} "
+                             f"device{'s' if stack > 1 else ''} that the file name gives")
+        for length in lengths:
+            error = length_error(device, float(length), stack)
+            if error:
+                raise TableError(f"{path}: {error}")
         return cls(path, data)
 
     def __repr__(self):
         return f"Table({self.path})"
+
+    def _in_range(self, length_um):
+        """Refuses a length of one device that the kit's model does not cover."""
+        error = length_error(self.device, length_um, self.stack)
+        if error:
+            raise TableError(error)
 
     def _row_range(self, row, key):
         values = self.arrays[key][row, self.starts[row]:]
@@ -100,6 +151,7 @@ class Table:
 
     def _rows(self, length_um):
         """The stored lengths around length_um and the weight of the upper one."""
+        self._in_range(length_um)
         low, high = self.lengths_um[0], self.lengths_um[-1]
         if not low - 1e-9 <= length_um <= high + 1e-9:
             raise TableError(f"{self.path}: length {length_um:g} um is outside the table's "

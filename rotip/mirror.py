@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from rotip import devices, wiring
+from rotip.gmid import FINGER_WIDTH_RANGE, MODEL_RANGE
 from rotip.mosfet import finger_row
 from rotip.primitive import Port, Primitive
 from rotip.tech import RULES, um
@@ -33,6 +34,36 @@ class Cascode:
     gate: str
     drains: dict
     fingers: int = 2
+
+
+def check_unit(device, unit_width, length, fingers, stack=1):
+    """The finger width of a unit, which must lie in the model range like its length."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise MirrorError(f"a unit has an even number of fingers, 2 or more, got {fingers!r}")
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        raise MirrorError(f"a stack is a whole number of devices, 1 or more, got {stack!r}")
+    for name, value in (("unit width", unit_width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise MirrorError(f"{device}: {name} must be a positive number of um, got {value!r}")
+    finger_width = round(unit_width / fingers, 3)
+    check_range(device, finger_width, length)
+    return finger_width
+
+
+def check_range(device, finger_width, length):
+    if device not in MODEL_RANGE:
+        raise MirrorError(f"no model range is known for {device!r}, only for {', '.join(MODEL_RANGE)}")
+    for name, value, (low, high) in (("length", length, MODEL_RANGE[device]),
+                                     ("finger width", finger_width, FINGER_WIDTH_RANGE)):
+        if value < low - 1e-9:
+            raise MirrorError(f"{device}: {name} {value:g} um is below the model range's {low:g} um")
+        if value > high + 1e-9:
+            remedy = "a longer device is drawn as a stack" if name == "length" else "a wider unit takes more fingers"
+            raise MirrorError(f"{device}: {name} {value:g} um is above the model range's {high:g} um, and {remedy}")
+
+
+def inner_net(net, position):
+    return f"{net}S{position}"
 
 
 def check_branches(branches):
@@ -107,14 +138,20 @@ class Mirror(Primitive):
     cascode_offsets: dict = field(default_factory=dict)
     jogs: dict = field(default_factory=dict)
     records: list = field(default_factory=list)
+    stack: int = 1
 
 
-def unit_strips(pattern, source, fingers):
-    """Strip nets of a row of units, each unit fingers wide with its drains between sources."""
+def unit_strips(pattern, source, fingers, stack=1):
+    """Strip nets of a row of units, each unit fingers wide with its drains between sources.
+
+    A stacked finger is stack gates in series, so S g a g D g b g S is a unit of two
+    fingers of a stack of two, with a and b on the branch's inner net.
+    """
     strips = [source]
     for net in pattern:
+        inner = [inner_net(net, position) for position in range(1, stack)]
         for finger in range(fingers):
-            strips.append(net if finger % 2 == 0 else source)
+            strips += inner + [net] if finger % 2 == 0 else inner[::-1] + [source]
     return strips
 
 
@@ -158,7 +195,7 @@ def on_grid(value, grid=10):
 
 
 def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, fingers=2, cascode=None, extras=(),
-           side="left", well_taps=False, name=None):
+           side="left", well_taps=False, name=None, stack=1):
     """A mirror of whole units, every unit fingers wide with its drain strips inside.
 
     branches lists (drain net, units); a branch whose drain is the gate net is the
@@ -172,25 +209,38 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     the right-hand cascode needs, at both sides, and leaves each jog at its bottom end as a
     Metal3 stub, which is the net's port. well_taps puts an n+ tap between every two rows,
     joined to the source's jogs, for a PMOS mirror in an n-well.
+
+    With stack above 1, every finger is a series stack of that many gates, drawn in one
+    row. The inner strips of a branch at one stack position run on a bus of their own
+    along the row and get no jog, so that the extracted fingers there are parallel
+    devices on the same nets, which LVS merges.
     """
     if side not in ("left", "right"):
         raise MirrorError(f"jogs stand left or right of the rows, got {side!r}")
     if extras and not cascode:
         raise MirrorError("extra devices are drawn in the cascode row, and there is none")
     check_branches(branches)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise MirrorError(f"a unit has an even number of fingers, 2 or more, got {fingers!r}")
+    finger_width = check_unit(device, unit_width, length, fingers, stack)
     patterns = unit_patterns(branches, rows)
     drains = [net for net, _ in branches]
-    finger_width = round(unit_width / fingers, 3)
+    inner = [inner_net(net, position) for net in drains for position in range(1, stack)]
+    if stack > 1 and rows > 1:
+        raise MirrorError("stacked units are drawn in one row, whose buses strap the inner strips")
+    taken = sorted(set(inner) & {gate, source, *drains})
+    if taken:
+        raise MirrorError(f"inner net {', '.join(taken)} of the stacks is also a net of the mirror")
+    gates_per_unit = fingers * stack
     pieces = []
     for pattern in patterns:
-        spec = devices.DeviceSpec(device, finger_width, length, fingers * len(pattern) + 2)
+        spec = devices.DeviceSpec(device, finger_width, length, gates_per_unit * len(pattern) + 2)
         if spec.nf > 40:
-            raise MirrorError(f"a row of {len(pattern)} units of {fingers} fingers has {spec.nf} fingers, above 40")
-        pieces.append(Piece("mirror", spec, [source] + [gate] * (fingers * len(pattern)) + [source],
-                            [source] + unit_strips(pattern, source, fingers) + [source], {gate},
-                            [net for net in drains if net in pattern] + [source], list(pattern)))
+            raise MirrorError(f"a row of {len(pattern)} units of {gates_per_unit} gates has {spec.nf} fingers, above 40")
+        pieces.append(Piece("mirror", spec, [source] + [gate] * (gates_per_unit * len(pattern)) + [source],
+                            [source] + unit_strips(pattern, source, fingers, stack) + [source], {gate},
+                            [net for net in drains if net in pattern] + [source]
+                            + [inner_net(net, position) for net in drains if net in pattern
+                               for position in range(1, stack)],
+                            list(pattern)))
 
     cascoded = []
     if cascode:
@@ -199,6 +249,7 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
             raise MirrorError(f"a cascode row covers one or two of the branches {', '.join(drains)}, "
                               f"got {', '.join(cascode.drains)}")
         width = round(cascode.width / cascode.fingers, 3)
+        check_range(device, width, cascode.length)
         count = dict(branches)
         row = [Piece("left", *extra) for extra in extras]
         row.append(Piece("left", devices.DeviceSpec(device, width, cascode.length, 1), [source], [source, source],
@@ -216,7 +267,7 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
                          set(), [source]))
         pieces.append(row)
 
-    cell = layout.create_cell(name or f"mirror_{pieces[0].spec.key()}_{rows}")
+    cell = layout.create_cell(name or f"mirror_{pieces[0].spec.key()}_{rows}" + (f"_stack{stack}" if stack > 1 else ""))
     records = []
 
     # rows bottom up, each centred on x = 0
@@ -245,13 +296,14 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     order = [source]
     for piece in flat:
         for key in piece.buses:
-            if bus_net(key) not in order:
+            if bus_net(key) not in order and bus_net(key) not in inner:
                 order.append(bus_net(key))
     needed = {net: set() for net in order}
     for piece in flat:
         if piece.side in ("left", "right"):
             for key in piece.buses:
-                needed[bus_net(key)].add(piece.side)
+                if bus_net(key) in needed:
+                    needed[bus_net(key)].add(piece.side)
     for net in order:
         needed[net] = needed[net] or {side}
     outline = cell.bbox()
@@ -272,6 +324,8 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     for piece in flat:
         for key, bus in piece.buses.items():
             net = bus_net(key)
+            if net in inner:
+                continue
             sides = [piece.side] if piece.side in ("left", "right") else sorted(needed[net])
             for side in sides:
                 jog = jogs[(net, side)]
@@ -319,7 +373,8 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     mirror_pieces = [entry for entry in pieces if not isinstance(entry, list)]
     gates = [gate for piece in flat for gate in piece.gates if not gate.dummy]
     result = Mirror(cell, ports, gates, [piece.spec for piece in flat], [], patterns=patterns,
-                    offsets=branch_offsets(mirror_pieces, fingers), jogs=jogs, records=records)
+                    offsets=branch_offsets(mirror_pieces, gates_per_unit), jogs=jogs, records=records,
+                    stack=stack)
     if cascode:
         result.cascode_offsets = branch_offsets([piece for piece in pieces[-1] if piece.units], cascode.fingers)
     return result

@@ -1,10 +1,15 @@
 """rppd resistor arrays of one unit, strapped into series and parallel resistors."""
 
+import argparse
+import sys
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from rotip import devices, rppd, tech, wiring
+from rotip.guard_ring import clearance_box, drop_onto, guard_ring
 from rotip.primitive import Port, Primitive
 from rotip.tech import RULES, um
 
@@ -18,6 +23,11 @@ TRACK_SPACE = 0.4
 DROP_WIDTH = 0.6
 PORT_WIDTH = 1.0
 CHANNEL_MARGIN = 0.4
+
+# room between the units' SalBlock and the ring, and the VSS port on the ring's bottom bar
+RING_MARGIN = 0.5
+VSS_LENGTH = 1.0
+VSS_INSET = 1.0
 
 
 class ResistorError(ValueError):
@@ -330,3 +340,150 @@ def resistor_array(layout, width_um, target_ohm, rows, units, dummy_net="VSS", p
                           units=dict(units), bodies=bodies, width_um=spec.w, length_um=spec.l)
     array.records = records
     return array
+
+
+def ringed_cell(layout, name, array):
+    """array in a new cell name, inside a p+ ring on VSS that ties its dummies.
+
+    Each Metal3 port of the array runs on over the ring to the cell edge, and VSS leaves
+    as a Metal3 bar dropped onto the right end of the ring's bottom bar.
+    """
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
+    inner = clearance_box(top, substrate=True).enlarged(um(RING_MARGIN), um(RING_MARGIN))
+    ring = guard_ring(layout, inner, "p", "VSS", name="substrate_ring")
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    outer = ring.cell.bbox()
+    tie_dummies(top, array, ring)
+
+    bars = []
+    for port in array.ports:
+        if port.layer != "Metal3":
+            continue
+        bar = port.box
+        if bar.center().y < inner.center().y:
+            bar = db.Box(bar.left, outer.bottom, bar.right, bar.top)
+        else:
+            bar = db.Box(bar.left, bar.bottom, bar.right, outer.top)
+        wiring.rect(top, "Metal3", bar)
+        bars.append(wiring.label(top, port.net, "Metal3", bar))
+
+    bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
+    right = bottom_bar.right - um(VSS_INSET)
+    vss = db.Box(right - um(VSS_LENGTH), outer.bottom, right, bottom_bar.top)
+    space = um(RULES["M3.b"])
+    for port in bars:
+        if port.box.enlarged(space, space).overlaps(vss):
+            raise ResistorError(f"{name}: the VSS port on the ring would touch port {port.net}; the array is "
+                                f"too narrow for both on its bottom side")
+    wiring.rect(top, "Metal3", vss)
+    drop_onto(top, vss, bottom_bar)
+    bars.append(wiring.label(top, "VSS", "Metal3", vss))
+    return top, bars
+
+
+def body_cell(layout, name, target_ohm, width_um, length_um=None):
+    """One rppd body of target_ohm between ports A (top) and B (bottom), a dummy at each end, in a VSS ring."""
+    array = resistor_array(layout, width_um, target_ohm, [["R"]], {"R": ("A", "B")}, "VSS", {"A": "R", "B": "R"},
+                           name=f"{name}_body", length_um=length_um)
+    top, _ = ringed_cell(layout, name, array)
+    return top, array
+
+
+# model figures of the datasheet
+
+LIMITS = Path("signoff/resistor.limits.toml")
+WIDTHS = (1.0, 4.0)
+SQUARES = (1, 4, 23)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    res: str
+    temp: float
+
+
+def corners_of(path):
+    """Name, rppd corner and temperature of every [[corner]] of a limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResistorError(f"{path}: no such limits file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ResistorError(f"{path}: cannot be read as TOML ({error})") from None
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise ResistorError(f"{path}: has no [[corner]] entries")
+    corners = []
+    for index, entry in enumerate(entries, 1):
+        place = f"{path}: corner {index}"
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name:
+            raise ResistorError(f"{place} has no name")
+        temp = entry.get("temp")
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise ResistorError(f"{place} ({name}) has no temperature in C")
+        res = entry.get("res", "typ")
+        if res not in rppd.CORNERS:
+            raise ResistorError(f"{place} ({name}) names rppd corner {res!r}, not one of {', '.join(rppd.CORNERS)}")
+        corners.append(Corner(name, res, float(temp)))
+    return corners
+
+
+def pair_gain(long_um, short_um, width_um, corner="typ", temp=None):
+    """1 + R(long)/R(short) of two single bodies of one width, from one run of the kit model."""
+    rppd.check_width(width_um)
+    for length in (long_um, short_um):
+        rppd.check_length(length)
+    long, short = rppd.resistances([(width_um, long_um), (width_um, short_um)], rppd.section(corner), temp=temp)
+    return 1 + long / short
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rotip.resistor",
+                                     description="fits, solved lengths and divider gains of the kit's rppd model")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file whose corners are used")
+    parser.add_argument("--widths", type=float, nargs="+", default=list(WIDTHS))
+    arguments = parser.parse_args(argv)
+    try:
+        corners = corners_of(arguments.limits)
+        for width in arguments.widths:
+            rppd.check_width(width)
+
+        print("fit of R = a l + b")
+        for width in arguments.widths:
+            for corner in corners:
+                slope, head = rppd.fit(width, corner.res, corner.temp)
+                print(f"  {width:g} um {corner.name}: a {slope:.2f} ohm/um, b {head:.2f} ohm, "
+                      f"{head / (slope * width):.3f} of the corner's square")
+
+        print(f"narrowest width that draws {rppd.SQUARE_OHM:g} ohm: {rppd.narrowest_width()} um")
+
+        print("solved lengths at the typical corner")
+        for width in arguments.widths:
+            for squares in SQUARES:
+                target = squares * rppd.SQUARE_OHM
+                length = rppd.length_for(target, width)
+                model = rppd.resistance(width, length)
+                print(f"  {width:g} um, {squares} sq: {length:.2f} um, {model:.2f} ohm, "
+                      f"{100 * (model / target - 1):+.3f} %")
+
+        print("gain 1 + R(23 squares) / R(1 square) of single bodies")
+        for width in arguments.widths:
+            plain = rppd.on_grid(23 * width), rppd.on_grid(width)
+            solved = rppd.length_for(23 * rppd.SQUARE_OHM, width), rppd.length_for(rppd.SQUARE_OHM, width)
+            for corner in corners:
+                uncorrected = pair_gain(*plain, width, corner.res, corner.temp)
+                corrected = pair_gain(*solved, width, corner.res, corner.temp)
+                print(f"  {width:g} um {corner.name}: lengths 23 w and w {uncorrected:.3f}, "
+                      f"solved lengths {corrected:.3f}")
+    except (ResistorError, rppd.RppdError, tech.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,12 @@ from rotip import tech
 MIN_WIDTH = 0.5
 MIN_LENGTH = 0.5
 
+# a square is the typical sheet resistance (rsh_rppd of res_typ), whatever the corner
+SQUARE_OHM = 260.0
+
+# widest body that narrowest_width tries
+WIDEST = 10.0
+
 # Magic draws the body out from its centre on its own 5 nm grid, so the drawn length is a whole
 # number of 10 nm steps (51.755 um is drawn 51.76 um) and lengths are solved on that step
 GRID = 0.01
@@ -82,15 +88,18 @@ def instance(name, plus, minus, width_um, length_um):
 
 # ngspice runs
 
-def simulate(circuit, library, probes, seed=None):
-    """Operating point of circuit with the kit's library loaded, as {probe: volts}."""
+def simulate(circuit, library, probes, seed=None, temp=None):
+    """Operating point of circuit with the kit's library loaded, as {probe: volts}, at temp in C or ngspice's 27 C."""
     if len(probes) == 0:
         raise RppdError("a run needs at least one probe")
     root = tech.kit_root()
     spiceinit = root / SPICEINIT
     if not spiceinit.is_file():
         raise RppdError(f"the kit has no ngspice set-up at {spiceinit}")
-    deck = [f"* rppd {library}", f".lib cornerRES.lib {library}", *circuit, ".end"]
+    deck = [f"* rppd {library}", f".lib cornerRES.lib {library}"]
+    if temp is not None:
+        deck.append(f".temp {float(temp):g}")
+    deck += [*circuit, ".end"]
 
     # the seed must be set before the netlist is read, since the kit draws its
     # mismatch in parameter expressions; so the netlist is sourced from .control
@@ -142,21 +151,21 @@ def simulate(circuit, library, probes, seed=None):
     return values
 
 
-def resistances(sizes, library, seed=None):
+def resistances(sizes, library, seed=None, temp=None):
     """Resistance of each (width, length) pair, each driven by its own small current."""
     if len(sizes) > MAX_INSTANCES:
         raise RppdError(f"{len(sizes)} resistors in one run, the limit is {MAX_INSTANCES}")
     circuit = []
     for index, (width_um, length_um) in enumerate(sizes):
         circuit += [f"I{index} 0 n{index} {CURRENT}", instance(index, f"n{index}", 0, width_um, length_um)]
-    values = simulate(circuit, library, [f"v(n{index})" for index in range(len(sizes))], seed)
+    values = simulate(circuit, library, [f"v(n{index})" for index in range(len(sizes))], seed, temp)
     return [values[f"v(n{index})"] / CURRENT for index in range(len(sizes))]
 
 
-def resistance(width_um, length_um, corner="typ"):
+def resistance(width_um, length_um, corner="typ", temp=None):
     check_width(width_um)
     check_length(length_um)
-    return resistances([(width_um, length_um)], section(corner))[0]
+    return resistances([(width_um, length_um)], section(corner), temp=temp)[0]
 
 
 # resistance against length
@@ -164,30 +173,64 @@ def resistance(width_um, length_um, corner="typ"):
 _fits = {}
 
 
-def fit(width_um, corner="typ"):
-    """(a, b) of R = a l + b at this width, a in ohm/um and b in ohm."""
+def fit(width_um, corner="typ", temp=None):
+    """(a, b) of R = a l + b at this width, a in ohm/um and b in ohm, at temp in C or 27 C."""
     check_width(width_um)
-    key = (round(width_um, 4), corner)
+    key = (round(width_um, 4), corner, None if temp is None else float(temp))
     if key not in _fits:
         lengths = [on_grid(squares * width_um) for squares in FIT_SQUARES]
-        short, long = [resistance(width_um, length, corner) for length in lengths]
+        short, long = resistances([(width_um, length) for length in lengths], section(corner), temp=temp)
         slope = (long - short) / (lengths[1] - lengths[0])
         _fits[key] = (slope, short - slope * lengths[0])
     return _fits[key]
 
 
-def length_for(resistance_ohm, width_um, corner="typ"):
-    """Body length that Magic draws for resistance_ohm, within half a grid step (5 nm) of the exact solve."""
+def solve(resistance_ohm, width_um, corner="typ"):
+    """Body length for resistance_ohm on the drawn grid, short or not."""
     if not resistance_ohm > 0:
         raise RppdError(f"target resistance must be above zero, got {resistance_ohm} ohm")
     check_width(width_um)
     slope, head = fit(width_um, corner)
-    length = on_grid((resistance_ohm - head) / slope)
+    return on_grid((resistance_ohm - head) / slope)
+
+
+def length_for(resistance_ohm, width_um, corner="typ"):
+    """Body length that Magic draws for resistance_ohm, within half a grid step (5 nm) of the exact solve."""
+    length = solve(resistance_ohm, width_um, corner)
     if length < MIN_LENGTH:
         raise RppdError(
             f"{resistance_ohm} ohm at {width_um} um wide needs {length} um, "
             f"shorter than the kit's minimum of {MIN_LENGTH} um")
     return length
+
+
+def narrowest_width(resistance_ohm=SQUARE_OHM, corner="typ", widest=WIDEST):
+    """Least width on the drawn grid whose body for resistance_ohm is no shorter than the kit's minimum.
+
+    The solved length grows with the width, so the grid of widths is bisected.
+    """
+    check_width(widest)
+    steps = round((widest - MIN_WIDTH) / GRID)
+
+    def width(step):
+        return round(MIN_WIDTH + step * GRID, 3)
+
+    def draws(step):
+        return solve(resistance_ohm, width(step), corner) >= MIN_LENGTH
+
+    if not draws(steps):
+        raise RppdError(f"{resistance_ohm} ohm needs a body shorter than the kit's minimum of {MIN_LENGTH} um "
+                        f"at every width up to {widest} um")
+    if draws(0):
+        return width(0)
+    short, long = 0, steps
+    while long - short > 1:
+        middle = (short + long) // 2
+        if draws(middle):
+            long = middle
+        else:
+            short = middle
+    return width(long)
 
 
 # mismatch

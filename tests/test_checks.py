@@ -376,7 +376,7 @@ def test_pmos_bulks_from_the_netlist(tmp_path):
     path.write_text(NETLIST.replace(".ends\n", ""))
     with pytest.raises(checks.CheckError, match="ends"):
         checks.pmos_bulks(path, "dut")
-    path.write_text(".subckt dut A VSS\nX0 A A VSS VSS sg13_hv_nmos\n.ends\n")
+    path.write_text(".subckt dut A VSS\nX0 A A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
     assert checks.pmos_bulks(path, "dut") == {}
 
 
@@ -400,7 +400,7 @@ def test_geometry_without_pairs_fails(tmp_path):
         checks.describe(geometry_file(tmp_path, resistor.replace('table = "divider"', 'table = ""')))
 
 
-WELLS_NETLIST = ".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos\nX1 D G1 SF SF sg13_hv_pmos\n.ends\n"
+WELLS_NETLIST = ".subckt dut SP SF VSS\nX0 D G0 SP SP sg13_hv_pmos w=1u l=1u\nX1 D G1 SF SF sg13_hv_pmos w=1u l=1u\n.ends\n"
 
 
 def test_command_line(tmp_path, capsys):
@@ -415,7 +415,7 @@ def test_command_line(tmp_path, capsys):
     # p+ ring of 31.6 by 10.6 um
     assert printed == ["ring_defects = 0", "centroid_offset_nm = 10000.0",
                        f"gate_area_ratio = {2 * 0.5 * 2 / (31.6 * 10.6):.4f}", "resistor_units = 0",
-                       "resistor_body_errors = 0"]
+                       "resistor_body_errors = 0", "devices_out_of_range = 0"]
 
     geometry.write_text('substrate = \n')
     assert checks.main(common + ["--netlist", str(netlist)]) == 1
@@ -603,12 +603,12 @@ def test_command_line_prints_mirror_figures(tmp_path, capsys, first, second):
     names = {"IB": "bias", "IC": "Cascode"}
     mirrors = [{"name": names[gate], "gate": gate, "branches": branches[gate]} for gate in (first, second)]
     netlist = tmp_path / "dut.spice"
-    netlist.write_text(".subckt dut IB IC VSS\nX0 A IB VSS VSS sg13_hv_nmos\n.ends\n")
+    netlist.write_text(".subckt dut IB IC VSS\nX0 A IB VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
     arguments = ["dut", "--gds", str(two_mirror_cell(tmp_path)), "--netlist", str(netlist), "--geometry"]
     assert checks.main(arguments + [str(mirror_geometry(tmp_path, *mirrors))]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "ring_defects = 0"
-    assert sorted(printed[3:]) == ["mirror_dut_bias_a_nm = 1600.0", "mirror_dut_bias_b_nm = 1600.0",
+    assert sorted(printed[4:]) == ["mirror_dut_bias_a_nm = 1600.0", "mirror_dut_bias_b_nm = 1600.0",
                                    "mirror_dut_cascode_c_nm = 800.0", "mirror_dut_cascode_d_nm = 800.0",
                                    "mirror_offset_nm = 1600.0"]
     assert printed[-1] == "mirror_offset_nm = 1600.0"
@@ -735,11 +735,87 @@ def test_command_line_fails_on_another_layouts_extraction(tmp_path, capsys):
     netlist = tmp_path / "dut.spice"
     netlist.write_text(WELLS_NETLIST)
     common = ["dut", "--gds", str(gds), "--geometry", str(geometry_file(tmp_path)), "--netlist", str(netlist)]
-    for text in (WELLS_NETLIST.replace(".ends", "X2 D G1 SF SF sg13_hv_pmos\n.ends"),
-                 WELLS_NETLIST.replace("X1 D G1 SF SF sg13_hv_pmos\n", ""),
+    for text in (WELLS_NETLIST.replace(".ends", "X2 D G1 SF SF sg13_hv_pmos w=1u l=1u\n.ends"),
+                 WELLS_NETLIST.replace("X1 D G1 SF SF sg13_hv_pmos w=1u l=1u\n", ""),
                  WELLS_NETLIST.replace("dut", "other")):
         extracted = tmp_path / "extracted.spice"
         extracted.write_text(text)
         assert checks.main(common + ["--extracted", str(extracted)]) == 1
         printed = capsys.readouterr()
         assert printed.out == "" and "error:" in printed.err
+
+
+def stacked_row(cell, strips, gate="IB"):
+    """Strips named left to right on one activ, with a gate between every two.
+
+    Lower-case strips are inner nodes of a stack: unlabelled, and joined by a Metal2 strap
+    of their own for each letter. Pitch and sizes are those of finger_row.
+    """
+    draw(cell, "Activ", db.Box(0, 0, 800 * (len(strips) - 1) + 600, 2000))
+    straps = {}
+    for index, net in enumerate(strips):
+        middle = 800 * index + 300
+        draw(cell, "Metal1", db.Box(middle - 150, 200, middle + 150, 1800))
+        draw(cell, "Cont", db.Box(middle - 80, 920, middle + 80, 1080))
+        if net.islower():
+            straps.setdefault(net, []).append(middle)
+        else:
+            cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(net, db.Trans(middle, 1000)))
+    for order, (net, middles) in enumerate(straps.items()):
+        y = 300 + 400 * order
+        draw(cell, "Metal2", db.Box(min(middles) - 150, y, max(middles) + 150, y + 300))
+        for middle in middles:
+            draw(cell, "Via1", db.Box(middle - 95, y + 55, middle + 95, y + 245))
+    for finger in range(len(strips) - 1):
+        start = 800 * finger + 600
+        draw(cell, "GatPoly", db.Box(start, -300, start + 200, 2400))
+    draw(cell, "GatPoly", db.Box(600, 2400, 800 * (len(strips) - 1), 2800))
+    draw(cell, "Cont", db.Box(620, 2520, 780, 2680))
+    draw(cell, "Metal1", db.Box(600, 2450, 800, 2750))
+    cell.shapes(tech.layer(cell.layout(), "Metal1.text")).insert(db.Text(gate, db.Trans(700, 2600)))
+
+
+def stacked_mirror(strips, branches):
+    layout, cell = new_cell()
+    stacked_row(cell, strips.split())
+    return checks.mirror_offsets(checks.Extraction(layout, cell), "IB", "VSS", branches, "case")
+
+
+@pytest.mark.parametrize("branches", [["A", "B"], ["B", "A"]])
+def test_stacked_mirror_counts_every_gate_for_the_drain_of_its_stack(branches):
+    # stacks of two, A B B A: gate j at 800 j + 700, the span 600 to 12800 about 6700
+    abba = "VSS a A a VSS b B b VSS b B b VSS a A a VSS"
+    assert stacked_mirror(abba, branches) == {"A": pytest.approx(0), "B": pytest.approx(0)}
+    # A A B B: A on gates 0 to 7 averages 3500 and B on 8 to 15 averages 9900
+    aabb = "VSS a A a VSS a A a VSS b B b VSS b B b VSS"
+    assert stacked_mirror(aabb, branches) == {"A": pytest.approx(3200), "B": pytest.approx(3200)}
+
+
+def test_stack_of_three_walks_through_both_inner_nodes():
+    # A then B, each S p q D q p S: A on gates 0 to 5 averages 2700, B on 6 to 11 7500, about 5100
+    strips = "VSS p q A q p VSS r s B s r VSS"
+    assert stacked_mirror(strips, ["A", "B"]) == {"A": pytest.approx(2400), "B": pytest.approx(2400)}
+    assert stacked_mirror(strips, ["B", "A"]) == {"A": pytest.approx(2400), "B": pytest.approx(2400)}
+
+
+def test_unstrapped_inner_strips_count_each_for_their_own_stack():
+    # every inner strip its own net still leads to one drain
+    strips = "VSS a A b VSS c B d VSS e B f VSS g A h VSS"
+    assert stacked_mirror(strips, ["A", "B"]) == {"A": pytest.approx(0), "B": pytest.approx(0)}
+
+
+def test_stacked_gate_that_fits_no_branch_fails():
+    # a strap that joins the inner nodes of A and B leaves their gates to no single branch
+    with pytest.raises(checks.CheckError, match="between VSS and unlabelled, which fits no branch"):
+        stacked_mirror("VSS a A a VSS a B a VSS", ["A", "B"])
+    # an inner node that reaches no drain
+    with pytest.raises(checks.CheckError, match="between VSS and unlabelled, which fits no branch"):
+        stacked_mirror("VSS a A a VSS b b VSS", ["A"])
+    # an inner node that reaches a drain but not the source
+    with pytest.raises(checks.CheckError, match="between A and unlabelled, which fits no branch"):
+        stacked_mirror("VSS A VSS A a A VSS", ["A"])
+    # two drains or two sources either side of one gate
+    with pytest.raises(checks.CheckError, match="between A and B, which fits no branch"):
+        stacked_mirror("VSS A B VSS", ["A", "B"])
+    with pytest.raises(checks.CheckError, match="between VSS and VSS, which fits no branch"):
+        stacked_mirror("VSS VSS a A a VSS", ["A"])

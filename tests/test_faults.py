@@ -55,7 +55,8 @@ def test_input_finger_takes_what_its_comment_says(tmp_path):
     # the strip is the gate length wide and runs 0.37 um past the channel at each end
     table = sizes.load(ROOT / "cells/preamp/sizes.toml")
     length = round(table["input"]["length_um"] * 1000)
-    finger_width = round(table["input"]["width_um"] / table["input"]["fingers"] * 1000)
+    # the generator draws finger widths on a 10 nm step
+    finger_width = round(table["input"]["width_um"] / table["input"]["fingers"] * 100) * 10
     broken = broken_layout.cell("pair_p")
     assert column(layout, pair, "GatPoly", strip).area() == length * (finger_width + 2 * 370)
     assert column(broken_layout, broken, "GatPoly", strip).is_empty()

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from rotip import lut
-from rotip.gmid import Table, TableError, thermal_voltage
+from rotip.gmid import MODEL_RANGE, Table, TableError, thermal_voltage
 
 DEVICE = "sg13_hv_pmos"
 CONDITION = "tt"
@@ -60,7 +60,9 @@ def test_table_layout(folder, table):
         assert data["vgs_v"][-1] == pytest.approx(3.3)
         assert float(data["vds_v"]) == pytest.approx(1.65)
         assert str(data["process"]) == "tt"
+        assert int(data["stack"]) == 1
     assert table.flicker_exponent > 1
+    assert table.stack == 1
 
 
 def test_interpolated_point_matches_operating_point(folder, table):
@@ -144,9 +146,11 @@ ROW_LOW = {"gm_id": [20, 15, 10, 5], "id_w": [1e-9, 1e-8, 1e-7, 1e-6]}
 ROW_HIGH = {"gm_id": [25, 18, 12, 8], "id_w": [2e-9, 2e-8, 2e-7, 2e-6]}
 
 
-def hand_table(folder, rows, **changes):
+def hand_data(rows, device=DEVICE, stack=1, lengths=(1.0, 2.0), **changes):
     data = {
-        "lengths_um": np.array([1.0, 2.0]),
+        "device": np.str_(device),
+        "stack": stack,
+        "lengths_um": np.array(lengths, dtype=float),
         "vgs_v": np.array([0.5, 1.0, 1.5, 2.0]),
         "process": np.str_("tt"),
         "vds_v": 1.65, "vdd_v": 3.3, "temp_c": 27.0, "noise_hz": 1e3, "flicker_exponent": 1.0,
@@ -156,8 +160,16 @@ def hand_table(folder, rows, **changes):
     for name in ("gds_id", "cgg_w", "thermal_w", "flicker_w"):
         data[name] = np.ones((2, 4))
     data.update(changes)
-    np.savez(folder / f"{DEVICE}_{CONDITION}.npz", **data)
-    return Table.load(DEVICE, CONDITION, folder)
+    return data
+
+
+def hand_table(folder, rows, device=DEVICE, stack=1, stored_stack=None, **changes):
+    data = hand_data(rows, device, stack, **changes)
+    if stored_stack is not None:
+        data["stack"] = stored_stack
+    name = f"{device}_{CONDITION}" if stack == 1 else f"{device}_stack{stack}_{CONDITION}"
+    np.savez(folder / f"{name}.npz", **data)
+    return Table.load(device, CONDITION, folder, stack=stack)
 
 
 @pytest.fixture(params=["low_first", "high_first"])
@@ -205,3 +217,116 @@ def test_density_just_past_range_fails(tmp_path, rows, id_w):
 def test_garbled_scalar_fails(tmp_path, value):
     with pytest.raises(TableError, match=re.escape(f"flicker_exponent {value} is not a finite number")):
         hand_table(tmp_path, (ROW_LOW, ROW_HIGH), flicker_exponent=value)
+
+
+# model range
+
+def test_model_range_bounds():
+    assert MODEL_RANGE == {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
+
+
+@pytest.mark.parametrize("device, length_um", [
+    ("sg13_hv_nmos", 0.45), ("sg13_hv_nmos", 10.0), ("sg13_hv_pmos", 0.40), ("sg13_hv_pmos", 10.0),
+])
+def test_length_at_model_bound_passes(tmp_path, device, length_um):
+    table = hand_table(tmp_path, (ROW_LOW, ROW_HIGH), device, lengths=MODEL_RANGE[device])
+    assert table.at(length_um, 10.0)["gm_id"] == 10.0
+
+
+@pytest.mark.parametrize("device, length_um, message", [
+    ("sg13_hv_nmos", 0.44, "sg13_hv_nmos: length 0.44 um is below the model range's 0.45 um"),
+    ("sg13_hv_pmos", 0.39, "sg13_hv_pmos: length 0.39 um is below the model range's 0.4 um"),
+    ("sg13_hv_nmos", 10.01, "sg13_hv_nmos: length 10.01 um is above the model range's 10 um; draw a series stack"),
+    ("sg13_hv_pmos", 10.01, "sg13_hv_pmos: length 10.01 um is above the model range's 10 um; draw a series stack"),
+])
+def test_length_just_past_model_bound_fails(tmp_path, device, length_um, message):
+    table = hand_table(tmp_path, (ROW_LOW, ROW_HIGH), device, lengths=MODEL_RANGE[device])
+    calls = [
+        lambda: table.at(length_um, 10.0),
+        lambda: table.at_density(length_um, 1e-8),
+        lambda: table.width_for(1e-6, length_um, 10.0),
+        lambda: table.input_noise(1e-6, 10.0, length_um, 1e3),
+        lambda: table.input_noise_rms(1e-6, 10.0, length_um, 1, 1e3),
+        lambda: table.gm_id_range(length_um),
+        lambda: table.gm_id_weak(length_um),
+    ]
+    for call in calls:
+        with pytest.raises(TableError, match=re.escape(message)):
+            call()
+
+
+def test_length_past_model_range_of_a_stack_fails(tmp_path):
+    table = hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=3, lengths=(2.0, 10.0))
+    with pytest.raises(TableError, match=re.escape("length 20 um is above the model range's 10 um; "
+                                                   "draw a stack of more than 3 devices")):
+        table.at(20.0, 10.0)
+
+
+def test_length_in_model_range_but_outside_stack_table_fails(tmp_path):
+    table = hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=2, lengths=(2.0, 10.0))
+    with pytest.raises(TableError, match=re.escape("length 1 um is outside the table's 2 to 10 um")):
+        table.at(1.0, 10.0)
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ((8.0, 12.0), "sg13_hv_nmos: length 12 um is above the model range's 10 um"),
+    ((0.4, 2.0), "sg13_hv_nmos: length 0.4 um is below the model range's 0.45 um"),
+])
+def test_stack_table_with_length_out_of_range_fails_at_load(tmp_path, lengths, message):
+    with pytest.raises(TableError, match=re.escape(message)):
+        hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=2, lengths=lengths)
+
+
+def test_single_table_of_long_lengths_fails_at_load(tmp_path):
+    with pytest.raises(TableError, match=re.escape("length 20 um is above the model range's 10 um; draw a series stack")):
+        hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_pmos", lengths=(10.0, 20.0))
+
+
+# stack tables
+
+def test_stack_table_loads_with_its_count(tmp_path):
+    table = hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=4, lengths=(5.0, 10.0))
+    assert table.stack == 4
+    assert table.path.name == "sg13_hv_nmos_stack4_tt.npz"
+    assert table.at(7.5, 10.0)["gm_id"] == 10.0
+
+
+def test_missing_stack_table_fails(tmp_path):
+    hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=2, lengths=(2.0, 10.0))
+    path = tmp_path / "sg13_hv_nmos_stack3_tt.npz"
+    with pytest.raises(TableError, match=re.escape(f"{path}: table is missing")):
+        Table.load("sg13_hv_nmos", CONDITION, tmp_path, stack=3)
+
+
+@pytest.mark.parametrize("value", [np.str_("two"), np.nan, 2.5, 3, 1])
+def test_garbled_stack_scalar_fails(tmp_path, value):
+    with pytest.raises(TableError, match=re.escape(f"stack {value} does not match the 2 devices")):
+        hand_table(tmp_path, (ROW_LOW, ROW_HIGH), "sg13_hv_nmos", stack=2, lengths=(2.0, 10.0), stored_stack=value)
+
+
+def test_single_table_without_stack_scalar_fails(tmp_path):
+    data = hand_data((ROW_LOW, ROW_HIGH))
+    del data["stack"]
+    path = tmp_path / f"{DEVICE}_{CONDITION}.npz"
+    np.savez(path, **data)
+    with pytest.raises(TableError, match=re.escape(f"{path}: array stack is missing")):
+        Table.load(DEVICE, CONDITION, tmp_path)
+
+
+def test_table_of_another_device_fails(tmp_path):
+    data = hand_data((ROW_LOW, ROW_HIGH), device="sg13_hv_nmos")
+    path = tmp_path / f"{DEVICE}_{CONDITION}.npz"
+    np.savez(path, **data)
+    with pytest.raises(TableError, match=re.escape(f"{path}: table is of device sg13_hv_nmos, not {DEVICE}")):
+        Table.load(DEVICE, CONDITION, tmp_path)
+
+
+@pytest.mark.parametrize("stack", [0, -2, 1.5, "2", True, None])
+def test_bad_stack_request_fails(tmp_path, stack):
+    with pytest.raises(TableError, match=re.escape(f"stack must be a whole number of 1 or more, got {stack!r}")):
+        Table.load(DEVICE, CONDITION, tmp_path, stack=stack)
+
+
+def test_unknown_device_fails(tmp_path):
+    with pytest.raises(TableError, match="unknown device 'sg13_lv_nmos'"):
+        Table.load("sg13_lv_nmos", CONDITION, tmp_path)

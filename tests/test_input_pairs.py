@@ -2,9 +2,10 @@ import csv
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from rotip import checks, sizes
+from rotip import checks, sizes, tech
 
 LAYOUT = Path("cells/input_pairs/layout.py")
 INPUTS = ["INP", "INN", "VREF", "FB"]
@@ -32,20 +33,30 @@ def test_every_device_names_its_generator(kit, built):
 
 
 def test_input_widths_match_sizes(kit, built):
+    # magic draws each finger on the 10 nm grid
     table = sizes.load("cells/preamp/sizes.toml")
     widths = checks.gate_widths(built, "input_pairs")
     for net in INPUTS:
-        assert widths[net] == pytest.approx(table["input"]["width_um"])
+        assert widths[net] == pytest.approx(table["input"]["width_um"], abs=0.005 * table["input"]["fingers"])
 
 
 def test_deleted_end_finger_is_visible_to_lvs(kit, built):
-    # one finger of forty is 2.5 %, beyond the 1 % that lvs forgives
+    # one finger of 80 is 1.25 %, beyond the 1 % that lvs forgives
     table = sizes.load("cells/preamp/sizes.toml")
     layout, cell = checks.read(built, "input_pairs")
     for net in INPUTS:
-        fingers = [polygon.bbox().height() * layout.dbu for name, polygon in checks.gates_by_net(layout, cell) if name == net]
-        assert len(fingers) == table["input"]["fingers"] <= 40
-        assert min(fingers) / sum(fingers) >= 0.025
+        fingers = [polygon.bbox().height() for name, polygon in checks.gates_by_net(layout, cell) if name == net]
+        assert len(fingers) == table["input"]["fingers"] <= 80
+        assert min(fingers) * 80 >= sum(fingers)
+        assert max(fingers) * layout.dbu <= 10.0
+
+
+def test_finger_width_follows_sizes(kit, built):
+    table = sizes.load("cells/preamp/sizes.toml")["input"]
+    layout, cell = checks.read(built, "input_pairs")
+    heights = {polygon.bbox().height() for name, polygon in checks.gates_by_net(layout, cell) if name in INPUTS}
+    assert len(heights) == 1
+    assert abs(heights.pop() - table["width_um"] / table["fingers"] / layout.dbu) <= 5
 
 
 def test_pairs_are_common_centroid(kit, built):
@@ -54,20 +65,65 @@ def test_pairs_are_common_centroid(kit, built):
     assert centroids["VREF"] == pytest.approx(centroids["FB"], abs=0.5)
 
 
-def test_forty_one_fingers_are_refused(tmp_path):
+def test_ports_are_risers_left_of_the_wells(kit, built):
+    layout, cell = checks.read(built, "input_pairs")
+    edge = cell.bbox()
+    wells = checks.flat(layout, cell, "NWell").bbox()
+    texts = {}
+    for shape in cell.shapes(tech.layer(layout, "Metal3.text")).each():
+        texts[shape.text_string] = db.Point(shape.text_pos.x, shape.text_pos.y)
+    pins = [shape.bbox() for shape in cell.shapes(tech.layer(layout, "Metal3.pin")).each()]
+    assert set(texts) == set(INPUTS) | {"X", "Y", "SP", "SF", "VSS"}
+    for net, point in texts.items():
+        if net == "VSS":
+            continue
+        pin = next(box for box in pins if box.contains(point))
+        assert (pin.bottom, pin.top) == (edge.bottom, edge.top), net
+        assert pin.right < wells.left, net
+
+
+def sizes_file(tmp_path, width, length, fingers):
     path = tmp_path / "sizes.toml"
-    path.write_text("[input]\nwidth_um = 1000.0\nlength_um = 2.0\nfingers = 41\n")
-    with pytest.raises(sizes.SizesError, match="input.fingers"):
-        layout_module().read_sizes(path)
-    path.write_text("[input]\nwidth_um = 1000.0\nlength_um = 2.0\nfingers = 40\n")
-    assert layout_module().read_sizes(path) == (1000.0, 2.0, 40)
+    path.write_text(f"[input]\nwidth_um = {width}\nlength_um = {length}\nfingers = {fingers}\n")
+    return path
+
+
+@pytest.mark.parametrize("fingers, accepted", [(80, True), (81, False), (84, False), (76, True), (78, False), (4, True),
+                                               (2, False)])
+def test_finger_count_limits(tmp_path, fingers, accepted):
+    path = sizes_file(tmp_path, 5.0 * fingers, 2.0, fingers)
+    if accepted:
+        assert layout_module().read_sizes(path) == (5.0 * fingers, 2.0, fingers)
+    else:
+        with pytest.raises(sizes.SizesError, match="input.fingers") as error:
+            layout_module().read_sizes(path)
+        assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("width, accepted, bound", [(800.0, True, ""), (800.8, False, "above the 10 um"),
+                                                    (24.0, True, ""), (23.92, False, "below the 0.30 um")])
+def test_finger_width_limits(tmp_path, width, accepted, bound):
+    path = sizes_file(tmp_path, width, 2.0, 80)
+    if accepted:
+        assert layout_module().read_sizes(path)[0] == width
+    else:
+        with pytest.raises(sizes.SizesError, match=f"sg13_hv_pmos fingers of .* um, {bound}") as error:
+            layout_module().read_sizes(path)
+        assert str(path) in str(error.value) and "input.fingers" in str(error.value)
+
+
+def test_length_limits(tmp_path):
+    assert layout_module().read_sizes(sizes_file(tmp_path, 750.0, 10.0, 80))[1] == 10.0
+    with pytest.raises(sizes.SizesError, match="input.length_um is 10.01, above the 10 um"):
+        layout_module().read_sizes(sizes_file(tmp_path, 750.0, 10.01, 80))
 
 
 @pytest.mark.parametrize("text, key", [
-    ("[input]\nwidth_um = 1000.0\nfingers = 40\n", "input.length_um"),
-    ("[input]\nwidth_um = 1000.0\nlength_um = 2.0\nfingers = 40.5\n", "input.fingers"),
-    ("[input]\nwidth_um = \"wide\"\nlength_um = 2.0\nfingers = 40\n", "input.width_um"),
-    ("[input]\nwidth_um = 1000.0\nlength_um = 0.3\nfingers = 40\n", "input.length_um"),
+    ("[input]\nwidth_um = 750.0\nfingers = 80\n", "input.length_um"),
+    ("[input]\nwidth_um = 750.0\nlength_um = 2.0\n", "input.fingers"),
+    ("[input]\nwidth_um = 750.0\nlength_um = 2.0\nfingers = 80.5\n", "input.fingers"),
+    ("[input]\nwidth_um = \"wide\"\nlength_um = 2.0\nfingers = 80\n", "input.width_um"),
+    ("[input]\nwidth_um = 750.0\nlength_um = 0.3\nfingers = 80\n", "input.length_um"),
 ])
 def test_bad_sizes_name_file_and_key(tmp_path, text, key):
     path = tmp_path / "sizes.toml"

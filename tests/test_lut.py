@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from rotip import lut
+from rotip.gmid import MODEL_RANGE
 
 CASES = Path(__file__).resolve().parent / "cases"
 DEVICE = "sg13_hv_nmos"
@@ -194,18 +195,62 @@ def test_jobs_below_one_fail(tmp_path, jobs):
         lut.build(tmp_path, jobs=jobs)
 
 
+def fake_sweep(device, condition, lengths, folder, stack=1):
+    return {"lengths_um": np.asarray(lengths), "stack": stack}
+
+
 def test_one_job_builds(monkeypatch, tmp_path):
-    monkeypatch.setattr(lut, "sweep", lambda device, condition, lengths, folder: {"lengths_um": np.asarray(lengths)})
-    paths = lut.build(tmp_path, jobs=1, devices=[DEVICE], conditions=["tt", "ss_hot"], lengths=LENGTHS)
+    monkeypatch.setattr(lut, "sweep", fake_sweep)
+    paths = lut.build(tmp_path, jobs=1, devices=[DEVICE], conditions=["tt", "ss_hot"], lengths=LENGTHS, stacks=[1])
     assert [path.name for path in paths] == [f"{DEVICE}_tt.npz", f"{DEVICE}_ss_hot.npz"]
+
+
+def test_default_build_writes_single_and_stack_tables(monkeypatch, tmp_path):
+    monkeypatch.setattr(lut, "sweep", fake_sweep)
+    paths = lut.build(tmp_path, jobs=2, conditions=["tt"])
+    expected = [(device, stack) for device in lut.DEVICES for stack in (1, 2, 3, 4)]
+    assert [path.name for path in paths] == [
+        f"{device}_tt.npz" if stack == 1 else f"{device}_stack{stack}_tt.npz" for device, stack in expected]
+    for (device, stack), path in zip(expected, paths):
+        with np.load(path) as data:
+            assert int(data["stack"]) == stack
+            lengths = lut.DEVICES[device][1] if stack == 1 else lut.STACK_LENGTHS
+            assert list(data["lengths_um"]) == list(lengths)
+
+
+def test_table_lengths_lie_in_model_range():
+    for device, (_, lengths) in lut.DEVICES.items():
+        low, high = MODEL_RANGE[device]
+        assert lengths[0] == low and lengths[-1] == high
+        assert low <= lut.STACK_LENGTHS[0] and lut.STACK_LENGTHS[-1] == high
+    assert list(lut.STACK_LENGTHS) == sorted(set(lut.STACK_LENGTHS))
 
 
 @pytest.mark.parametrize("options, named", [
     ({"devices": ["sg13_lv_nmos"]}, "unknown device 'sg13_lv_nmos'"),
     ({"conditions": ["tt", "hot"]}, "unknown condition 'hot'"),
     ({"devices": []}, "at least one device"),
-    ({"lengths": ()}, "at least one device, condition and length"),
+    ({"lengths": ()}, "at least one device, condition, stack count and length"),
+    ({"stacks": []}, "at least one device, condition, stack count and length"),
+    ({"stacks": [0]}, "a stack count must be a whole number of 1 or more, got 0"),
+    ({"stacks": [2.0]}, "a stack count must be a whole number of 1 or more, got 2.0"),
+    ({"devices": [DEVICE], "lengths": (0.44, 1.0)}, "sg13_hv_nmos: length 0.44 um is below the model range's 0.45 um"),
+    ({"devices": ["sg13_hv_pmos"], "lengths": (0.39,)}, "sg13_hv_pmos: length 0.39 um is below the model range's 0.4 um"),
+    ({"devices": [DEVICE], "lengths": (10.0, 10.01)}, "length 10.01 um is above the model range's 10 um"),
+    ({"devices": [DEVICE], "stacks": [2], "lengths": (10.0, 20.0)}, "length 20 um is above the model range's 10 um"),
 ])
 def test_bad_build_request_fails(tmp_path, options, named):
     with pytest.raises(lut.LutError, match=re.escape(named)):
         lut.build(tmp_path, jobs=1, **options)
+    assert not list(tmp_path.glob("*.npz"))
+
+
+def test_bounds_of_model_range_build(monkeypatch, tmp_path):
+    monkeypatch.setattr(lut, "sweep", fake_sweep)
+    paths = lut.build(tmp_path, jobs=1, devices=["sg13_hv_pmos"], conditions=["tt"], lengths=(0.40, 10.0), stacks=[1])
+    assert [path.name for path in paths] == ["sg13_hv_pmos_tt.npz"]
+
+
+def test_command_line_error_is_reported(tmp_path, capsys):
+    assert lut.main(["--out", str(tmp_path), "--jobs", "0"]) == 1
+    assert "lut: jobs must be at least 1, got 0" in capsys.readouterr().err

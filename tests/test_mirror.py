@@ -1,10 +1,12 @@
+import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from rotip import checks, mirror, tech
+from rotip import checks, mirror, sizes, tech, wiring
 
 from test_feedback import extracted
 
@@ -83,22 +85,31 @@ def test_primitive_reports_ports_area_and_gate_area(kit):
         mirror.mirror(layout, "sg13_hv_nmos", 7.19, 3.0, [("NB", 1)], "NB", "VSS", side="up")
 
 
-def devices_of(netlist):
+def devices_of(netlist, ports=None):
+    """Terminals of every hv device; with ports, a net inside the cell reads as *."""
     found = []
     for line in netlist.splitlines():
         words = line.split()
         if len(words) > 5 and words[0].upper().startswith(("X", "M")) and words[5].startswith("sg13_hv_"):
-            found.append(tuple(words[1:5]))
+            found.append(tuple(net if ports is None or net in ports else "*" for net in words[1:5]))
     return found
+
+
+def ports_of(netlist, cell):
+    header = next(line.split() for line in netlist.splitlines() if line.lower().startswith(f".subckt {cell} "))
+    return set(header[2:])
 
 
 @pytest.mark.parametrize("cell, dummies", [("pmos_bias", 2 * 2 + 2 + 1), ("nmos_load", 6), ("follower", 2)])
 def test_every_end_dummy_has_one_net(kit, cell, dummies):
     # a device of the extracted cell that no schematic device explains must have its drain,
     # gate, source and bulk on one net, so that LVS drops it
-    schematic = devices_of((ROOT / f"build/netlist/{cell}.spice").read_text())
+    # the inner nodes of a stack carry the extractor's names, so both sides compare them as *
+    netlist = (ROOT / f"build/netlist/{cell}.spice").read_text()
+    ports = ports_of(netlist, cell)
+    schematic = devices_of(netlist, ports)
     wanted = {terminals for terminals in schematic}
-    layout = devices_of(extracted(cell, kit))
+    layout = devices_of(extracted(cell, kit), ports)
     spare = [terminals for terminals in layout if terminals not in wanted
              and (terminals[2], terminals[1], terminals[0], terminals[3]) not in wanted]
     assert all(len(set(terminals)) == 1 for terminals in spare), spare
@@ -131,3 +142,204 @@ def test_ports_leave_at_the_bottom_edge_over_no_device(kit):
         assert (metal3 & gates).is_empty(), cell_name
         pins = [shape.bbox() for shape in cell.shapes(tech.layer(layout, "Metal3.pin")).each()]
         assert pins and all(box.bottom == cell.bbox().bottom for box in pins), cell_name
+
+
+@pytest.mark.parametrize("device, length, good", [
+    ("sg13_hv_nmos", 0.449, False), ("sg13_hv_nmos", 0.45, True),
+    ("sg13_hv_pmos", 0.399, False), ("sg13_hv_pmos", 0.40, True),
+    ("sg13_hv_nmos", 10.0, True), ("sg13_hv_nmos", 10.001, False),
+    ("sg13_hv_pmos", 10.0, True), ("sg13_hv_pmos", 10.001, False),
+])
+def test_unit_length_in_the_model_range(device, length, good):
+    if good:
+        assert mirror.check_unit(device, 4.0, length, 2, 2) == 2.0
+    else:
+        low = "0.45" if device == "sg13_hv_nmos" else "0.4"
+        bound = f"below the model range's {low} um" if length < 1 else "above the model range's 10 um"
+        with pytest.raises(mirror.MirrorError, match=f"{device}: length {length:g} um is {bound}"):
+            mirror.check_unit(device, 4.0, length, 2, 2)
+
+
+@pytest.mark.parametrize("unit_width, fingers, good", [
+    (0.60, 2, True), (0.598, 2, False), (1.2, 4, True), (1.196, 4, False),
+    (20.0, 2, True), (20.002, 2, False), (40.0, 4, True), (40.004, 4, False),
+])
+def test_unit_finger_width_in_the_model_range(unit_width, fingers, good):
+    if good:
+        assert mirror.check_unit("sg13_hv_nmos", unit_width, 1.0, fingers) == pytest.approx(unit_width / fingers)
+    else:
+        bound = "below the model range's 0.3 um" if unit_width < 2 else "above the model range's 10 um"
+        with pytest.raises(mirror.MirrorError, match=f"sg13_hv_nmos: finger width .* um is {bound}"):
+            mirror.check_unit("sg13_hv_nmos", unit_width, 1.0, fingers)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (("sg13_hv_nmos", 4.0, 1.0, 2, 0), "stack is a whole number of devices, 1 or more, got 0"),
+    (("sg13_hv_nmos", 4.0, 1.0, 2, 1.5), "got 1.5"),
+    (("sg13_hv_nmos", 4.0, 1.0, 2, True), "got True"),
+    (("sg13_hv_nmos", 4.0, 1.0, 2, "2"), "got '2'"),
+    (("sg13_hv_nmos", 4.0, 1.0, 3, 2), "even number of fingers"),
+    (("sg13_hv_nmos", "4", 1.0, 2, 2), "unit width must be a positive number"),
+    (("sg13_hv_nmos", 4.0, None, 2, 2), "length must be a positive number"),
+    (("sg13_hv_nmos", 4.0, -1.0, 2, 2), "length must be a positive number"),
+    (("sg13_lv_nmos", 4.0, 1.0, 2, 2), "no model range is known for 'sg13_lv_nmos'"),
+])
+def test_garbled_units_are_refused(arguments, words):
+    with pytest.raises(mirror.MirrorError, match=words):
+        mirror.check_unit(*arguments)
+
+
+def test_stacked_strips_run_from_source_to_drain_and_back():
+    assert mirror.unit_strips(["A", "B"], "VSS", 2, 2) == ["VSS", "AS1", "A", "AS1", "VSS", "BS1", "B", "BS1", "VSS"]
+    assert mirror.unit_strips(["A"], "VSS", 4, 3) == ["VSS", "AS1", "AS2", "A", "AS2", "AS1", "VSS",
+                                                      "AS1", "AS2", "A", "AS2", "AS1", "VSS"]
+    assert mirror.unit_strips(["A", "B"], "VSS", 2) == ["VSS", "A", "VSS", "B", "VSS"]
+
+
+def test_stacks_that_cannot_be_drawn_are_refused():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    with pytest.raises(mirror.MirrorError, match="stacked units are drawn in one row"):
+        mirror.mirror(layout, "sg13_hv_nmos", 4.0, 1.0, [("A", 2), ("B", 2)], "A", "VSS", rows=2, stack=2)
+    with pytest.raises(mirror.MirrorError, match="inner net AS1 of the stacks is also a net of the mirror"):
+        mirror.mirror(layout, "sg13_hv_nmos", 4.0, 1.0, [("A", 1), ("AS1", 1)], "A", "VSS", stack=2)
+    with pytest.raises(mirror.MirrorError, match="above the model range's 10 um, and a longer device is drawn as a stack"):
+        mirror.mirror(layout, "sg13_hv_nmos", 4.0, 20.0, [("A", 1)], "A", "VSS", stack=2)
+    with pytest.raises(mirror.MirrorError, match="10 units of 4 gates has 42 fingers, above 40"):
+        mirror.mirror(layout, "sg13_hv_nmos", 4.0, 1.0, [("A", 5), ("B", 5)], "A", "VSS", stack=2)
+
+
+def labelled(built):
+    for port in built.ports:
+        if port.layer == "Metal3":
+            wiring.label(built.cell, port.net, "Metal3", port.box)
+    return checks.Extraction(built.cell.layout(), built.cell)
+
+
+@pytest.mark.parametrize("branches, stack", [
+    ([("A", 1), ("B", 1)], 2), ([("B", 1), ("A", 1)], 2),
+    ([("A", 1), ("B", 3)], 2), ([("B", 3), ("A", 1)], 2),
+    ([("X", 2), ("Y", 2)], 2), ([("Y", 2), ("X", 2)], 2),
+    ([("A", 1), ("B", 1)], 3),
+])
+def test_stacked_centroids_follow_the_unit_pattern(kit, branches, stack):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    gate = branches[0][0]
+    built = mirror.mirror(layout, "sg13_hv_nmos", 10.0, 1.0, branches, gate, "VSS", stack=stack)
+    assert built.stack == stack
+
+    # every unit is stack times its fingers, so its pitch is that many gate pitches
+    lefts = sorted(finger.box.left for finger in built.gates)
+    unit_pitch = (lefts[1] - lefts[0]) * 2 * stack
+    assert set(steps(lefts)) == {lefts[1] - lefts[0]}
+    expected = mirror.centroid_offsets(built.patterns)
+    for net, (dx, dy) in built.offsets.items():
+        assert dx == pytest.approx(expected[net][0] * unit_pitch, abs=1), net
+        assert dy == pytest.approx(0, abs=1), net
+
+    # the GDS, read back, puts every stacked gate in its branch at the same place
+    extraction = labelled(built)
+    measured = checks.mirror_offsets(extraction, gate, "VSS", [net for net, _ in branches], "case")
+    for net, (dx, dy) in built.offsets.items():
+        assert measured[net] == pytest.approx(abs(dx), abs=1), net
+
+    # the inner strips of a branch at one stack position are one net
+    inner = {net for _, polygon in checks.gates_by_net(layout, built.cell, extraction)
+             for net in checks.diffusion_neighbours(extraction, polygon) if net.startswith("$")}
+    assert len(inner) == len(branches) * (stack - 1)
+
+    # units of 10 um as fingers of 5 um, in the model range
+    units = sum(count for _, count in branches)
+    assert {spec.w for spec in built.devices} == {5.0}
+    assert built.gate_area_um2 == pytest.approx(units * 2 * stack * 5.0 * 1.0, rel=1e-9)
+
+
+def steps(values):
+    return [second - first for first, second in zip(values, values[1:])]
+
+
+def nmos_load():
+    loader = importlib.util.spec_from_file_location("nmos_load_layout", ROOT / "cells/nmos_load/layout.py")
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module
+
+
+def test_nmos_load_units_from_the_sizes_file():
+    table = sizes.load(ROOT / "cells/preamp/sizes.toml")
+    device = nmos_load().read_sizes(ROOT / "cells/preamp/sizes.toml")
+    for name, units in (("mirror", 2), ("second", 1), ("sink", 1)):
+        width, length, fingers, stack = device[name]
+        assert width * units == pytest.approx(table[name]["width_um"])
+        assert length == table[name]["length_um"] <= 10.0
+        assert fingers * units == table[name]["fingers"]
+        assert 0.30 <= width / fingers <= 10.0
+        assert stack == table[name].get("stack", 1)
+
+
+def set_key(text, table, key, value=None):
+    """text with key of [table] set to value, or dropped for None."""
+    pattern = rf"(\[{table}\][^[]*?)^{key} = .*\n"
+    line = "" if value is None else f"{key} = {value}\n"
+    changed, count = re.subn(pattern, lambda match: match[1] + line, text, flags=re.M)
+    assert count == 1, (table, key)
+    return changed
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([("mirror", "stack", 3)], "key mirror.stack is 3, but nmos_load.sch draws stacks of 2"),
+    ([("second", "stack", 1)], "key second.stack is 1, but nmos_load.sch draws stacks of 2"),
+    ([("second", "stack", None)], "key second.stack is missing"),
+    ([("sink", "fingers", None)], "key sink.fingers is missing"),
+    ([("mirror", "stack", 2.5)], "key mirror.stack must be a whole number"),
+    ([("mirror", "fingers", '"four"')], "key mirror.fingers is not a number"),
+    ([("mirror", "fingers", 6)], "key mirror.fingers is 6, but the layout needs an even count in each of its 2 groups"),
+    ([("sink", "fingers", 1)], "key sink.fingers is 1, but the layout needs an even count"),
+    ([("mirror", "length_um", 20.0)], r"\[mirror\] sg13_hv_nmos: length 20 um is above the model range's 10 um"),
+    ([("second", "length_um", 10.01)], r"\[second\] sg13_hv_nmos: length 10.01 um is above"),
+    ([("sink", "width_um", 20.02), ("sink", "fingers", 2)], r"\[sink\] sg13_hv_nmos: finger width 10.01 um is above"),
+    ([("sink", "width_um", 0.58), ("sink", "fingers", 2)], r"\[sink\] sg13_hv_nmos: finger width 0.29 um is below"),
+])
+def test_nmos_load_refuses_sizes_it_cannot_draw(tmp_path, capsys, changes, words):
+    broken = (ROOT / "cells/preamp/sizes.toml").read_text()
+    for table, key, value in changes:
+        broken = set_key(broken, table, key, value)
+    path = tmp_path / "sizes.toml"
+    path.write_text(broken)
+    out = tmp_path / "nmos_load.gds"
+    assert nmos_load().main(["--sizes", str(path), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and re.search(words, error), error
+    assert not out.exists()
+
+
+def test_nmos_load_schematic_stacks_follow_the_layout():
+    # two devices in series a stack, gates joined, inner node named, as the layout draws them
+    text = (ROOT / "cells/nmos_load/nmos_load.sch").read_text()
+    tables = re.findall(r"size_of (\w+) fingers", text)
+    assert tables.count("mirror") == 2 * nmos_load().SCHEMATIC_STACK
+    assert tables.count("second") == nmos_load().SCHEMATIC_STACK
+    assert tables.count("sink") == 2
+    assert len(re.findall(r"^ng=", text, re.M)) == len(re.findall(r"^ng=\"tcleval", text, re.M)) == 8
+    assert {"XS", "YS", "O2S"} <= set(re.findall(r"lab=(\w+)", text))
+
+
+def test_nmos_load_gate_area_against_the_schematic(kit):
+    netlist = (ROOT / "build/netlist/nmos_load.spice").read_text()
+    expected = 0.0
+    gate_nets = set()
+    lengths = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_hv_nmos":
+            values = dict(word.split("=") for word in words[6:])
+            length = float(values["l"].rstrip("u"))
+            expected += float(values["w"].rstrip("u")) * length
+            lengths.append(length)
+            gate_nets.add(words[2])
+    assert max(lengths) <= 10.0
+    layout, cell = checks.read(ROOT / "build/gds/nmos_load.gds", "nmos_load")
+    drawn = sum(polygon.area() for net, polygon in checks.gates_by_net(layout, cell) if net in gate_nets)
+    # Magic draws widths on a 10 nm step, so 4.735 um fingers of the second stage come out 4.74 um
+    assert drawn * layout.dbu ** 2 == pytest.approx(expected, rel=2e-3)

@@ -103,6 +103,28 @@ def test_folded_pair_is_common_centroid(kit, tmp_path):
         assert centroids[net][1] == pytest.approx(centre.y, abs=0.5)
 
 
+@pytest.mark.parametrize("rows", [2, 4])
+def test_eighty_fingers_folded_keep_the_centroid(kit, tmp_path, rows):
+    target = layout()
+    pair = ccpair(target, "sg13_hv_pmos", 2.0, 0.4, 80, rows=rows)
+    assert [spec.nf for spec in pair.devices] == [160 // rows + 2] * rows
+    assert [gate.net for gate in pair.gates].count("GA") == 80
+    path = labelled(pair, tmp_path / "wide.gds")
+    centroids = checks.gate_centroids(path, "top", ["GA", "GB"])
+    gates = db.Box()
+    for gate in pair.gates:
+        gates += gate.box
+    centre = gates.center()
+    for net in ("GA", "GB"):
+        assert centroids[net][0] == pytest.approx(centre.x, abs=0.5)
+        assert centroids[net][1] == pytest.approx(centre.y, abs=0.5)
+
+
+def test_fold_needs_whole_units_in_every_row(kit):
+    with pytest.raises(ValueError, match="82 fingers a side do not fold into 4 rows"):
+        ccpair(layout(), "sg13_hv_pmos", 2.0, 0.4, 82, rows=4)
+
+
 def test_rows_of_whole_abba_groups_are_symmetric():
     for units in (4, 8, 20):
         order = unit_order(units)

@@ -27,14 +27,13 @@ def chain(count, first="A", last="B"):
 
 def test_one_square_solves_within_tolerance_and_fails_without_the_head_term():
     width = 2.25
-    slope, head = rppd.fit(width)
-    target = slope * width + head
-    length = resistor.unit_length(target, width)
-    assert length == pytest.approx(width, abs=rppd.GRID)
-    assert rppd.resistance(width, length) == pytest.approx(target, rel=0.002)
-    # the plain sheet solve, with b left out, draws one square about 11 % long
-    plain = rppd.on_grid(target / slope)
-    assert abs(rppd.resistance(width, plain) / target - 1) > 0.05
+    length = resistor.unit_length(rppd.SQUARE_OHM, width)
+    assert length == 1.99
+    assert rppd.resistance(width, length) == pytest.approx(rppd.SQUARE_OHM, rel=0.002)
+    # the plain sheet solve, with b left out, draws one square about 12 % high
+    slope, _ = rppd.fit(width)
+    plain = rppd.on_grid(rppd.SQUARE_OHM / slope)
+    assert rppd.resistance(width, plain) / rppd.SQUARE_OHM - 1 > 0.1
 
 
 @pytest.mark.parametrize("width, target, words", [

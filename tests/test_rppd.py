@@ -3,7 +3,7 @@ import statistics
 
 import pytest
 
-from rotip import rppd
+from rotip import rppd, tech
 
 
 @pytest.fixture(autouse=True)
@@ -11,13 +11,56 @@ def needs_kit(kit):
     return kit
 
 
-@pytest.mark.parametrize("width", [0.5, 2.0])
+@pytest.mark.parametrize("width", [0.76, 1.0, 2.0])
 def test_one_square_solves_within_tolerance(width):
-    slope, head = rppd.fit(width)
-    target = slope * width + head
-    length = rppd.length_for(target, width)
-    assert length == pytest.approx(width)
-    assert rppd.resistance(width, length) == pytest.approx(target, rel=0.002)
+    length = rppd.length_for(rppd.SQUARE_OHM, width)
+    assert rppd.resistance(width, length) == pytest.approx(rppd.SQUARE_OHM, rel=0.002)
+
+
+def test_one_square_is_the_typical_sheet_resistance():
+    assert rppd.SQUARE_OHM == 260.0
+    text = (tech.kit_root() / "libs.tech/ngspice/models/cornerRES.lib").read_text()
+    typical = re.search(r"^\.LIB res_typ\s*$(.*?)^\.ENDL", text, re.S | re.M | re.I)
+    assert typical, "cornerRES.lib has no res_typ section"
+    assert float(re.search(r"rsh_rppd\s*=\s*(\S+)", typical[1])[1]) == rppd.SQUARE_OHM
+
+
+def test_half_micron_body_cannot_draw_one_square():
+    with pytest.raises(rppd.RppdError, match=r"260.0 ohm at 0.5 um wide needs 0.24 um, shorter than"):
+        rppd.length_for(rppd.SQUARE_OHM, 0.5)
+
+
+# the model is rsh l / (w + 0.012 um) + 2 rzspec / w, with the two widenings of 6 nm and rzspec
+# of 35 ohm um; away from 27 C the sheet moves by tc1 dt + tc2 dt^2 and the head by tc1rc dt,
+# whose sign is the opposite
+@pytest.mark.parametrize("corner, temp, sheet, rise, head_rise", [
+    ("typ", None, 260.0, 1.0, 1.0),
+    ("wcs", 85, 286.0, 1 + 170e-6 * 58 + 0.4e-6 * 58 ** 2, 1 - 950e-6 * 58),
+    ("bcs", -40, 234.0, 1 - 170e-6 * 67 + 0.4e-6 * 67 ** 2, 1 + 950e-6 * 67),
+])
+@pytest.mark.parametrize("width", [1.0, 4.0])
+def test_fit_matches_hand_calculation(corner, temp, sheet, rise, head_rise, width):
+    slope, head = rppd.fit(width, corner, temp)
+    assert slope == pytest.approx(sheet * rise / (width + 0.012), rel=1e-3)
+    assert head == pytest.approx(2 * 35 / width * head_rise, rel=1e-3)
+
+
+# 260 w^2 + (260 * 0.012 - 70 - 130) w - 0.84 = 0 puts a 0.5 um body at one square from 0.7615 um;
+# 0.76 um needs 0.4985 um, which the drawn grid rounds up to the minimum
+def test_narrowest_width_matches_hand_calculation():
+    assert rppd.narrowest_width() == 0.76
+    assert rppd.length_for(rppd.SQUARE_OHM, 0.76) == rppd.MIN_LENGTH
+    with pytest.raises(rppd.RppdError, match="shorter than the kit's minimum"):
+        rppd.length_for(rppd.SQUARE_OHM, 0.75)
+
+
+@pytest.mark.parametrize("target, expected", [(90.0, None), (600.0, 0.5)])
+def test_narrowest_width_at_either_end(target, expected):
+    if expected is None:
+        with pytest.raises(rppd.RppdError, match=r"90.0 ohm needs a body shorter .* up to 2.0 um"):
+            rppd.narrowest_width(target, widest=2.0)
+    else:
+        assert rppd.narrowest_width(target, widest=2.0) == expected
 
 
 def test_head_term_matters_at_23_squares():
@@ -81,7 +124,7 @@ def test_unknown_corner_fails():
         rppd.section("tt")
 
 
-def fake_simulate(circuit, library, probes, seed=None):
+def fake_simulate(circuit, library, probes, seed=None, temp=None):
     return {probe: 1.0 for probe in probes}
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import itertools
 import math
 from pathlib import Path
 
@@ -65,7 +66,7 @@ def test_point_misses_just_past_each_design_margin(search, monkeypatch, noise, m
         assert len(found) == len(sizing.CONDITIONS) and all(words in item for item in found)
 
 
-FULL = ("[choice]\ninput_width_um = 750.0\ninput_length_um = 2.0\nmirror_gm_id = 3.0\nmirror_length_um = 20.0\n"
+FULL = ("[choice]\ninput_width_um = 750.0\ninput_length_um = 2.0\nmirror_gm_id = 3.0\nmirror_unit_length_um = 10.0\n"
         "source_length_um = 3.0\nibias_ua = 4.0\ntail_ratio = 6\nunit_ohm = 2000.0\n")
 
 
@@ -79,6 +80,12 @@ FULL = ("[choice]\ninput_width_um = 750.0\ninput_length_um = 2.0\nmirror_gm_id =
     (FULL.replace("unit_ohm = 2000.0", "unit_ohm = true"), "choice.unit_ohm is missing or not a positive number"),
     (FULL.replace("ibias_ua = 4.0", "ibias_ua = \"4u\""), "choice.ibias_ua is missing or not a positive number"),
     (FULL + "mirror = 1\n", "unknown key choice.mirror"),
+    (FULL.replace("mirror_unit_length_um", "mirror_length_um"), "choice.mirror_unit_length_um is missing"),
+    (FULL + "mirror_length_um = 20.0\n", "unknown key choice.mirror_length_um"),
+    (FULL.replace("mirror_unit_length_um = 10.0", "mirror_unit_length_um = \"10\""),
+     "choice.mirror_unit_length_um is missing or not a positive number"),
+    (FULL.replace("mirror_unit_length_um = 10.0", "mirror_unit_length_um = 0.0"),
+     "choice.mirror_unit_length_um is missing or not a positive number"),
 ])
 def test_bad_choice_is_refused(search, tmp_path, text, words):
     path = tmp_path / "choice.toml"
@@ -91,7 +98,7 @@ def test_bad_choice_is_refused(search, tmp_path, text, words):
 def test_full_choice_is_read(search, tmp_path):
     path = tmp_path / "choice.toml"
     path.write_text(FULL)
-    assert search.sizing.read_choice(path) == (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6.0, 2000.0)
+    assert search.sizing.read_choice(path) == (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6.0, 2000.0)
 
 
 def test_committed_choice_is_read():
@@ -133,7 +140,7 @@ def test_point_outside_the_tables_is_counted(search, monkeypatch):
         raise search.gmid.TableError(f"length {key[1]} um is outside the table")
 
     monkeypatch.setattr(search, "build_design", outside)
-    key = (750.0, 9.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0)
+    key = (750.0, 9.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0)
     with pytest.raises(search.sizing.SizingError, match="all 1 candidates are outside the tables"):
         search.search(None, {2000.0: None}, [key])
     assert search.judge(None, {2000.0: None}, key) == ("dropped", "length 9.0 um is outside the table")
@@ -142,8 +149,8 @@ def test_point_outside_the_tables_is_counted(search, monkeypatch):
 
 
 def test_refused_and_kept_are_counted_apart(search, monkeypatch):
-    keys = [(750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0), (1000.0, 1.0, 5.0, 26.0, 3.0, 4.0, 6, 2000.0),
-            (500.0, 9.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0)]
+    keys = [(750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), (800.0, 1.0, 5.0, 8.0, 3.0, 4.0, 6, 2000.0),
+            (500.0, 9.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0)]
     verdicts = {keys[0]: ("kept", "first"), keys[1]: ("refused", ["noise"]), keys[2]: ("dropped", "outside")}
     monkeypatch.setattr(search, "judge", lambda luts, units, key: verdicts[key])
     kept, dropped, refused = search.search(None, {}, keys)
@@ -165,8 +172,8 @@ def test_build_list_takes_the_front_then_least_area_and_the_choice(search):
 def test_choice_is_found_among_the_candidates(search, tmp_path):
     path = tmp_path / "choice.toml"
     path.write_text(FULL)
-    match = candidate(search, (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0), 14617.0, 2.68)
-    other = candidate(search, (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 4, 2000.0), 14000.0, 2.60)
+    match = candidate(search, (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), 14617.0, 2.68)
+    other = candidate(search, (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 4, 2000.0), 14000.0, 2.60)
     assert search.incumbent([other, match], path) is match
     assert search.incumbent([match, other], path) is match
     assert search.incumbent([other], path) is None
@@ -178,8 +185,8 @@ def test_table_marks_the_least_built_area_in_both_orders(search):
         devices = {"mirror": type("Mirror", (), {"width": 28.4})()}
         miller_units = 9
 
-    first = search.Candidate((750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0), Design(), 14617.0, 2.670, 8.20, 0.697)
-    second = search.Candidate((750.0, 2.0, 3.0, 20.0, 2.0, 5.0, 6, 2000.0), Design(), 14960.0, 2.531, 8.80, 0.697)
+    first = search.Candidate((750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), Design(), 14617.0, 2.670, 8.20, 0.697)
+    second = search.Candidate((750.0, 2.0, 3.0, 10.0, 2.0, 5.0, 6, 2000.0), Design(), 14960.0, 2.531, 8.80, 0.697)
     for chosen, areas, marked in (([first, second], [55968.0, 59513.0], 0), ([second, first], [59513.0, 55968.0], 1),
                                   ([first, second], ["build failed", 59513.0], 1)):
         lines = search.table_lines(chosen, areas, "abc1234")
@@ -187,7 +194,7 @@ def test_table_marks_the_least_built_area_in_both_orders(search):
         assert f"   * - {marked}, least built area" in lines
         assert sum("least built area" in line for line in lines) == 1
     assert "     - build failed" in lines
-    assert "     - input 750/2, mirror 28.4/20 at gm/ID 3, PMOS unit L 3, IBIAS 4 uA, tails 6, Miller 9 units, " \
+    assert "     - input 750/2, mirror 2 x 28.4/10 at gm/ID 3, PMOS unit L 3, IBIAS 4 uA, tails 6, Miller 9 units, " \
            "rppd unit 2 kohm" in search.table_lines([first], [55968.0], "abc1234")
 
 
@@ -200,15 +207,15 @@ class Biased:
 
 
 def test_offset_model_by_hand(search):
-    # input 750 x 2 um at 12 uA and a gm/ID of 20, mirror 28.4 x 20 um at 24 uA and a gm/ID of 3.5:
+    # input 750 x 2 um at 12 uA and a gm/ID of 20, mirror a stack of 2 x 28.4 x 10 um at 24 uA and a gm/ID of 3.5:
     #   input devices 2 x hypot(4.5 mV, 0.4 % / 20) / sqrt(1500) = 0.2326 mV
     #   mirror sqrt(2) x hypot(3.5 x 7 mV, 0.5 %) / sqrt(568) x 24 uA / 240 uS = 0.1483 mV
     #   three sigma of the two in power: 0.8277 mV
     sizing = search.sizing
     design = sizing.Design()
-    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
-    design.devices["mirror"] = sizing.Device("sg13_hv_nmos", 28.4, 20.0, 24e-6)
-    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt"): Biased(3.5)}
+    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 76)
+    design.devices["mirror"] = sizing.Device("sg13_hv_nmos", 28.4, 10.0, 24e-6, 1, 4, 2)
+    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt", 2): Biased(3.5)}
     inputs = 2 * math.hypot(4.5, 0.4e-2 / 20 * 1e3) / math.sqrt(1500)
     mirror = math.sqrt(2) * math.hypot(3.5 * 7.0, 0.5e-2 * 1e3) / math.sqrt(568) * 24e-6 / 240e-6
     assert search.offset_3sigma_mv(luts, design) == pytest.approx(3 * math.hypot(inputs, mirror), rel=1e-9)
@@ -221,8 +228,8 @@ def test_offset_model_by_hand(search):
 def test_offset_of_a_design_without_its_mirror_fails(search):
     sizing = search.sizing
     design = sizing.Design()
-    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
-    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt"): Biased(3.5)}
+    design.devices["input"] = sizing.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 76)
+    luts = {("sg13_hv_pmos", "tt"): Biased(20.0), ("sg13_hv_nmos", "tt", 2): Biased(3.5)}
     with pytest.raises(sizing.SizingError, match="the design has no mirror device"):
         search.offset_3sigma_mv(luts, design)
 
@@ -238,7 +245,7 @@ def judged(search, monkeypatch, nefs):
     monkeypatch.setattr(sizing, "sizes_text", lambda design: "sizes")
     monkeypatch.setattr(sizing, "budgets", lambda luts, design, condition: {
         "noise": {"total": 2.5e-6 if condition == sizing.BUDGET_CONDITION else 2.0e-6}, "nef": nefs[condition]})
-    verdict, found = search.judge(None, {2000.0: None}, (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0))
+    verdict, found = search.judge(None, {2000.0: None}, (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0))
     assert verdict == "kept"
     return found
 
@@ -289,7 +296,7 @@ def build(search, monkeypatch, tmp_path, printed, failing=None):
         return Ran(0, printed if step[1].endswith("preamp/layout.py") else "wrote cell\n")
 
     monkeypatch.setattr(search, "run_step", run_step)
-    key = (750.0, 2.0, 3.0, 20.0, 3.0, 4.0, 6, 2000.0)
+    key = (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0)
     candidate = search.Candidate(key, None, 14617.0, 2.68, 8.2, 0.82, "[input]\nwidth_um = 750.0\n")
     area = search.built_area(candidate, tmp_path / "candidate0")
     return area, steps
@@ -351,3 +358,74 @@ def test_failed_build_step_without_output_fails(search, monkeypatch, tmp_path):
     candidate = search.Candidate((1,), None, 1.0, 1.0, 1.0, 1.0, "")
     with pytest.raises(search.sizing.SizingError, match="-m rotip.devices failed for \\(1,\\): no output"):
         search.built_area(candidate, tmp_path)
+
+
+# the grid and the enumeration in the model range
+
+def test_grid_lies_in_the_model_range(search):
+    sizing = search.sizing
+    low, high = sizing.MODEL_RANGE["sg13_hv_pmos"]
+    assert all(low <= length <= high for length in search.INPUT_LENGTHS + search.SOURCE_LENGTHS)
+    low, high = sizing.MODEL_RANGE["sg13_hv_nmos"]
+    assert all(low <= length <= high for length in search.MIRROR_LENGTHS)
+    assert (min(search.MIRROR_LENGTHS) * sizing.MIRROR_STACK, max(search.MIRROR_LENGTHS) * sizing.MIRROR_STACK) \
+        == (8.0, 20.0)
+    assert max(search.INPUT_WIDTHS) == 800.0
+    assert all(sizing.fingers_for("input", "sg13_hv_pmos", width) <= 80 for width in search.INPUT_WIDTHS)
+    assert len(search.space_of()) == 6 * 3 * 7 * 7 * 3 * 3 * 3 * 3
+
+
+def real_unit():
+    from rotip import rppd
+    return rppd.Unit(2.25, 17.13, 2000.0, 0.00265, 0.00139)
+
+
+@pytest.fixture(scope="module")
+def tables(search):
+    return search.sizing.load_tables("build/lut")
+
+
+def test_subset_keeps_the_choice_and_only_designs_in_range(search, tables):
+    keys = list(itertools.product([400.0, 750.0, 800.0], [2.0], [3.0, 7.0], [4.0, 10.0], [3.0, 4.0], [4.0, 5.0],
+                                  [6], [2000.0]))
+    kept, dropped, refused = search.search(tables, {2000.0: real_unit()}, keys)
+    assert len(kept) + len(dropped) + refused == len(keys)
+    assert (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0) in [item.key for item in kept]
+    for item in kept:
+        for name, device in item.design.devices.items():
+            search.sizing.check_range(name, device)
+        assert item.design.devices["mirror"].stack == item.design.devices["second"].stack == 2
+        assert "[mirror]\nwidth_um" in item.sizes and "stack = 2\nfingers = " in item.sizes
+
+    # 5 uA takes a 4 um unit past 4 fingers; the follower stays within its 80
+    words = search.reasons(dropped)
+    assert "follower um needs fingers of at most um, more than the that it may have" not in words
+    assert "reference um needs fingers of at most um, more than the that it may have" in words
+    assert all("fingers" in reason or "tails matched" in reason for reason in words)
+
+
+def test_judge_drops_a_point_out_of_range_with_its_bound(search, tables):
+    key = (750.0, 2.0, 3.0, 10.01, 3.0, 4.0, 6, 2000.0)
+    assert search.judge(tables, {2000.0: real_unit()}, key) == (
+        "dropped", "mirror (sg13_hv_nmos): length 10.01 um is above the model range's 10 um")
+
+
+def test_estimate_lists_the_front_and_the_choice(search):
+    class Design:
+        devices = {"mirror": type("Mirror", (), {"width": 27.8})()}
+        miller_units = 9
+
+    first = search.Candidate((750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), Design(), 22177.0, 2.693, 8.27, 0.824)
+    beaten = search.Candidate((800.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), Design(), 22500.0, 2.700, 8.30, 0.800)
+    for order in ([first, beaten], [beaten, first]):
+        lines = search.estimate_lines(order, first)
+        assert lines[0] == "front of least area against noise at ss_hot: 1 candidates"
+        assert lines[2] == ("front0 | input 750/2, mirror 2 x 27.8/10 at gm/ID 3, PMOS unit L 3, IBIAS 4 uA, tails 6, "
+                            "Miller 9 units, rppd unit 2 kohm | 22177 | 2.693 | 8.27 | 0.824")
+        assert lines[-1].startswith("choice | input 750/2, mirror 2 x 27.8/10")
+    assert search.estimate_lines([beaten], None)[-1] == "choice: not among the candidates that hold every budget"
+
+
+def test_estimate_with_a_table_is_refused(search, capsys):
+    assert search.main(["--estimate", "--table", "doc/preamp_search.rst"]) == 1
+    assert "--table needs the built areas" in capsys.readouterr().err

@@ -26,22 +26,152 @@ def test_ratios_are_whole_and_at_most_seven():
     assert sum(module.RATIOS.values()) * module.IBIAS_A == pytest.approx(76e-6)
 
 
-def test_input_fingers_at_most_forty():
+def test_input_fingers_at_most_eighty():
     module = sizing()
-    module.check_fingers(40)
-    with pytest.raises(module.SizingError, match="41 fingers"):
-        module.check_fingers(41)
+    module.check_fingers(80)
+    with pytest.raises(module.SizingError, match="81 fingers, above 80"):
+        module.check_fingers(81)
     with pytest.raises(module.SizingError, match="fold"):
-        module.check_fingers(38)
+        module.check_fingers(78)
+
+
+# model range
+
+@pytest.mark.parametrize("name, kind, width, fingers", [
+    ("input", "sg13_hv_pmos", 800.0, 80),
+    ("input", "sg13_hv_pmos", 750.0, 76),
+    ("input", "sg13_hv_pmos", 1.2, 4),
+    ("mirror", "sg13_hv_nmos", 40.0, 4),
+    ("mirror", "sg13_hv_nmos", 40.01, 8),
+    ("second", "sg13_hv_nmos", 20.0, 2),
+    ("second", "sg13_hv_nmos", 20.01, 4),
+    ("second", "sg13_hv_nmos", 0.6, 2),
+    ("reference", "sg13_hv_pmos", 40.0, 4),
+    ("reference", "sg13_hv_pmos", 3.0, 2),
+    ("cascode_p", "sg13_hv_pmos", 41.51, 6),
+    ("cascode_bias", "sg13_hv_pmos", 10.0, 1),
+    ("cascode_bias", "sg13_hv_pmos", 0.3, 1),
+    ("cascode_bias", "sg13_hv_pmos", 10.01, 2),
+    ("sink", "sg13_hv_nmos", 7.19, 2),
+    ("follower", "sg13_hv_pmos", 400.0, 40),
+    ("follower", "sg13_hv_pmos", 330.5, 34),
+])
+def test_fewest_fingers_of_at_most_ten_um(name, kind, width, fingers):
+    module = sizing()
+    assert module.fingers_for(name, kind, width) == fingers
+    assert width / fingers <= 10.0 + 1e-9
+
+
+@pytest.mark.parametrize("name, kind, width, words", [
+    ("input", "sg13_hv_pmos", 800.1, "input \\(sg13_hv_pmos\\): 800.1 um needs 81 fingers of at most 10 um, "
+                                     "more than the 80 that it may have"),
+    ("reference", "sg13_hv_pmos", 40.01, "reference \\(sg13_hv_pmos\\): 40.01 um needs 5 fingers .* more than the 4 "),
+    ("follower", "sg13_hv_pmos", 800.01, "follower \\(sg13_hv_pmos\\): 800.01 um needs 81 fingers .* more than the 80 "),
+    ("second", "sg13_hv_nmos", 0.59, "second \\(sg13_hv_nmos\\): 0.59 um in 2 fingers gives fingers of 0.295 um, "
+                                     "below the model range's 0.30 um"),
+    ("cascode_bias", "sg13_hv_pmos", 0.29, "cascode_bias .* fingers of 0.290 um, below the model range's 0.30 um"),
+    ("input", "sg13_hv_pmos", 1.1, "input .* 1.1 um in 4 fingers gives fingers of 0.275 um"),
+    ("input", "sg13_hv_pmos", 0.0, "input \\(sg13_hv_pmos\\): width 0.0 um is not a positive number"),
+    ("input", "sg13_hv_pmos", float("nan"), "width nan um is not a positive number"),
+    ("tail", "sg13_hv_pmos", 10.0, "tail: no finger rule"),
+])
+def test_fingers_just_past_each_bound_are_refused(name, kind, width, words):
+    module = sizing()
+    with pytest.raises(module.SizingError, match=words):
+        module.fingers_for(name, kind, width)
+
+
+def ranged(module, kind="sg13_hv_nmos", width=20.0, length=10.0, fingers=2, stack=1):
+    return module.Device(kind, width, length, 8e-6, 1, fingers, stack)
+
+
+@pytest.mark.parametrize("device", [
+    dict(length=10.0), dict(length=0.45), dict(kind="sg13_hv_pmos", length=0.40), dict(kind="sg13_hv_pmos"),
+    dict(width=20.0, fingers=2), dict(width=0.6, fingers=2), dict(length=10.0, stack=2),
+])
+def test_range_holds_at_each_bound(device):
+    module = sizing()
+    module.check_range("device", ranged(module, **device))
+
+
+@pytest.mark.parametrize("device, words", [
+    (dict(length=10.01), "device \\(sg13_hv_nmos\\): length 10.01 um is above the model range's 10 um"),
+    (dict(length=10.01, stack=2), "length 10.01 um is above the model range's 10 um"),
+    (dict(length=0.44), "device \\(sg13_hv_nmos\\): length 0.44 um is below the model range's 0.45 um"),
+    (dict(kind="sg13_hv_pmos", length=0.39), "length 0.39 um is below the model range's 0.4 um"),
+    (dict(kind="sg13_hv_pmos", length=10.01), "sg13_hv_pmos\\): length 10.01 um is above"),
+    (dict(width=20.02, fingers=2), "20.02 um in 2 fingers gives fingers of 10.010 um, above the model range's 10 um"),
+    (dict(width=0.59, fingers=2), "0.59 um in 2 fingers gives fingers of 0.295 um, below the model range's 0.30 um"),
+    (dict(length=float("nan")), "length nan um is not a number"),
+    (dict(kind="sg13_lv_nmos"), "device: no model range for a device of kind sg13_lv_nmos"),
+    (dict(fingers=0), "device \\(sg13_hv_nmos\\): 0 fingers is not a whole number of 1 or more"),
+    (dict(fingers=2.0), "2.0 fingers is not a whole number"),
+])
+def test_range_just_past_each_bound_is_refused(device, words):
+    module = sizing()
+    with pytest.raises(module.SizingError, match=words):
+        module.check_range("device", ranged(module, **device))
+
+
+def test_units_share_the_fingers_of_their_unit():
+    module = sizing()
+    design = module.Design()
+    design.devices["reference"] = module.Device("sg13_hv_pmos", 24.29, 3.0, 4e-6)
+    design.devices["tail_p"] = module.Device("sg13_hv_pmos", 24.29, 3.0, 24e-6, 6)
+    design.devices["cascode_p"] = module.Device("sg13_hv_pmos", 41.51, 1.0, 24e-6, 6)
+    design.devices["cascode_f"] = module.Device("sg13_hv_pmos", 41.51, 1.0, 24e-6, 6)
+    module.place_fingers(design)
+    assert [device.fingers for device in design.devices.values()] == [4, 4, 6, 6]
+
+    # a unit that needs more than four fingers is refused with the name of the device
+    design.devices["reference"].width = design.devices["tail_p"].width = 40.01
+    with pytest.raises(module.SizingError, match="reference \\(sg13_hv_pmos\\): 40.01 um needs 5 fingers"):
+        module.place_fingers(design)
+
+
+def test_a_device_out_of_range_is_refused_when_fingers_are_placed():
+    module = sizing()
+    design = module.Design()
+    design.devices["mirror"] = module.Device("sg13_hv_nmos", 28.4, 10.01, 24e-6, stack=2)
+    with pytest.raises(module.SizingError, match="mirror \\(sg13_hv_nmos\\): length 10.01 um is above"):
+        module.place_fingers(design)
+    design.devices["mirror"].length = 10.0
+    module.place_fingers(design)
+    assert design.devices["mirror"].fingers == 4
+
+
+@pytest.mark.parametrize("key, value, words", [
+    (1, 1.0, None), (1, 0.39, "input \\(sg13_hv_pmos\\): length 0.39 um is below the model range's 0.4 um"),
+    (1, 10.01, "input \\(sg13_hv_pmos\\): length 10.01 um is above"),
+    (3, 4.0, None), (3, 10.01, "mirror \\(sg13_hv_nmos\\): length 10.01 um is above the model range's 10 um"),
+    (3, 0.44, "mirror \\(sg13_hv_nmos\\): length 0.44 um is below the model range's 0.45 um"),
+    (4, 10.01, "reference \\(sg13_hv_pmos\\): length 10.01 um is above"),
+    (0, 800.1, "input \\(sg13_hv_pmos\\): 800.1 um needs 81 fingers"),
+])
+def test_point_out_of_range_is_refused_before_any_lookup(key, value, words):
+    # the tables are stand-ins that refuse every lookup, so a point in range fails on them and not on its sizes
+    module = sizing()
+
+    class Refusing:
+        def __getattr__(self, name):
+            raise module.gmid.TableError("looked up")
+
+    luts = {key: Refusing() for key in [("sg13_hv_pmos", "ss_hot"), ("sg13_hv_nmos", "ss_hot"),
+                                        ("sg13_hv_nmos", "ss_hot", 2)]}
+    point = [750.0, 2.0, 3.0, 10.0, 3.0]
+    point[key] = value
+    expected = module.gmid.TableError if words is None else module.SizingError
+    with pytest.raises(expected, match="looked up" if words is None else words):
+        module.size_point(luts, unit(), *point)
 
 
 def test_mirror_in_strong_inversion_with_enough_gate():
     module = sizing()
-    module.check_mirror(5.0, 3000.0)
+    module.check_mirror(5.0, 1500.0)
     with pytest.raises(module.SizingError, match="gm/ID of 5.01"):
-        module.check_mirror(5.01, 3000.0)
-    with pytest.raises(module.SizingError, match="2999"):
-        module.check_mirror(4.0, 2999.0)
+        module.check_mirror(5.01, 1500.0)
+    with pytest.raises(module.SizingError, match="1499 um2, below 1500"):
+        module.check_mirror(4.0, 1499.0)
 
 
 def test_pair_mismatch_by_hand():
@@ -93,13 +223,32 @@ def test_sizing_keeps_its_limits(luts):
     module = sizing()
     design = module.size(luts, unit())
     mirror = design.devices["mirror"]
-    state = luts[("sg13_hv_nmos", "ss_hot")].at_density(mirror.length, mirror.current / mirror.width)
+    state = luts[("sg13_hv_nmos", "ss_hot", 2)].at_density(mirror.length, mirror.current / mirror.width)
     assert state["gm_id"] <= 5.0
-    assert mirror.width * mirror.length >= 3000
-    assert design.devices["input"].fingers <= 40
+    assert mirror.stack == 2 and mirror.length <= 10.0
+    assert mirror.area >= module.MIRROR_AREA_UM2
+    assert design.devices["input"].fingers <= 80
     assert module.noise_split(luts, design, "ss_hot")["total"] <= 2.7e-6
     second = design.devices["second"]
+    assert (second.stack, second.length) == (2, mirror.length)
     assert second.width / second.current == pytest.approx(mirror.width / mirror.current, rel=1e-3)
+    for name, device in design.devices.items():
+        module.check_range(name, device)
+
+
+def test_stack_is_modelled_from_its_own_table(luts):
+    # the mirror's gm, noise and gate come from the table of the stack of two, not of one longer device
+    module = sizing()
+    design = module.size(luts, unit())
+    mirror = design.devices["mirror"]
+    table = luts[("sg13_hv_nmos", "ss_hot", 2)]
+    assert table.stack == 2
+    point = module.Point(luts, mirror, "ss_hot")
+    state = table.at_density(mirror.length, mirror.current / mirror.width)
+    assert point.gm == pytest.approx(state["gm_id"] * mirror.current)
+    assert point.cgg == pytest.approx(state["cgg_w"] * mirror.width)
+    assert point.noise_rms == pytest.approx(table.input_noise_rms(mirror.current, mirror.width, mirror.length,
+                                                                  300.0, 10e3))
 
 
 def test_sizes_file_is_read_back(luts, tmp_path):
@@ -109,9 +258,50 @@ def test_sizes_file_is_read_back(luts, tmp_path):
     path.write_text(module.sizes_text(design))
     assert path.read_text().splitlines()[0].startswith("# generated by cells/preamp/sizing.py")
     table = sizes.load(path)
-    assert sizes.number(table, path, "input.width_um") == design.devices["input"].width
-    assert sizes.number(table, path, "input.fingers", kind=int) == 40
+    inputs = design.devices["input"]
+    assert sizes.number(table, path, "input.width_um") == inputs.width
+    assert sizes.number(table, path, "input.fingers", kind=int) == module.fingers_for("input", inputs.kind,
+                                                                                      inputs.width)
+    assert sizes.number(table, path, "mirror.stack", kind=int) == 2
+    assert sizes.number(table, path, "second.stack", kind=int) == 2
     assert module.sizes_text(design) == module.sizes_text(module.size(luts, unit()))
+
+
+def drawn(module):
+    design = module.Design()
+    devices = {
+        "input": ("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 1),
+        "mirror": ("sg13_hv_nmos", 28.4, 10.0, 24e-6, 1, 2),
+        "second": ("sg13_hv_nmos", 28.4 / 3, 10.0, 8e-6, 1, 2),
+        "reference": ("sg13_hv_pmos", 24.2861, 3.0, 4e-6, 1, 1),
+        "cascode_p": ("sg13_hv_pmos", 41.514, 1.0, 24e-6, 6, 1),
+        "cascode_bias": ("sg13_hv_pmos", 2.2899, 1.0, 4e-6, 1, 1),
+        "sink": ("sg13_hv_nmos", 7.1911, 3.0, 4e-6, 1, 1),
+        "follower": ("sg13_hv_pmos", 330.5, 1.0, 8e-6, 1, 1),
+    }
+    for name, (kind, width, length, current, units, stack) in devices.items():
+        design.devices[name] = module.Device(kind, width, length, current, units, stack=stack)
+    design.miller_units, design.nulling_units = 9, 18
+    design.unit_width, design.unit_length = 2.25, 17.13
+    module.place_fingers(design)
+    return design
+
+
+def test_sizes_text_is_rounded_and_byte_equal_twice():
+    module = sizing()
+    first, second = module.sizes_text(drawn(module)), module.sizes_text(drawn(module))
+    assert first.encode() == second.encode()
+    assert first.splitlines()[0] == "# generated by cells/preamp/sizing.py from the gm/ID tables; " \
+                                    "make accept-sizes copies it here"
+    text = first.split("\n\n")
+    assert "[input]\nwidth_um = 750.0\nlength_um = 2.00\nfingers = 76" in text
+    assert "[mirror]\nwidth_um = 28.40\nlength_um = 10.00\nstack = 2\nfingers = 4" in text
+    assert "[second]\nwidth_um = 9.47\nlength_um = 10.00\nstack = 2\nfingers = 2" in text
+    assert "[reference]\nwidth_um = 24.29\nlength_um = 3.00\nfingers = 4" in text
+    assert "[cascode_p]\nwidth_um = 41.51\nlength_um = 1.00\nfingers = 6" in text
+    assert "[cascode_bias]\nwidth_um = 2.29\nlength_um = 1.00\nfingers = 1" in text
+    assert "[sink]\nwidth_um = 7.19\nlength_um = 3.00\nfingers = 2" in text
+    assert "[follower]\nwidth_um = 330.50\nlength_um = 1.00\nfingers = 34" in text
 
 
 def test_noise_split_against_the_device_table(luts):
@@ -144,8 +334,9 @@ class StandIn:
         return self.range
 
 
-def stand_ins(pmos=None, nmos=None):
-    return {("sg13_hv_pmos", "ss_hot"): pmos or StandIn(), ("sg13_hv_nmos", "ss_hot"): nmos or StandIn()}
+def stand_ins(pmos=None, nmos=None, stack=None):
+    return {("sg13_hv_pmos", "ss_hot"): pmos or StandIn(), ("sg13_hv_nmos", "ss_hot"): nmos or StandIn(),
+            ("sg13_hv_nmos", "ss_hot", 2): stack or StandIn()}
 
 
 # low_margins
@@ -240,6 +431,10 @@ def test_input_pick_is_the_least_area_in_either_order(monkeypatch, widths, lengt
     assert (design.devices["input"].width, design.devices["input"].length) == (400.0, 1.0)
     assert design.devices["input"].fingers == 40
 
+    # 250 um takes 25 fingers of 10 um, rounded up to two rows of two-finger units
+    totals[(250.0, 1.0)] = 2.0e-6
+    assert pick_input(monkeypatch, module, totals, widths, lengths).devices["input"].fingers == 28
+
 
 def test_input_noise_at_and_just_past_the_design_target(monkeypatch):
     module = sizing()
@@ -269,31 +464,42 @@ def test_every_input_candidate_outside_the_tables_is_an_error(monkeypatch):
 
 # size_mirror
 
-@pytest.mark.parametrize("lengths", [[16.0, 17.0], [17.0, 16.0]])
-def test_mirror_takes_the_shortest_length_with_enough_gate(monkeypatch, lengths):
+@pytest.mark.parametrize("lengths", [[7.5, 10.0], [10.0, 7.5]])
+def test_mirror_takes_the_shortest_unit_length_with_enough_gate(monkeypatch, lengths):
+    # the gate is that of both devices of the stack, 2 W L
     module = sizing()
     monkeypatch.setattr(module, "MIRROR_LENGTHS", lengths)
 
-    # 187.49 floors to 187.4 and 2998.4 um2, just short of the gate
+    # 99.99 floors to 99.9 and 1498.5 um2, just short of the gate
     design = module.Design()
-    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.49, (17.0, 5.0): 176.5})), design)
-    assert (design.devices["mirror"].width, design.devices["mirror"].length) == (176.5, 17.0)
+    module.size_mirror(stand_ins(stack=StandIn({(7.5, 5.0): 99.99, (10.0, 5.0): 75.0})), design)
+    mirror = design.devices["mirror"]
+    assert (mirror.width, mirror.length, mirror.stack) == (75.0, 10.0, 2)
 
-    # 187.59 floors to 187.5 and exactly 3000 um2
+    # 100.09 floors to 100.0 and exactly 1500 um2
     design = module.Design()
-    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.59, (17.0, 5.0): 176.5})), design)
-    assert (design.devices["mirror"].width, design.devices["mirror"].length) == (187.5, 16.0)
-    assert design.devices["second"].width == pytest.approx(62.5)
+    module.size_mirror(stand_ins(stack=StandIn({(7.5, 5.0): 100.09, (10.0, 5.0): 75.0})), design)
+    mirror, second = design.devices["mirror"], design.devices["second"]
+    assert (mirror.width, mirror.length, mirror.area) == (100.0, 7.5, 1500.0)
+    assert (second.width, second.length, second.stack) == (pytest.approx(33.33), 7.5, 2)
 
 
 def test_mirror_just_past_its_limits(monkeypatch):
     module = sizing()
-    monkeypatch.setattr(module, "MIRROR_LENGTHS", [16.0])
-    module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.5}, gm_id=5.0)), module.Design())
+    monkeypatch.setattr(module, "MIRROR_LENGTHS", [7.5])
+    module.size_mirror(stand_ins(stack=StandIn({(7.5, 5.0): 100.0}, gm_id=5.0)), module.Design())
     with pytest.raises(module.SizingError, match="gm/ID of 5.01"):
-        module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.5}, gm_id=5.01)), module.Design())
-    with pytest.raises(module.SizingError, match="no mirror length of 16 um or less gives 3000 um2"):
-        module.size_mirror(stand_ins(nmos=StandIn({(16.0, 5.0): 187.49})), module.Design())
+        module.size_mirror(stand_ins(stack=StandIn({(7.5, 5.0): 100.0}, gm_id=5.01)), module.Design())
+    with pytest.raises(module.SizingError, match="no mirror of 2 devices of 7.5 um or less gives 1500 um2"):
+        module.size_mirror(stand_ins(stack=StandIn({(7.5, 5.0): 99.99})), module.Design())
+
+
+def test_mirror_without_its_stack_table_is_refused(monkeypatch):
+    module = sizing()
+    luts = stand_ins()
+    del luts[("sg13_hv_nmos", "ss_hot", 2)]
+    with pytest.raises(module.SizingError, match="no gm/ID table of sg13_hv_nmos stack of 2 at ss_hot"):
+        module.size_mirror(luts, module.Design())
 
 
 # size_sources
@@ -398,12 +604,12 @@ def test_run_with_every_candidate_dropped_fails(quick_divider, tmp_path, capsys,
 
 
 def test_run_with_a_missed_budget_fails(quick_divider, tmp_path, capsys, monkeypatch):
-    # ss_hot is sized to 2.67 uVrms, so a limit of 2.6 is missed there
+    # ss_hot is sized to 2.699 uVrms, so a limit of 2.6 is missed there
     module = quick_divider
     monkeypatch.setattr(module, "NOISE_LIMIT_UV", 2.6)
     assert module.main(["--tables", "build/lut", "--choice", "none", "--out", str(tmp_path / "preamp.toml")]) == 1
     captured = capsys.readouterr()
-    assert "budget missed: ss_hot: noise 2.67" in captured.out
+    assert "budget missed: ss_hot: noise 2.699 uVrms, above 2.6" in captured.out
     assert "budgets missed" in captured.err
     assert not (tmp_path / "preamp.toml").exists()
 
@@ -412,6 +618,18 @@ def test_run_without_tables_fails(tmp_path, capsys):
     module = sizing()
     assert module.main(["--tables", str(tmp_path), "--out", str(tmp_path / "preamp.toml")]) == 1
     assert "sg13_hv_nmos_tt.npz: table is missing" in capsys.readouterr().err
+    assert not (tmp_path / "preamp.toml").exists()
+
+
+def test_run_without_the_stack_table_fails(tmp_path, capsys):
+    module = sizing()
+    tables = tmp_path / "lut"
+    tables.mkdir()
+    for path in Path("build/lut").glob("*.npz"):
+        if path.name != "sg13_hv_nmos_stack2_ss_hot.npz":
+            (tables / path.name).symlink_to(path.resolve())
+    assert module.main(["--tables", str(tables), "--out", str(tmp_path / "preamp.toml")]) == 1
+    assert "sg13_hv_nmos_stack2_ss_hot.npz: table is missing" in capsys.readouterr().err
     assert not (tmp_path / "preamp.toml").exists()
 
 
@@ -431,7 +649,7 @@ def test_run_with_a_garbled_table_fails(tmp_path, capsys):
 def test_run_at_a_choice_of_odd_tails_fails(quick_divider, tmp_path, capsys):
     choice = tmp_path / "choice.toml"
     choice.write_text("[choice]\ninput_width_um = 750.0\ninput_length_um = 2.0\nmirror_gm_id = 3.0\n"
-                      "mirror_length_um = 20.0\nsource_length_um = 3.0\nibias_ua = 4.0\ntail_ratio = 6.5\n"
+                      "mirror_unit_length_um = 10.0\nsource_length_um = 3.0\nibias_ua = 4.0\ntail_ratio = 6.5\n"
                       "unit_ohm = 2000.0\n")
     out = tmp_path / "preamp.toml"
     assert quick_divider.main(["--tables", "build/lut", "--choice", str(choice), "--out", str(out)]) == 1
@@ -440,13 +658,13 @@ def test_run_at_a_choice_of_odd_tails_fails(quick_divider, tmp_path, capsys):
 
 
 def test_area_estimate_counts_every_drawn_device():
-    # four input devices of 750 x 2 um, two mirror devices of 28.4 x 20 um and one second stage of
-    # 9.47 x 20 um: 1.5 x 7325.4 um2 of gate; nine MIM units of 21.5 um; 61 rppd units of 3.25 x 19.13 um
+    # four input devices of 750 x 2 um, two mirror stacks of 2 x 28.4 x 10 um and one second stage of
+    # 2 x 9.47 x 10 um: 1.5 x 7325.4 um2 of gate; nine MIM units of 21.5 um; 61 rppd units of 3.25 x 19.13 um
     module = sizing()
     design = module.Design()
-    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
-    design.devices["mirror"] = module.Device("sg13_hv_nmos", 28.4, 20.0, 24e-6)
-    design.devices["second"] = module.Device("sg13_hv_nmos", 9.47, 20.0, 8e-6)
+    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 76)
+    design.devices["mirror"] = module.Device("sg13_hv_nmos", 28.4, 10.0, 24e-6, 1, 4, 2)
+    design.devices["second"] = module.Device("sg13_hv_nmos", 9.47, 10.0, 8e-6, 1, 2, 2)
     design.miller_units, design.nulling_units = 9, 18
     design.unit_width, design.unit_length = 2.25, 17.13
     hand = 1.5 * (4 * 1500 + 2 * 568 + 189.4) + 9 * 21.5 ** 2 + 61 * 3.25 * 19.13
@@ -467,19 +685,19 @@ class Biased:
 
 def offset_design(module, mirror_width=30.0):
     design = module.Design()
-    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 40)
-    design.devices["mirror"] = module.Device("sg13_hv_nmos", mirror_width, 20.0, 24e-6)
+    design.devices["input"] = module.Device("sg13_hv_pmos", 750.0, 2.0, 12e-6, 1, 76)
+    design.devices["mirror"] = module.Device("sg13_hv_nmos", mirror_width, 10.0, 24e-6, 1, 4, 2)
     return design
 
 
 def biased(pmos=20.0, nmos=4.0):
-    return {("sg13_hv_pmos", "tt"): Biased(pmos), ("sg13_hv_nmos", "tt"): Biased(nmos)}
+    return {("sg13_hv_pmos", "tt"): Biased(pmos), ("sg13_hv_nmos", "tt", 2): Biased(nmos)}
 
 
 def test_offset_split_by_hand():
     # input 750 x 2 um at a gm/ID of 20: 4.5 mV um and 0.4 % um over the root of 1500 um2, the beta
-    # part divided by gm/ID; mirror 30 x 20 um at a gm/ID of 4: 7 mV um and 0.5 % um over the root of
-    # 600 um2, its 24 uA error current over the input's gm of 240 uS
+    # part divided by gm/ID; mirror a stack of 2 x 30 x 10 um at a gm/ID of 4: 7 mV um and 0.5 % um over
+    # the root of 600 um2, its 24 uA error current over the input's gm of 240 uS
     module = sizing()
     split = module.offset_split(biased(), offset_design(module))
     single = math.sqrt(4.5e-3 ** 2 + (0.4e-2 / 20) ** 2) / math.sqrt(1500)
@@ -513,11 +731,12 @@ def test_offset_follows_the_mirror_gm_id():
 
 
 def test_offset_at_the_accepted_point_by_hand(luts):
-    # at tt the input 750/2 at 12 uA sits at a gm/ID of 20.6 and the mirror 28.4/20 at 24 uA at 3.50:
+    # at tt the input 750/2 at 12 uA sits at a gm/ID of 20.6 and the mirror, a stack of 2 x 27.8/10 with
+    # 556 um2 of gate, at 24 uA at 3.52:
     #   input devices 2 x hypot(4.5 / sqrt(1500), 0.4e-2 / sqrt(1500) / 20.6 * 1e3) = 0.2326 mV
-    #   mirror sqrt(2) x hypot(3.50 x 7 / sqrt(568) * 1e-3, 0.5e-2 / sqrt(568)) x 24 / (20.6 x 12) V = 0.1441 mV
-    #   total 0.2736 mV, and 0.821 mV at three sigma
-    # The 40 extracted mismatch samples gave a sigma of 0.278 mV.
+    #   mirror sqrt(2) x hypot(3.52 x 7 / sqrt(556) * 1e-3, 0.5e-2 / sqrt(556)) x 24 / (20.6 x 12) V = 0.1464 mV
+    #   total 0.2748 mV, and 0.824 mV at three sigma
+    # The 40 extracted mismatch samples of the earlier single 28.4/20 um mirror gave a sigma of 0.278 mV.
     module = sizing()
     from rotip import rppd
 
@@ -525,10 +744,10 @@ def test_offset_at_the_accepted_point_by_hand(luts):
     with module.bias_point(*point[5:]):
         design = module.size_point(luts, rppd.Unit(2.25, 17.13, 2000.0, 0.00265, 0.00139), *point[:5])
         split = module.offset_split(luts, design)
-    assert point[:5] == (750.0, 2.0, 3.0, 20.0, 3.0)
+    assert point[:5] == (750.0, 2.0, 3.0, 10.0, 3.0)
     assert split["input devices"] * 1e3 == pytest.approx(0.2326, rel=0.05)
-    assert split["mirror"] * 1e3 == pytest.approx(0.1441, rel=0.05)
-    assert split["total"] * 1e3 == pytest.approx(0.2736, rel=0.05)
+    assert split["mirror"] * 1e3 == pytest.approx(0.1464, rel=0.05)
+    assert split["total"] * 1e3 == pytest.approx(0.2748, rel=0.05)
 
 
 def test_offset_coefficients_are_the_kits(kit):
@@ -552,14 +771,14 @@ def test_offset_coefficients_are_the_kits(kit):
     (lambda design: design.devices.pop("mirror"), "the design has no mirror device"),
     (lambda design: design.devices.clear(), "the design has no input or mirror device"),
     (lambda design: setattr(design.devices["mirror"], "kind", "sg13_lv_nmos"), "no mismatch coefficients"),
-    (lambda design: setattr(design.devices["mirror"], "width", 0.0), "sg13_hv_nmos of 0 x 20 um has no gate"),
+    (lambda design: setattr(design.devices["mirror"], "width", 0.0), "sg13_hv_nmos of 0 x 10 um has no gate"),
 ])
 def test_offset_of_a_broken_design_is_refused(change, words):
     module = sizing()
     design = offset_design(module)
     change(design)
     luts = biased()
-    luts[("sg13_lv_nmos", "tt")] = Biased(4.0)
+    luts[("sg13_lv_nmos", "tt", 2)] = Biased(4.0)
     with pytest.raises(module.SizingError, match=words):
         module.offset_split(luts, design)
 
@@ -567,13 +786,13 @@ def test_offset_of_a_broken_design_is_refused(change, words):
 def test_offset_without_its_table_is_refused():
     module = sizing()
     luts = biased()
-    del luts[("sg13_hv_nmos", "tt")]
-    with pytest.raises(module.SizingError, match="no gm/ID table of sg13_hv_nmos at tt"):
+    del luts[("sg13_hv_nmos", "tt", 2)]
+    with pytest.raises(module.SizingError, match="offset: no gm/ID table of sg13_hv_nmos stack of 2 at tt"):
         module.offset_split(luts, offset_design(module))
 
 
 @pytest.mark.parametrize("gm_id", [0.0, -3.0, float("nan")])
 def test_offset_at_a_garbled_gm_id_is_refused(gm_id):
     module = sizing()
-    with pytest.raises(module.SizingError, match="sg13_hv_nmos of 30 x 20 um at a gm/ID of .* from the table at tt"):
+    with pytest.raises(module.SizingError, match="sg13_hv_nmos of 30 x 10 um at a gm/ID of .* from the table at tt"):
         module.offset_split(biased(nmos=gm_id), offset_design(module))

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {MPF sits in its own n-well, tied to its source OUT, inside the VSS substrate ring} -400 -200 0 0 0.3 0.3 {}
-T {ng is literal: change it together with FINGERS in layout.py} -400 -170 0 0 0.3 0.3 {}
 N 20 -50 20 -70 {lab=OUT}
 N 20 10 20 30 {lab=VSS}
 N -20 -20 -40 -20 {lab=O2}
@@ -16,7 +15,7 @@ C {devices/iopin.sym} -240 -120 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=MPF
 l="tcleval([size_of follower length_um]u)"
 w="tcleval([size_of follower width_um]u)"
-ng=22
+ng="tcleval([size_of follower fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

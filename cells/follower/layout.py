@@ -18,9 +18,11 @@ CELL = "follower"
 DEVICE = "sg13_hv_pmos"
 NETS = ("O2", "OUT", "VSS")
 
-# of the even counts from 2 to 40 in one row, 22 fingers give the least cell area (673.8 um2, 674.4 at 20)
-FINGERS = 22
-MAX_FINGERS = 40
+# an odd count would end the row on the drain, and one lost finger of 80 (1.25 %) is still
+# over the 1 % width tolerance of netgen for sg13_hv_pmos
+MAX_FINGERS = 80
+FINGER_WIDTH = (0.30, 10.0)
+MAX_LENGTH = 10.0
 PORT_WIDTH = 0.5
 
 
@@ -28,19 +30,24 @@ def read_sizes(path):
     table = sizes.load(path)
     width = sizes.number(table, path, "follower.width_um")
     length = sizes.number(table, path, "follower.length_um", low=0.4)
-    return width, length
+    fingers = sizes.number(table, path, "follower.fingers", kind=int)
+    if fingers % 2 or fingers > MAX_FINGERS:
+        raise sizes.SizesError(f"{path}: key follower.fingers is {fingers}, but the count must be even "
+                               f"and at most {MAX_FINGERS}")
+    if length > MAX_LENGTH:
+        raise sizes.SizesError(f"{path}: key follower.length_um is {length}, above the {MAX_LENGTH:g} um "
+                               f"that the {DEVICE} model allows")
+    low, high = FINGER_WIDTH
+    finger = round(width / fingers, 3)
+    if not low <= finger <= high:
+        bound = f"below the {low:.2f} um" if finger < low else f"above the {high:g} um"
+        raise sizes.SizesError(f"{path}: keys follower.width_um and follower.fingers give {DEVICE} fingers of "
+                               f"{finger} um, {bound} that the model allows")
+    return width, length, fingers
 
 
-def checked_fingers(fingers):
-    # an odd count would put the drain at one row end, and more than 40 hides a lost finger from lvs
-    if fingers % 2 or not 2 <= fingers <= MAX_FINGERS:
-        raise ValueError(f"{CELL}: {fingers} fingers, but the count must be even and at most {MAX_FINGERS}")
-    return fingers
-
-
-def device_specs(size_path=SIZES, fingers=FINGERS):
-    width, length = read_sizes(size_path)
-    fingers = checked_fingers(fingers)
+def device_specs(size_path=SIZES):
+    width, length, fingers = read_sizes(size_path)
     return [devices.DeviceSpec(DEVICE, width / fingers, length, fingers + 2)]
 
 
@@ -70,9 +77,8 @@ def port_bar(cell, net, bar, landing):
     return wiring.label(cell, net, "Metal3", bar)
 
 
-def build(size_path=SIZES, fingers=FINGERS):
-    width, length = read_sizes(size_path)
-    fingers = checked_fingers(fingers)
+def build(size_path=SIZES):
+    width, length, fingers = read_sizes(size_path)
     gate, source, drain = NETS
 
     layout = db.Layout()

@@ -12,8 +12,15 @@ from rotip.guard_ring import clearance_box, drop_onto, guard_ring
 from rotip.tech import RULES, um
 
 SIZES = Path("cells/preamp/sizes.toml")
+DEVICE = "sg13_hv_pmos"
+
+# at 80 fingers of 9.375 um, two rows a pair take less area than one, four or eight
 ROWS = 2
-MAX_FINGERS = 40
+
+# one lost finger of 80 is 1.25 %, still over the 1 % width tolerance of netgen for sg13_hv_pmos
+MAX_FINGERS = 80
+FINGER_WIDTH = (0.30, 10.0)
+MAX_LENGTH = 10.0
 
 PAIRS = {
     "pair_p": ("INP", "INN", "SP", "Y", "X"),
@@ -37,12 +44,24 @@ def read_sizes(path):
     fingers = sizes.number(table, path, "input.fingers", kind=int)
     if fingers > MAX_FINGERS:
         raise sizes.SizesError(f"{path}: key input.fingers is {fingers}, above {MAX_FINGERS}")
+    if fingers % (2 * ROWS):
+        raise sizes.SizesError(f"{path}: key input.fingers is {fingers}, which does not fold into {ROWS} rows "
+                               f"of two-finger units a side (a multiple of {2 * ROWS})")
+    if length > MAX_LENGTH:
+        raise sizes.SizesError(f"{path}: key input.length_um is {length}, above the {MAX_LENGTH:g} um "
+                               f"that the {DEVICE} model allows")
+    low, high = FINGER_WIDTH
+    finger = round(width / fingers, 3)
+    if not low <= finger <= high:
+        bound = f"below the {low:.2f} um" if finger < low else f"above the {high:g} um"
+        raise sizes.SizesError(f"{path}: keys input.width_um and input.fingers give {DEVICE} fingers of "
+                               f"{finger} um, {bound} that the model allows")
     return width, length, fingers
 
 
 def device_specs(size_path=SIZES):
     width, length, fingers = read_sizes(size_path)
-    return [row_spec("sg13_hv_pmos", width / fingers, length, fingers, ROWS)]
+    return [row_spec(DEVICE, width / fingers, length, fingers, ROWS)]
 
 
 def tie_well(cell, bus, bar):
@@ -77,7 +96,7 @@ def build(size_path=SIZES):
     wells = []
     y = 0
     for name, nets in PAIRS.items():
-        pair = ccpair(layout, "sg13_hv_pmos", width / fingers, length, fingers, rows=ROWS, name=name, nets=nets,
+        pair = ccpair(layout, DEVICE, width / fingers, length, fingers, rows=ROWS, name=name, nets=nets,
                       join_rows=False)
         inner = clearance_box(pair.cell)
         # an n+ tap between the rows keeps every p+ point within the latch-up distance

@@ -10,31 +10,60 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from rotip import devices, sizes, tech, wiring  # noqa: E402
 from rotip.guard_ring import clearance_box, drop_onto, guard_ring  # noqa: E402
-from rotip.mirror import MirrorError, mirror  # noqa: E402
+from rotip.mirror import MirrorError, check_unit, mirror  # noqa: E402
 from rotip.tech import RULES, um  # noqa: E402
 
 SIZES = Path("cells/preamp/sizes.toml")
 CELL = "nmos_load"
+DEVICE = "sg13_hv_nmos"
 PORTS = ["X", "Y", "NB", "PC", "O2", "VSS"]
 GAP = 2.0
 LINK_SPACE = 1.0
 
+# groups each device is drawn in, two for a load device (A2 B2 B2 A2)
+UNITS = {"mirror": 2, "second": 1, "sink": 1}
+
+# nmos_load.sch draws these devices as series stacks of exactly this many
+STACKED = ("mirror", "second")
+SCHEMATIC_STACK = 2
+
 
 def read_sizes(path):
+    """(unit width, length, unit fingers, stack) of the load, the second stage and the sink."""
     table = sizes.load(path)
-    return {name: (sizes.number(table, path, f"{name}.width_um"), sizes.number(table, path, f"{name}.length_um", low=0.45))
-            for name in ("mirror", "second", "sink")}
+    device = {}
+    for name, units in UNITS.items():
+        width = sizes.number(table, path, f"{name}.width_um")
+        length = sizes.number(table, path, f"{name}.length_um", low=0.45)
+        fingers = sizes.number(table, path, f"{name}.fingers", kind=int)
+        stack = sizes.number(table, path, f"{name}.stack", kind=int) if name in STACKED else 1
+        if name in STACKED and stack != SCHEMATIC_STACK:
+            raise sizes.SizesError(f"{path}: key {name}.stack is {stack}, but nmos_load.sch draws stacks of "
+                                   f"{SCHEMATIC_STACK}, and the two must change together")
+        if fingers % (2 * units):
+            groups = "an even count" if units == 1 else f"an even count in each of its {units} groups"
+            raise sizes.SizesError(f"{path}: key {name}.fingers is {fingers}, but the layout needs {groups}")
+        unit = (width / units, length, fingers // units, stack)
+        try:
+            check_unit(DEVICE, *unit)
+        except MirrorError as error:
+            raise sizes.SizesError(f"{path}: [{name}] {error}") from None
+        device[name] = unit
+    return device
 
 
 def draw_parts(layout, device):
     """The three mirrors: the load's jogs face the second stage, whose gate is the load's output Y."""
-    mirror_w, mirror_l = device["mirror"]
-    second_w, second_l = device["second"]
-    sink_w, sink_l = device["sink"]
-    load = mirror(layout, "sg13_hv_nmos", mirror_w / 2, mirror_l, [("X", 2), ("Y", 2)], "X", "VSS", side="right",
-                  name="load")
-    second = mirror(layout, "sg13_hv_nmos", second_w, second_l, [("O2", 1)], "Y", "VSS", name="second_stage")
-    sink = mirror(layout, "sg13_hv_nmos", sink_w, sink_l, [("NB", 1), ("PC", 1)], "NB", "VSS", name="sink")
+    def unit(name):
+        width, length, fingers, stack = device[name]
+        return {"unit_width": width, "length": length, "fingers": fingers, "stack": stack}
+
+    load = mirror(layout, DEVICE, branches=[("X", 2), ("Y", 2)], gate="X", source="VSS", side="right",
+                  name="load", **unit("mirror"))
+    second = mirror(layout, DEVICE, branches=[("O2", 1)], gate="Y", source="VSS", name="second_stage",
+                    **unit("second"))
+    sink = mirror(layout, DEVICE, branches=[("NB", 1), ("PC", 1)], gate="NB", source="VSS", name="sink",
+                  **unit("sink"))
     return load, second, sink
 
 

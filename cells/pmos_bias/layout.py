@@ -17,26 +17,52 @@ SIZES = Path("cells/preamp/sizes.toml")
 CELL = "pmos_bias"
 PORTS = ["VDD", "IBIAS", "NB", "PC", "TP", "TF", "SP", "SF", "O2", "OUT"]
 ROWS = 2
-UNIT_FINGERS = 2
-CASCODE_FINGERS = 4
 VSS_LENGTH = 1.0
+DEVICE = "sg13_hv_pmos"
+FINGER_WIDTH = (0.30, 10.0)
+MAX_LENGTH = 10.0
 
 # branch drain nets by their key in the [bias] table
 BRANCHES = [("reference", "IBIAS"), ("nmos_bias", "NB"), ("tail_p", "TP"), ("tail_f", "TF"),
             ("second_load", "O2"), ("follower_source", "OUT")]
 
 
+def read_device(table, path, name, even):
+    """(width, length, fingers) of one device in the model's range."""
+    width = sizes.number(table, path, f"{name}.width_um")
+    length = sizes.number(table, path, f"{name}.length_um", low=0.4)
+    fingers = sizes.number(table, path, f"{name}.fingers", kind=int)
+    if even and fingers % 2:
+        raise sizes.SizesError(f"{path}: key {name}.fingers is {fingers}, but a unit's drains lie between "
+                               f"its sources only with an even count")
+    if length > MAX_LENGTH:
+        raise sizes.SizesError(f"{path}: key {name}.length_um is {length}, above the {MAX_LENGTH:g} um "
+                               f"that the {DEVICE} model allows")
+    low, high = FINGER_WIDTH
+    finger = round(width / fingers, 3)
+    if not low <= finger <= high:
+        bound = f"below the {low:.2f} um" if finger < low else f"above the {high:g} um"
+        raise sizes.SizesError(f"{path}: keys {name}.width_um and {name}.fingers give {DEVICE} fingers of "
+                               f"{finger} um, {bound} that the model allows")
+    return width, length, fingers
+
+
 def read_sizes(path):
     table = sizes.load(path)
-    device = {name: (sizes.number(table, path, f"{name}.width_um"), sizes.number(table, path, f"{name}.length_um", low=0.4))
-              for name in ("reference", "cascode_p", "cascode_bias")}
+    device = {name: read_device(table, path, name, even)
+              for name, even in (("reference", True), ("cascode_p", True), ("cascode_bias", False))}
+
+    # the diode's gate reaches its drain only through the tie at the row end, so it has one finger
+    if device["cascode_bias"][2] != 1:
+        raise sizes.SizesError(f"{path}: key cascode_bias.fingers is {device['cascode_bias'][2]}, but the "
+                               f"diode is drawn as one finger beside the cascodes")
     units = [(net, sizes.number(table, path, f"bias.{key}", kind=int)) for key, net in BRANCHES]
     return device, units
 
 
-def bias_diode(width, length):
+def bias_diode(width, length, fingers):
     """The cascode-bias diode PC, one finger with a dummy on VDD at its left; its right end is its own drain."""
-    spec = devices.DeviceSpec("sg13_hv_pmos", width, length, 2)
+    spec = devices.DeviceSpec(DEVICE, width / fingers, length, 2)
     return spec, ["VDD", "PC"], ["VDD", "VDD", "PC"], set(), ["PC", "VDD"]
 
 
@@ -49,9 +75,9 @@ def device_specs(size_path=SIZES):
 
 def draw_mirror(layout, device, units):
     reference, cascode, diode = device["reference"], device["cascode_p"], device["cascode_bias"]
-    return mirror(layout, "sg13_hv_pmos", reference[0], reference[1], units, "IBIAS", "VDD", rows=ROWS,
-                  fingers=UNIT_FINGERS, cascode=Cascode(cascode[0], cascode[1], "PC", {"TP": "SP", "TF": "SF"},
-                                                        fingers=CASCODE_FINGERS),
+    return mirror(layout, DEVICE, reference[0], reference[1], units, "IBIAS", "VDD", rows=ROWS,
+                  fingers=reference[2], cascode=Cascode(cascode[0], cascode[1], "PC", {"TP": "SP", "TF": "SF"},
+                                                        fingers=cascode[2]),
                   extras=[bias_diode(*diode)], well_taps=True, name="bias_mirror")
 
 

@@ -42,7 +42,7 @@ N -20 0 -40 0 {lab=PC}
 N 20 0 40 0 {lab=VDD}
 T {every branch is mirrored from IBIAS in whole units of the reference device, 18 units in all} -400 -420 0 0 0.3 0.3 {}
 T {the tails are cascoded; PC comes from the weak diode MPCB, fed by the NMOS sink in nmos_load; TP and TF are the tail drains, brought out so that the layout names them} -400 -390 0 0 0.3 0.3 {}
-T {unit and finger counts are literal: change them together with sizes.toml and layout.py} -400 -360 0 0 0.3 0.3 {}
+T {unit counts are literal: change them together with the [bias] table of sizes.toml} -400 -360 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=IBIAS}
 C {devices/opin.sym} -400 -200 0 0 {name=p3 lab=NB}
@@ -56,7 +56,7 @@ C {devices/opin.sym} -400 -60 0 0 {name=p10 lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPREF
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 40 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPNB
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 240 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPTP[5:0]
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 440 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPTF[5:0]
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 640 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPL[1:0]
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 840 -200 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MPFS[1:0]
 l="tcleval([size_of reference length_um]u)"
 w="tcleval([size_of reference width_um]u)"
-ng=2
+ng="tcleval([size_of reference fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1040 -200 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPCP[5:0]
 l="tcleval([size_of cascode_p length_um]u)"
 w="tcleval([size_of cascode_p width_um]u)"
-ng=4
+ng="tcleval([size_of cascode_p fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 440 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPCF[5:0]
 l="tcleval([size_of cascode_p length_um]u)"
 w="tcleval([size_of cascode_p width_um]u)"
-ng=4
+ng="tcleval([size_of cascode_p fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 640 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPCB
 l="tcleval([size_of cascode_bias length_um]u)"
 w="tcleval([size_of cascode_bias width_um]u)"
-ng=2
+ng="tcleval([size_of cascode_bias fingers])"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

@@ -23,11 +23,12 @@ sizing = importlib.util.module_from_spec(loader)
 sys.modules["preamp_sizing"] = sizing
 loader.loader.exec_module(sizing)
 
-# the space searched: both tails take the same ratio, the other branches keep theirs of sizing.py
-INPUT_WIDTHS = [500.0, 750.0, 1000.0, 1250.0, 1500.0]
+# the space searched: both tails take the same ratio, the other branches keep theirs of sizing.py;
+# every length lies in the model range, the mirror's being one device of its stack of two
+INPUT_WIDTHS = [400.0, 500.0, 600.0, 700.0, 750.0, 800.0]
 INPUT_LENGTHS = [1.0, 2.0, 3.0]
 MIRROR_GM_IDS = [2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0]
-MIRROR_LENGTHS = [8.0, 12.0, 16.0, 20.0, 26.0, 32.0]
+MIRROR_LENGTHS = [4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
 SOURCE_LENGTHS = [2.0, 3.0, 4.0]
 IBIAS_UAS = [3.0, 4.0, 5.0]
 # odd tails are left out: the mirror primitive centres at most two odd branches in its two rows, and
@@ -254,11 +255,26 @@ def table_lines(chosen, areas, run):
     return lines
 
 
+def estimate_lines(kept, chosen):
+    """The front of estimated area against noise, and the committed choice's place beside it."""
+    lines = [f"front of least area against noise at {sizing.BUDGET_CONDITION}: {len(front(kept))} candidates",
+             "front | sizes | estimate um2 | noise uVrms at ss_hot | worst NEF | offset mV at 3 sigma"]
+    for index, item in enumerate(front(kept)):
+        lines.append(f"front{index} | {describe(item)} | {item.area:.0f} | {item.noise_uv:.3f} | "
+                     f"{item.nef:.2f} | {item.offset_mv:.3f}")
+    if chosen is None:
+        lines.append("choice: not among the candidates that hold every budget")
+    else:
+        lines.append(f"choice | {describe(chosen)} | {chosen.area:.0f} | {chosen.noise_uv:.3f} | "
+                     f"{chosen.nef:.2f} | {chosen.offset_mv:.3f}")
+    return lines
+
+
 def describe(candidate):
     width, length, gm_id, mirror_length, source_length, ibias_ua, tail_ratio, unit_ohm = candidate.key
     mirror = candidate.design.devices["mirror"]
-    return (f"input {width:g}/{length:g}, mirror {mirror.width:g}/{mirror_length:g} at gm/ID {gm_id:g}, "
-            f"PMOS unit L {source_length:g}, IBIAS {ibias_ua:g} uA, tails {tail_ratio:g}, "
+    return (f"input {width:g}/{length:g}, mirror {sizing.MIRROR_STACK} x {mirror.width:g}/{mirror_length:g} "
+            f"at gm/ID {gm_id:g}, PMOS unit L {source_length:g}, IBIAS {ibias_ua:g} uA, tails {tail_ratio:g}, "
             f"Miller {candidate.design.miller_units} units, rppd unit {unit_ohm / 1e3:g} kohm")
 
 
@@ -272,9 +288,14 @@ def main(argv=None):
     parser.add_argument("--table", default=None, help="the datasheet table to write, such as doc/preamp_search.rst")
     parser.add_argument("--choice", default=str(ROOT / sizing.CHOICE), help="the committed point, built as well, "
                                                                           "or 'none'")
+    parser.add_argument("--estimate", action="store_true", help="judge every point and print the front of "
+                                                                "estimated area, building nothing")
     arguments = parser.parse_args(argv)
     if arguments.built < 1 or arguments.jobs < 1:
         print("error: --built and --jobs must be at least 1", file=sys.stderr)
+        return 1
+    if arguments.estimate and arguments.table:
+        print("error: --table needs the built areas, which --estimate does not measure", file=sys.stderr)
         return 1
     try:
         run = commit() if arguments.table else None
@@ -282,7 +303,7 @@ def main(argv=None):
         units = {ohm: rppd.size_unit(ohm, sizing.RATIO_SIGMA) for ohm in UNIT_OHMS}
         kept, dropped, refused = search(luts, units, jobs=arguments.jobs)
         print(f"search: {len(kept)} candidates hold every budget, {refused} miss one, "
-              f"{len(dropped)} cannot be sized (outside the tables or the sizing's rules)")
+              f"{len(dropped)} cannot be sized (outside the model range, the tables or the sizing's rules)")
         for reason, count in sorted(reasons(dropped).items()):
             print(f"not sized: {count} candidates, as: {reason}")
         for words, passes, figure in STRETCH:
@@ -294,6 +315,10 @@ def main(argv=None):
                 best = least(kept, figure)
                 print(f"stretch {words}: none of the {len(kept)} candidates meets it, the best is {figure(best):.2f} "
                       f"at {best.area:.0f} um2 estimated ({describe(best)})")
+        if arguments.estimate:
+            for line in estimate_lines(kept, incumbent(kept, arguments.choice)):
+                print(line)
+            return 0
         chosen = to_build(kept, arguments.built, incumbent(kept, arguments.choice))
         print(f"front of least area against noise at {sizing.BUDGET_CONDITION}: {len(front(kept))} candidates; "
               f"{len(chosen)} built")

@@ -50,7 +50,9 @@ RATIOS = {
 
 # operating point of each kind of device
 MIRROR_GM_ID = 5.0
-MIRROR_AREA_UM2 = 3000.0
+# the first sizing asks 1500 um2 of gate a mirror device and not the 3000 of the first estimate, because two
+# devices of 10 um in series reach only about 1800 um2 at a gm/ID of 5 and 24 uA
+MIRROR_AREA_UM2 = 1500.0
 SOURCE_GM_ID = 8.0
 CASCODE_GM_ID = 14.0
 FOLLOWER_GM_ID = 18.0
@@ -68,14 +70,46 @@ R1_UNITS = 39
 R2_UNITS = 4
 CLOAD_F = 30e-12
 
+# model range of the kit's hv devices, um
+MODEL_RANGE = gmid.MODEL_RANGE
+FINGER_WIDTH_RANGE = gmid.FINGER_WIDTH_RANGE
+
 # geometry
-MAX_INPUT_FINGERS = 40
+MAX_INPUT_FINGERS = 80
 INPUT_ROWS = 2
 INPUT_LENGTHS = [1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
-INPUT_WIDTHS = [250.0, 500.0, 750.0, 1000.0, 1250.0, 1500.0, 2000.0]
-MIRROR_LENGTHS = [float(length) for length in range(16, 81)]
+INPUT_WIDTHS = [250.0, 400.0, 500.0, 600.0, 700.0, 750.0, 800.0]
 SOURCE_LENGTHS = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0]
 SHORT_LENGTH = 1.0
+
+# the schematic draws the mirror load and the second stage as series stacks of exactly two
+MIRROR_STACK = 2
+MIRROR_LENGTHS = [4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+STACKS = {"sg13_hv_nmos": (MIRROR_STACK,)}
+
+# the bias array draws 18 units in two rows of 9, and a row holds at most 40 fingers with its two dummies
+BIAS_ROW_UNITS = 9
+BIAS_ROW_FINGERS = 40
+MAX_UNIT_FINGERS = (BIAS_ROW_FINGERS - 2) // BIAS_ROW_UNITS
+# as for the inputs, one finger of 80 is still more than the 1 % width tolerance of lvs
+MAX_FOLLOWER_FINGERS = 80
+
+# finger rule of each drawn device as (multiple, one finger allowed, most); the mirror's count is a
+# multiple of 4 because each of its devices is drawn as two groups that share their drain
+FINGER_RULES = {
+    "input": (2 * INPUT_ROWS, False, MAX_INPUT_FINGERS),
+    "mirror": (4, False, None),
+    "second": (2, False, None),
+    "reference": (2, False, MAX_UNIT_FINGERS),
+    "cascode_p": (2, False, None),
+    "cascode_bias": (2, True, None),
+    "sink": (2, False, None),
+    "follower": (2, False, MAX_FOLLOWER_FINGERS),
+}
+# devices that are drawn from another's unit
+SHARED_UNITS = {"nmos_bias": "reference", "tail_p": "reference", "tail_f": "reference",
+                "second_load": "reference", "follower_source": "reference", "cascode_f": "cascode_p",
+                "sink_diode": "sink"}
 
 
 class SizingError(RuntimeError):
@@ -99,6 +133,63 @@ def check_fingers(fingers, rows=INPUT_ROWS):
         raise SizingError(f"input device of {fingers} fingers does not fold into {rows} rows of two-finger units")
 
 
+def fingers_for(name, kind, width):
+    """The fewest fingers of at most 10 um that the device's drawing allows."""
+    if name not in FINGER_RULES:
+        raise SizingError(f"{name}: no finger rule for this device")
+    step, single, most = FINGER_RULES[name]
+    low, high = FINGER_WIDTH_RANGE
+    if not width > 0 or not math.isfinite(width):
+        raise SizingError(f"{name} ({kind}): width {width} um is not a positive number")
+    needed = max(1, math.ceil(width / high - 1e-9))
+    fingers = 1 if single and needed == 1 else step * math.ceil(needed / step)
+    if most is not None and fingers > most:
+        raise SizingError(f"{name} ({kind}): {width:g} um needs {needed} fingers of at most {high:g} um, "
+                          f"more than the {most} that it may have")
+    if width / fingers < low - 1e-9:
+        raise SizingError(f"{name} ({kind}): {width:g} um in {fingers} fingers gives fingers of "
+                          f"{width / fingers:.3f} um, below the model range's {low:.2f} um")
+    return fingers
+
+
+def check_length(name, kind, length):
+    if kind not in MODEL_RANGE:
+        raise SizingError(f"{name}: no model range for a device of kind {kind}")
+    low, high = MODEL_RANGE[kind]
+    if not math.isfinite(length):
+        raise SizingError(f"{name} ({kind}): length {length} um is not a number")
+    if not low - 1e-9 <= length <= high + 1e-9:
+        bound = f"above the model range's {high:g} um" if length > high else f"below the model range's {low:g} um"
+        raise SizingError(f"{name} ({kind}): length {length:g} um is {bound}")
+
+
+def check_range(name, device):
+    """Refuses a device whose length or finger width lies outside the kit's model range."""
+    check_length(name, device.kind, device.length)
+    if isinstance(device.fingers, bool) or not isinstance(device.fingers, int) or device.fingers < 1:
+        raise SizingError(f"{name} ({device.kind}): {device.fingers!r} fingers is not a whole number of 1 or more")
+    low, high = FINGER_WIDTH_RANGE
+    finger = device.width / device.fingers
+    if not low - 1e-9 <= finger <= high + 1e-9:
+        bound = f"below the model range's {low:.2f} um" if finger < low else \
+            f"above the model range's {high:g} um"
+        raise SizingError(f"{name} ({device.kind}): {device.width:g} um in {device.fingers} fingers gives "
+                          f"fingers of {finger:.3f} um, {bound}")
+
+
+def place_fingers(design):
+    """Finger counts of every device, each checked against the model range."""
+    for name in FINGER_RULES:
+        if name in design.devices:
+            device = design.devices[name]
+            device.fingers = fingers_for(name, device.kind, device.width)
+    for name, unit in SHARED_UNITS.items():
+        if name in design.devices and unit in design.devices:
+            design.devices[name].fingers = design.devices[unit].fingers
+    for name, device in design.devices.items():
+        check_range(name, device)
+
+
 def check_mirror(gm_id, area_um2):
     if not gm_id <= MIRROR_GM_ID + 1e-6:
         raise SizingError(f"mirror at a gm/ID of {gm_id:.2f}, above {MIRROR_GM_ID}")
@@ -119,13 +210,14 @@ def droop(closed_loop_hz, frequency_hz=BAND_HZ[1]):
 
 @dataclass
 class Device:
-    """One device, or units of it in parallel; width is a unit's."""
+    """One device, or units of it in parallel; width is a unit's, length one device's of a series stack."""
     kind: str
     width: float
     length: float
     current: float
     units: int = 1
     fingers: int = 1
+    stack: int = 1
 
     @property
     def unit_current(self):
@@ -133,7 +225,7 @@ class Device:
 
     @property
     def area(self):
-        return self.width * self.length * self.units
+        return self.width * self.length * self.stack * self.units
 
 
 @dataclass
@@ -153,15 +245,34 @@ class Design:
 
 
 def load_tables(folder):
-    return {(kind, condition): gmid.Table.load(kind, condition, folder)
+    """Single-device tables keyed (kind, condition), stack tables keyed (kind, condition, stack)."""
+    luts = {(kind, condition): gmid.Table.load(kind, condition, folder)
             for kind in ("sg13_hv_nmos", "sg13_hv_pmos") for condition in CONDITIONS}
+    for kind, stacks in STACKS.items():
+        for stack in stacks:
+            for condition in CONDITIONS:
+                luts[(kind, condition, stack)] = gmid.Table.load(kind, condition, folder, stack=stack)
+    return luts
+
+
+def lookup(luts, kind, condition, stack=1):
+    key = (kind, condition) if stack == 1 else (kind, condition, stack)
+    if key not in luts:
+        shape = "" if stack == 1 else f" stack of {stack}"
+        raise SizingError(f"no gm/ID table of {kind}{shape} at {condition}")
+    return luts[key]
+
+
+def table_of(luts, device, condition):
+    """The table of the device, of a series stack where it is one."""
+    return lookup(luts, device.kind, condition, device.stack)
 
 
 class Point:
     """Operating point of one device at one condition, from the tables."""
 
     def __init__(self, luts, device, condition):
-        table = luts[(device.kind, condition)]
+        table = table_of(luts, device, condition)
         state = table.at_density(device.length, device.unit_current / device.width)
         self.gm_id = state["gm_id"]
         if not self.gm_id > 0:
@@ -202,14 +313,17 @@ def current_mismatch(luts, device, condition):
     """Relative sigma of one device's drain current at a fixed gate voltage, and the device's gm/ID."""
     if device.kind not in MISMATCH:
         raise SizingError(f"offset: no mismatch coefficients for a device of kind {device.kind}")
-    if (device.kind, condition) not in luts:
-        raise SizingError(f"offset: no gm/ID table of {device.kind} at {condition}")
+    try:
+        table = table_of(luts, device, condition)
+    except SizingError as error:
+        raise SizingError(f"offset: {error}") from None
     if not device.width > 0 or not device.area > 0:
         raise SizingError(f"offset: {device.kind} of {device.width:g} x {device.length:g} um has no gate")
-    gm_id = luts[(device.kind, condition)].at_density(device.length, device.unit_current / device.width)["gm_id"]
+    gm_id = table.at_density(device.length, device.unit_current / device.width)["gm_id"]
     if not gm_id > 0 or not math.isfinite(gm_id):
         raise SizingError(f"offset: {device.kind} of {device.width:g} x {device.length:g} um at a gm/ID of "
                           f"{gm_id:g} from the table at {condition}")
+    # a stack matches as one device of its whole gate
     threshold, beta = MISMATCH[device.kind]
     return math.hypot(gm_id * threshold, beta) / math.sqrt(device.area), gm_id
 
@@ -236,7 +350,8 @@ def offset_split(luts, design, condition=OFFSET_CONDITION):
 
 
 def input_device(width, length):
-    return Device("sg13_hv_pmos", width, length, IBIAS_A * RATIOS["tail_p"] / 2, 1, MAX_INPUT_FINGERS)
+    fingers = fingers_for("input", "sg13_hv_pmos", width)
+    return Device("sg13_hv_pmos", width, length, IBIAS_A * RATIOS["tail_p"] / 2, 1, fingers)
 
 
 def size_inputs(luts, design):
@@ -263,39 +378,42 @@ def size_inputs(luts, design):
 
 
 def size_mirror(luts, design):
-    """NMOS load at a gm/ID of 5 or less, at the shortest length that gives it 3000 um2 of gate."""
+    """NMOS load at a gm/ID of 5 or less, at the shortest unit length of its stack that gives it enough gate."""
     current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
-    table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
+    table = lookup(luts, "sg13_hv_nmos", BUDGET_CONDITION, MIRROR_STACK)
     chosen = None
     for length in sorted(MIRROR_LENGTHS):
         # narrower means deeper in strong inversion, so round the width down
         width = math.floor(table.width_for(current, length, MIRROR_GM_ID) * 10) / 10
-        if width * length >= MIRROR_AREA_UM2:
+        if width * length * MIRROR_STACK >= MIRROR_AREA_UM2:
             chosen = (width, length, table.at_density(length, current / width)["gm_id"])
             break
     if chosen is None:
-        raise SizingError(f"no mirror length of {max(MIRROR_LENGTHS):g} um or less gives {MIRROR_AREA_UM2:.0f} um2 "
-                          f"at a gm/ID of {MIRROR_GM_ID}")
+        raise SizingError(f"no mirror of {MIRROR_STACK} devices of {max(MIRROR_LENGTHS):g} um or less gives "
+                          f"{MIRROR_AREA_UM2:.0f} um2 at a gm/ID of {MIRROR_GM_ID}")
     width, length, gm_id = chosen
-    check_mirror(gm_id, width * length)
+    check_mirror(gm_id, width * length * MIRROR_STACK)
     place_mirror(design, width, length)
 
 
 def place_mirror(design, width, length):
-    """The mirror load and the second stage."""
+    """The mirror load and the second stage, each a stack of devices of the given length."""
     current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
-    design.devices["mirror"] = Device("sg13_hv_nmos", width, length, current)
+    design.devices["mirror"] = Device("sg13_hv_nmos", width, length, current, stack=MIRROR_STACK)
 
     # second stage at the mirror's current density, so that the gates match and the offset is zero
     second = IBIAS_A * RATIOS["second_load"]
-    design.devices["second"] = Device("sg13_hv_nmos", round(width * second / current, 2), length, second)
+    design.devices["second"] = Device("sg13_hv_nmos", round(width * second / current, 2), length, second,
+                                      stack=MIRROR_STACK)
 
 
 def size_sources(luts, design, lengths=None):
     """PMOS unit of the bias tree, long enough that two tails match."""
-    table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
+    table = lookup(luts, "sg13_hv_pmos", BUDGET_CONDITION)
     chosen = None
     for length in sorted(lengths or SOURCE_LENGTHS):
+        check_length("reference", "sg13_hv_pmos", length)
+
         # judge the width that is written, as rounding it down can take the tails past the limit
         width = round(table.width_for(IBIAS_A, length, SOURCE_GM_ID), 2)
         if pair_mismatch(width * length * RATIOS["tail_p"], SOURCE_GM_ID) <= PAIR_MISMATCH_3SIGMA:
@@ -315,7 +433,7 @@ def size_sources(luts, design, lengths=None):
                                       RATIOS["tail_p"])
 
     # nmos sink of the cascode bias branch and its diode
-    sink = round(luts[("sg13_hv_nmos", BUDGET_CONDITION)].width_for(IBIAS_A, length, SINK_GM_ID), 2)
+    sink = round(lookup(luts, "sg13_hv_nmos", BUDGET_CONDITION).width_for(IBIAS_A, length, SINK_GM_ID), 2)
     design.devices["sink_diode"] = Device("sg13_hv_nmos", sink, length, IBIAS_A)
     design.devices["sink"] = Device("sg13_hv_nmos", sink, length, IBIAS_A)
 
@@ -337,7 +455,7 @@ def size_sources(luts, design, lengths=None):
 
 
 def size_follower(luts, design):
-    table = luts[("sg13_hv_pmos", BUDGET_CONDITION)]
+    table = lookup(luts, "sg13_hv_pmos", BUDGET_CONDITION)
     current = IBIAS_A * RATIOS["follower_source"]
     width = round(table.width_for(current, SHORT_LENGTH, FOLLOWER_GM_ID), 1)
     design.devices["follower"] = Device("sg13_hv_pmos", width, SHORT_LENGTH, current)
@@ -360,7 +478,7 @@ def size_divider(design, unit=None):
 
 # the point of least built area that cells/preamp/search.py measured, as choice.toml names it
 CHOICE = Path("cells/preamp/choice.toml")
-CHOICE_KEYS = ("input_width_um", "input_length_um", "mirror_gm_id", "mirror_length_um", "source_length_um",
+CHOICE_KEYS = ("input_width_um", "input_length_um", "mirror_gm_id", "mirror_unit_length_um", "source_length_um",
                "ibias_ua", "tail_ratio", "unit_ohm")
 PHASE_MARGIN_DEG = 60.0
 
@@ -410,19 +528,24 @@ def read_choice(path):
 
 
 def size_point(luts, unit, width, length, mirror_gm_id, mirror_length, source_length):
-    """The sizes of one point of the search, through the steps of the sizing."""
+    """The sizes of one point of the search, through the steps of the sizing; mirror_length is one device's."""
     check_ratios(RATIOS)
     design = Design()
     size_divider(design, unit)
     current = IBIAS_A * (RATIOS["tail_p"] + RATIOS["tail_f"]) / 2
-    table = luts[("sg13_hv_nmos", BUDGET_CONDITION)]
-    # narrower means deeper in strong inversion, so round the width down
-    place_mirror(design, math.floor(table.width_for(current, mirror_length, mirror_gm_id) * 10) / 10, mirror_length)
+    check_length("input", "sg13_hv_pmos", length)
+    check_length("mirror", "sg13_hv_nmos", mirror_length)
+    check_length("reference", "sg13_hv_pmos", source_length)
     design.devices["input"] = input_device(width, length)
     check_fingers(design.devices["input"].fingers)
+
+    # narrower means deeper in strong inversion, so round the width down
+    table = lookup(luts, "sg13_hv_nmos", BUDGET_CONDITION, MIRROR_STACK)
+    place_mirror(design, math.floor(table.width_for(current, mirror_length, mirror_gm_id) * 10) / 10, mirror_length)
     size_sources(luts, design, [source_length])
     size_follower(luts, design)
     size_compensation(luts, design)
+    place_fingers(design)
     return design
 
 
@@ -449,6 +572,7 @@ def size(luts, unit=None):
     size_sources(luts, design)
     size_follower(luts, design)
     size_compensation(luts, design)
+    place_fingers(design)
     return design
 
 
@@ -539,6 +663,9 @@ def sizes_text(design):
     for name in ("mirror", "second", "reference", "cascode_p", "cascode_bias", "sink", "follower"):
         device = design.devices[name]
         lines += ["", f"[{name}]", f"width_um = {device.width:.2f}", f"length_um = {device.length:.2f}"]
+        if name in ("mirror", "second"):
+            lines.append(f"stack = {device.stack}")
+        lines.append(f"fingers = {device.fingers}")
     lines += ["", "[miller]", f"units = {design.miller_units}", f"unit_um = {MIM_UNIT_UM:.1f}"]
     lines += ["", "[divider]", f"unit_ohm = {UNIT_OHM:.1f}", f"unit_width_um = {design.unit_width:.3f}",
               f"unit_length_um = {design.unit_length:.3f}",
@@ -565,10 +692,11 @@ def report(luts, design, out=None):
 
     for text in dropped_lines(design):
         line(text)
-    line(f"{'device':16} {'kind':13} {'W um':>9} {'L um':>7} {'units':>5} {'I uA':>7} {'gate um2':>9}")
+    line(f"{'device':16} {'kind':13} {'W um':>9} {'L um':>7} {'stack':>5} {'units':>5} {'fingers':>7} "
+         f"{'I uA':>7} {'gate um2':>9}")
     for name, device in design.devices.items():
-        line(f"{name:16} {device.kind:13} {device.width:9.2f} {device.length:7.2f} {device.units:5d} "
-             f"{device.current * 1e6:7.1f} {device.area:9.0f}")
+        line(f"{name:16} {device.kind:13} {device.width:9.2f} {device.length:7.2f} {device.stack:5d} "
+             f"{device.units:5d} {device.fingers:7d} {device.current * 1e6:7.1f} {device.area:9.0f}")
     line(f"miller {design.miller_units} units of {MIM_UNIT_UM:.0f} um, {design.miller_f * 1e12:.2f} pF; "
          f"nulling resistor {design.nulling_units} units")
     line(f"divider unit {design.unit_width:.3f} x {design.unit_length:.3f} um, unit sigma {design.unit_sigma:.3%}, "

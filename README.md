@@ -13,7 +13,7 @@ Both set up a virtual environment in build/venv from requirements.txt on first u
 
 | target | writes |
 |---|---|
-| `make lut` | build/lut/DEVICE_CONDITION.npz, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from DC sweeps in ngspice |
+| `make lut` | build/lut/DEVICE_CONDITION.npz and DEVICE_stackK_CONDITION.npz, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and of series stacks of 2 to 4 of them, from DC sweeps in ngspice, every device inside the model range |
 | `make sizes` | build/sizes/preamp.toml, and the budgets of the preamplifier at every corner |
 | `make accept-sizes` | cells/preamp/sizes.toml, a copy of build/sizes/preamp.toml |
 | `make search` | build/search/candidateN, the preamplifier built from every candidate of least area against noise, and doc/preamp_search.rst, their built areas, outside CI |
