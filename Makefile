@@ -3,8 +3,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := input_pairs feedback compensation nmos_load pmos_bias follower
 RESISTOR_CELLS := res_1sq res_4sq res_23sq res_ratio
-SCHEMATICS := $(CELLS) preamp $(RESISTOR_CELLS)
-CONFIGS := preamp resistor
+MIRROR_CELLS := mir_n1 mir_n2 mir_n3 mir_n4 mir_n5 mir_n6 mir_n7 mir_p1 mir_p2 mir_p3 mir_p4 mir_p5 mir_p6 mir_p7 mir_n1c mir_n4c mir_n7c mir_p1c mir_p4c mir_p7c
+CCPAIR_CELLS := cc_p2 cc_p3 cc_p4 cc_p8 cc_p16 cc_p16_r2 cc_p16_r4 cc_n2 cc_n3 cc_n4 cc_n8 cc_n16 cc_n16_r2 cc_n16_r4
+SCHEMATICS := $(CELLS) preamp $(RESISTOR_CELLS) $(MIRROR_CELLS) $(CCPAIR_CELLS)
+CONFIGS := preamp resistor ccpair mirror
 SIZES := cells/preamp/sizes.toml
 
 export PYTHONPATH := $(CURDIR)
@@ -59,13 +61,21 @@ build/devices/ready: $(CELLS:%=cells/%/layout.py) rotip/devices.py $(SIZES) $(VE
 	$(PY) -m rotip.devices --sizes $(SIZES) $(CELLS:%=cells/%/layout.py)
 	touch $@
 
-gds: $(CELLS:%=build/gds/%.gds) build/gds/preamp.gds $(RESISTOR_CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/preamp.gds $(RESISTOR_CELLS:%=build/gds/%.gds) $(MIRROR_CELLS:%=build/gds/%.gds) $(CCPAIR_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%/layout.py $(wildcard rotip/*.py) $(SIZES) build/devices/ready
 	$(PY) cells/$*/layout.py --sizes $(SIZES) --out $@
 
 # the resistor block reads its own sizes and draws its rppd bodies as it goes
 $(RESISTOR_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml $(wildcard rotip/*.py) $(VENV)/ready
+	$(PY) cells/$*/layout.py --out $@
+
+# the mirror block reads its own sizes
+$(MIRROR_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%/layout.py cells/mir_block/mir_cells.py cells/mir_block/sizes.toml $(wildcard rotip/*.py) $(VENV)/ready
+	$(PY) cells/$*/layout.py --out $@
+
+# the common-centroid pair block reads its own sizes
+$(CCPAIR_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml $(wildcard rotip/*.py) $(VENV)/ready
 	$(PY) cells/$*/layout.py --out $@
 
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)

@@ -459,15 +459,20 @@ def gate_centroids(path, cell_name, nets):
     return centroids_of(gates_by_net(layout, cell), nets, f"{path} {cell_name}")
 
 
-def centroid_offset(gates, pair, where):
-    """Greatest distance of a side's centroid from the centre of the pair's gates, in dbu."""
+def side_offsets(gates, pair, where):
+    """Distance of each side's centroid from the centre of the pair's gates, in dbu, by net."""
     centroids = centroids_of(gates, pair, where)
     spread = db.Box()
     for name, polygon in gates:
         if name in pair:
             spread += polygon.bbox()
     centre = spread.center()
-    return max(math.hypot(x - centre.x, y - centre.y) for x, y in centroids.values())
+    return {net: math.hypot(x - centre.x, y - centre.y) for net, (x, y) in centroids.items()}
+
+
+def centroid_offset(gates, pair, where):
+    """Greatest distance of a side's centroid from the centre of the pair's gates, in dbu."""
+    return max(side_offsets(gates, pair, where).values())
 
 
 def area_centroid(polygon):
@@ -596,6 +601,7 @@ class CellFigures:
     resistor_body_errors: int = 0
     mirrors: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
+    sides: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -831,11 +837,12 @@ def measure(gds, cell_name, substrate, pairs, bulks, unit=None, mirrors=(), port
         return CellFigures(rings.defects, None, None, rings.notes, *counts, offsets, drawn)
     gates = gates_by_net(layout, cell, extraction)
     offset = max(centroid_offset(gates, pair, where) for pair in pairs) * layout.dbu * 1000
+    sides = {net: value * nm for pair in pairs for net, value in side_offsets(gates, pair, where).items()}
     paired = {net for pair in pairs for net in pair}
     area = sum(polygon.area() for name, polygon in gates if name in paired)
     box = cell.bbox()
     ratio = area / (box.width() * box.height())
-    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts, offsets, drawn)
+    return CellFigures(rings.defects, offset, ratio, rings.notes, *counts, offsets, drawn, sides)
 
 
 # the extraction writes every finger, rppd body and MIM unit as a device of its own
@@ -908,6 +915,22 @@ def mirror_figures(cells):
     return found
 
 
+def pair_figures(cells):
+    """Figure name and value of every side's centroid offset in nm and every paired cell's gate area ratio."""
+    found = {}
+    for cell_name, figures in cells:
+        if figures.centroid_offset_nm is None:
+            continue
+        names = [(f"centroid_{figure_word(cell_name)}_{figure_word(net)}_nm", value)
+                 for net, value in figures.sides.items()]
+        names.append((f"gate_area_ratio_{figure_word(cell_name)}", figures.gate_area_ratio))
+        for name, value in names:
+            if name in found:
+                raise CheckError(f"two figures print as {name}")
+            found[name] = value
+    return found
+
+
 def range_findings(cells, netlist):
     """Devices out of the kit's model range in each cell's schematic netlist, from the cell's own subcircuit."""
     return [finding for name in cells for finding in model_range.out_of_range(netlist.format(cell=name), name)]
@@ -925,6 +948,8 @@ def main(argv=None):
                              "must lie in the kit's model range")
     parser.add_argument("--extracted", help="extracted netlist of one of the cells, whose devices the measured GDS "
                                             "must hold one for one")
+    parser.add_argument("--each-cell", action="store_true",
+                        help="print each side's centroid offset and each cell's gate area ratio as well")
     arguments = parser.parse_args(argv)
     figures = []
     try:
@@ -962,6 +987,7 @@ def main(argv=None):
             print(f"{name}: the GDS holds the {sum(found.values())} devices of {arguments.extracted}", file=sys.stderr)
         defects, offset, ratio = combine(figures)
         mirrors = mirror_figures(zip(arguments.cells, figures))
+        pairs = pair_figures(zip(arguments.cells, figures))
     except (CheckError, model_range.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -971,6 +997,9 @@ def main(argv=None):
     else:
         print(f"centroid_offset_nm = {offset:.1f}")
         print(f"gate_area_ratio = {ratio:.4f}")
+        if arguments.each_cell:
+            for name, value in pairs.items():
+                print(f"{name} = {value:.4f}" if name.startswith("gate_area_ratio") else f"{name} = {value:.1f}")
     print(f"resistor_units = {sum(item.resistor_units for item in figures)}")
     print(f"resistor_body_errors = {sum(item.resistor_body_errors for item in figures)}")
     print(f"devices_out_of_range = {len(out_of_range)}")

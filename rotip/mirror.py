@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from rotip import devices, wiring
+from rotip import devices, tech, wiring
+from rotip.guard_ring import clearance_box, drop_onto, guard_ring
 from rotip.gmid import FINGER_WIDTH_RANGE, MODEL_RANGE
 from rotip.mosfet import finger_row
 from rotip.primitive import Port, Primitive
@@ -20,6 +21,8 @@ EXIT_DROP = 1.2
 EXIT_PAD = 0.4
 TAP_WIDTH = 0.4
 TAP_SPACE = 0.4
+SUBSTRATE_BAR = 1.0
+OXIDE_MERGE = 0.9
 
 
 class MirrorError(ValueError):
@@ -90,15 +93,18 @@ def spread(counts):
     return [net for _, _, net in sorted(keyed)]
 
 
-def unit_patterns(branches, rows=1):
+def unit_patterns(branches, rows=1, halves=False):
     """Branch drain nets of the units, row by row from the bottom, left to right.
 
     One row is a palindrome, with the odd units of the branches in the middle. Two rows
     hold half of every branch each, the upper row the mirror image of the lower, so that
     every branch with an even count is centred in both axes; an odd unit sits at the
-    centre of a row.
+    centre of a row. With halves, every unit is placed as two half units, so that every
+    branch has an even count and every ratio is centred.
     """
     check_branches(branches)
+    if halves:
+        branches = [(net, 2 * count) for net, count in branches]
     if rows == 1:
         half = spread([(net, count // 2) for net, count in branches if count // 2])
         middle = [net for net, count in branches if count % 2]
@@ -139,6 +145,7 @@ class Mirror(Primitive):
     jogs: dict = field(default_factory=dict)
     records: list = field(default_factory=list)
     stack: int = 1
+    halves: bool = False
 
 
 def unit_strips(pattern, source, fingers, stack=1):
@@ -190,12 +197,22 @@ def branch_offsets(pieces, fingers):
     return {net: (x / area - centre.x, y / area - centre.y) for net, (area, x, y) in sums.items()}
 
 
+def check_crossing(metal2, net, span):
+    """A span to a jog runs on Metal2 over the pieces on its way, and must keep clear of their other nets."""
+    reach = span.enlarged(um(RULES["M2.b"]), um(RULES["M2.b"]))
+    for other, box in metal2:
+        if other != net and reach.overlaps(box):
+            raise MirrorError(f"the Metal2 wire of {net} to its jog runs within {RULES['M2.b']} um of {other} at "
+                              f"y = {box.bottom * tech.DBU:.3f} to {box.top * tech.DBU:.3f} um; "
+                              f"the pieces on its way need other finger widths")
+
+
 def on_grid(value, grid=10):
     return (value // grid) * grid
 
 
 def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, fingers=2, cascode=None, extras=(),
-           side="left", well_taps=False, name=None, stack=1):
+           side="left", well_taps=False, name=None, stack=1, halves=False):
     """A mirror of whole units, every unit fingers wide with its drain strips inside.
 
     branches lists (drain net, units); a branch whose drain is the gate net is the
@@ -214,6 +231,9 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     row. The inner strips of a branch at one stack position run on a bus of their own
     along the row and get no jog, so that the extracted fingers there are parallel
     devices on the same nets, which LVS merges.
+
+    With halves, every unit is drawn as two groups of fingers / 2 fingers placed apart,
+    which centres a branch of an odd unit count, the reference of 1:3 among them.
     """
     if side not in ("left", "right"):
         raise MirrorError(f"jogs stand left or right of the rows, got {side!r}")
@@ -221,7 +241,10 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
         raise MirrorError("extra devices are drawn in the cascode row, and there is none")
     check_branches(branches)
     finger_width = check_unit(device, unit_width, length, fingers, stack)
-    patterns = unit_patterns(branches, rows)
+    if halves and fingers % 4:
+        raise MirrorError(f"a unit drawn in halves needs a finger count divisible by 4, got {fingers}")
+    patterns = unit_patterns(branches, rows, halves)
+    group = fingers // 2 if halves else fingers
     drains = [net for net, _ in branches]
     inner = [inner_net(net, position) for net in drains for position in range(1, stack)]
     if stack > 1 and rows > 1:
@@ -229,14 +252,16 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     taken = sorted(set(inner) & {gate, source, *drains})
     if taken:
         raise MirrorError(f"inner net {', '.join(taken)} of the stacks is also a net of the mirror")
-    gates_per_unit = fingers * stack
+    gates_per_unit = group * stack
+    kind = "half units" if halves else "units"
     pieces = []
     for pattern in patterns:
         spec = devices.DeviceSpec(device, finger_width, length, gates_per_unit * len(pattern) + 2)
         if spec.nf > 40:
-            raise MirrorError(f"a row of {len(pattern)} units of {gates_per_unit} gates has {spec.nf} fingers, above 40")
+            raise MirrorError(f"a row of {len(pattern)} {kind} of {gates_per_unit} gates has {spec.nf} fingers, "
+                              f"above 40")
         pieces.append(Piece("mirror", spec, [source] + [gate] * (gates_per_unit * len(pattern)) + [source],
-                            [source] + unit_strips(pattern, source, fingers, stack) + [source], {gate},
+                            [source] + unit_strips(pattern, source, group, stack) + [source], {gate},
                             [net for net in drains if net in pattern] + [source]
                             + [inner_net(net, position) for net in drains if net in pattern
                                for position in range(1, stack)],
@@ -321,6 +346,7 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
                 jogs[(net, side)] = db.Box(left, bottom, left + um(JOG_WIDTH), outline.top)
 
     reach = {}
+    metal2 = [(bus_net(key), bus) for piece in flat for key, bus in piece.buses.items()]
     for piece in flat:
         for key, bus in piece.buses.items():
             net = bus_net(key)
@@ -331,6 +357,8 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
                 jog = jogs[(net, side)]
                 span = db.Box(jog.left, bus.bottom, bus.left, bus.top) if side == "left" \
                     else db.Box(bus.right, bus.bottom, jog.right, bus.top)
+                check_crossing(metal2, net, span)
+                metal2.append((net, span))
                 wiring.rect(cell, "Metal2", span)
                 site = db.Box(jog.left, bus.bottom, jog.right, bus.top)
                 wiring.cut_array(cell, "Via1", site.enlarged(-um(RULES["V1.c1"]), -um(RULES["V1.c"])))
@@ -351,7 +379,7 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     for y in taps:
         inner = [jog for (net, side), jog in jogs.items() if net == source]
         left = min(jog.left for jog in inner)
-        right = max(jog.right for jog in inner)
+        right = max(max(jog.right for jog in inner), outline.right)
         strip = db.Box(left, y + um(TAP_SPACE), right, y + um(TAP_SPACE) + um(TAP_WIDTH))
         wiring.rect(cell, "Metal1", strip)
         tap = db.Box(outline.left, strip.bottom, outline.right, strip.top)
@@ -374,7 +402,87 @@ def mirror(layout, device, unit_width, length, branches, gate, source, rows=1, f
     gates = [gate for piece in flat for gate in piece.gates if not gate.dummy]
     result = Mirror(cell, ports, gates, [piece.spec for piece in flat], [], patterns=patterns,
                     offsets=branch_offsets(mirror_pieces, gates_per_unit), jogs=jogs, records=records,
-                    stack=stack)
+                    stack=stack, halves=halves)
     if cascode:
         result.cascode_offsets = branch_offsets([piece for piece in pieces[-1] if piece.units], cascode.fingers)
     return result
+
+
+def diode(device, width, length, source, net):
+    """A one-finger diode on net for the cascode row, as mirror() takes extras, with a dummy on source at its left.
+
+    The finger's gate is tied to its right-hand strip, its drain, by the end tie that a dummy would get.
+    """
+    check_range(device, width, length)
+    spec = devices.DeviceSpec(device, width, length, 2)
+    return spec, [source, net], [source, source, net], set(), [net, source]
+
+
+def mirror_cell(layout, name, device, unit_width, length, branches, gate, source, ports, substrate="VSS",
+                **options):
+    """A mirror inside its rings, with every port a labelled Metal3 bar down to the cell's bottom edge.
+
+    An NMOS mirror's source is the substrate, inside one p+ ring. A PMOS mirror sits in an
+    n-well whose n+ ring is on the source, inside a p+ ring on substrate, whose port bar
+    stands on the middle of the ring's bottom side. options go to mirror().
+    """
+    pmos = device == "sg13_hv_pmos"
+    if not pmos and source != substrate:
+        raise MirrorError(f"an NMOS mirror's dummies need its source on the substrate {substrate}, got {source}")
+    nets = {gate, source, substrate, *(net for net, _ in branches)}
+    cascode = options.get("cascode")
+    if cascode:
+        nets |= {cascode.gate, *cascode.drains.values()}
+    for extra in options.get("extras", ()):
+        nets |= set(extra[1]) | set(extra[2])
+    unknown = [net for net in ports if net not in nets]
+    if unknown:
+        raise MirrorError(f"{name}: port {', '.join(unknown)} is no net of the mirror")
+    top = layout.create_cell(name)
+    built = mirror(layout, device, unit_width, length, branches, gate, source, name=f"{name}_mirror",
+                   well_taps=pmos, **options)
+    top.insert(db.CellInstArray(built.cell.cell_index(), db.Trans()))
+
+    # thick oxide closed over the narrow gaps between rows, which rule TGO.e would count
+    oxide = db.Region(built.cell.begin_shapes_rec(tech.layer(layout, "ThickGateOx")))
+    grow = um(OXIDE_MERGE) // 2
+    gaps = oxide.sized(grow).sized(-grow) - oxide
+    if not gaps.is_empty():
+        top.shapes(tech.layer(layout, "ThickGateOx")).insert(gaps)
+
+    rings = []
+    if pmos:
+        rings.append(guard_ring(layout, clearance_box(top), "n", source, name=f"{name}_well_ring"))
+        top.insert(db.CellInstArray(rings[-1].cell.cell_index(), db.Trans()))
+    rings.append(guard_ring(layout, clearance_box(top, substrate=True), "p", substrate, name=f"{name}_ring"))
+    top.insert(db.CellInstArray(rings[-1].cell.cell_index(), db.Trans()))
+    edge = rings[-1].cell.bbox().bottom
+    source_bar = min((port.box for port in rings[0].ports), key=lambda box: box.bottom)
+
+    # every port leaves its leftmost stub as a Metal3 bar down to the cell edge
+    stubs = {}
+    for port in built.ports:
+        if port.layer != "Metal3":
+            continue
+        if port.net == source:
+            wiring.rect(top, "Metal3", db.Box(port.box.left, source_bar.bottom, port.box.right, port.box.top))
+            drop_onto(top, port.box, source_bar)
+        if port.net not in stubs or port.box.left < stubs[port.net].left:
+            stubs[port.net] = port.box
+    bars = {}
+    for net in ports:
+        if net == substrate and pmos:
+            continue
+        if net not in stubs:
+            raise MirrorError(f"{name}: the mirror brings out no {net}")
+        stub = stubs[net]
+        bars[net] = wiring.rect(top, "Metal3", db.Box(stub.left, edge, stub.right, stub.top))
+        wiring.label(top, net, "Metal3", bars[net])
+    if pmos and substrate in ports:
+        bottom = min(rings[-1].ports, key=lambda port: port.box.bottom).box
+        middle = bottom.center().x // 10 * 10
+        half = um(SUBSTRATE_BAR) // 2
+        bars[substrate] = wiring.rect(top, "Metal3", db.Box(middle - half, edge, middle + half, bottom.top))
+        drop_onto(top, bars[substrate], bottom)
+        wiring.label(top, substrate, "Metal3", bars[substrate])
+    return top, built

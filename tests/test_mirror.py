@@ -343,3 +343,159 @@ def test_nmos_load_gate_area_against_the_schematic(kit):
     drawn = sum(polygon.area() for net, polygon in checks.gates_by_net(layout, cell) if net in gate_nets)
     # Magic draws widths on a 10 nm step, so 4.735 um fingers of the second stage come out 4.74 um
     assert drawn * layout.dbu ** 2 == pytest.approx(expected, rel=2e-3)
+
+
+# halves, which centre every ratio
+
+RATIOS = range(1, 8)
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_halves_centre_every_ratio_in_both_orders(ratio, rows):
+    for branches in ([("IN", 1), ("OUT", ratio)], [("OUT", ratio), ("IN", 1)]):
+        patterns = mirror.unit_patterns(branches, rows, halves=True)
+        assert sum(len(row) for row in patterns) == 2 * (ratio + 1)
+        assert all(len(row) == len(patterns[0]) for row in patterns)
+        offsets = mirror.centroid_offsets(patterns)
+        assert offsets == {"IN": (0, 0), "OUT": (0, 0)}, patterns
+
+
+@pytest.mark.parametrize("ratio", [1, 3, 5, 7])
+def test_whole_units_leave_odd_ratios_off_centre(ratio):
+    # ratio + 1 units put an even count in one row, so the single reference unit sits half a
+    # pitch beside the centre; the output's odd unit sits on the other side
+    offsets = mirror.centroid_offsets(mirror.unit_patterns([("IN", 1), ("OUT", ratio)]))
+    print(f"1:{ratio} in whole units: IN {offsets['IN'][0]:+.3f} pitch, OUT {offsets['OUT'][0]:+.4f} pitch")
+    assert abs(offsets["IN"][0]) == 0.5
+    assert offsets["OUT"][0] == pytest.approx(-offsets["IN"][0] / ratio)
+
+
+def test_even_ratios_are_centred_in_whole_units():
+    for ratio in (2, 4, 6):
+        pattern, = mirror.unit_patterns([("IN", 1), ("OUT", ratio)])
+        assert mirror.centroid_offsets([pattern])["OUT"] == (0, 0)
+        assert pattern == pattern[::-1]
+
+
+@pytest.mark.parametrize("fingers, good", [(2, False), (4, True), (6, False), (8, True)])
+def test_halves_need_a_finger_count_divisible_by_four(fingers, good):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    if good:
+        built = mirror.mirror(layout, "sg13_hv_nmos", 4.0 * fingers, 1.0, [("A", 1), ("B", 3)], "A", "VSS",
+                              fingers=fingers, halves=True)
+        assert built.halves and len(built.patterns[0]) == 8
+    else:
+        with pytest.raises(mirror.MirrorError, match=f"divisible by 4, got {fingers}"):
+            mirror.mirror(layout, "sg13_hv_nmos", 4.0 * fingers, 1.0, [("A", 1), ("B", 3)], "A", "VSS",
+                          fingers=fingers, halves=True)
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_drawn_halves_put_every_gate_centroid_on_the_centre(kit, ratio, rows):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    built = mirror.mirror(layout, "sg13_hv_nmos", 8.0, 2.0, [("IN", 1), ("OUT", ratio)], "IN", "VSS", rows=rows,
+                          fingers=4, halves=True)
+    assert built.offsets == {"IN": (0, 0), "OUT": (0, 0)}
+    # the GDS read back agrees, in database units
+    measured = checks.mirror_offsets(labelled(built), "IN", "VSS", ["IN", "OUT"], "case")
+    assert measured == {"IN": 0, "OUT": 0}
+    assert built.gate_area_um2 == pytest.approx((ratio + 1) * 8.0 * 2.0, rel=1e-9)
+
+
+# metal2 wires to the jogs
+
+def box_um(left, bottom, right, top):
+    return db.Box(*(round(value * 1000) for value in (left, bottom, right, top)))
+
+
+@pytest.mark.parametrize("gap, good", [(0.21, True), (0.205, False), (-0.1, False), (1.0, True)])
+def test_a_wire_to_a_jog_keeps_the_metal2_space(gap, good):
+    other = box_um(0, 0, 10, 0.5)
+    span = box_um(-5, 0.5 + gap, 5, 1.0 + gap)
+    if good:
+        mirror.check_crossing([("B", other)], "A", span)
+    else:
+        with pytest.raises(mirror.MirrorError, match="wire of A to its jog runs within 0.21 um of B"):
+            mirror.check_crossing([("B", other)], "A", span)
+    # its own net may touch or overlap
+    mirror.check_crossing([("A", other)], "A", span)
+
+
+def test_crossing_over_a_narrow_diode_is_refused(kit):
+    # a diode of 3.5 um puts its VC bus at the height of the left cascode's IN bus, which shorted them
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cascode = mirror.Cascode(10.0, 1.0, "VC", {"DIN": "IN", "DOUT": "OUT"})
+    with pytest.raises(mirror.MirrorError, match="Metal2 wire of .* to its jog runs within"):
+        mirror.mirror(layout, "sg13_hv_nmos", 8.0, 10.0, [("DIN", 1), ("DOUT", 1)], "IN", "VSS", fingers=4,
+                      halves=True, cascode=cascode, extras=[mirror.diode("sg13_hv_nmos", 3.5, 5.0, "VSS", "VC")])
+    built = mirror.mirror(layout, "sg13_hv_nmos", 8.0, 10.0, [("DIN", 1), ("DOUT", 1)], "IN", "VSS", fingers=4,
+                          halves=True, cascode=cascode, extras=[mirror.diode("sg13_hv_nmos", 1.6, 5.0, "VSS", "VC")],
+                          name="fits")
+    assert {port.net for port in built.ports} == {"IN", "OUT", "VC", "DIN", "DOUT", "VSS"}
+
+
+@pytest.mark.parametrize("width, length, words", [
+    (0.29, 5.0, "finger width 0.29 um is below"), (10.01, 5.0, "finger width 10.01 um is above"),
+    (1.6, 0.44, "length 0.44 um is below"), (1.6, 10.01, "length 10.01 um is above"),
+])
+def test_diode_in_the_model_range(width, length, words):
+    with pytest.raises(mirror.MirrorError, match=words):
+        mirror.diode("sg13_hv_nmos", width, length, "VSS", "VC")
+    assert mirror.diode("sg13_hv_nmos", 1.6, 5.0, "VSS", "VC")[1:3] == (["VSS", "VC"], ["VSS", "VSS", "VC"])
+
+
+# the cell around a mirror
+
+def test_mirror_cell_refuses_what_it_cannot_draw():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    with pytest.raises(mirror.MirrorError, match="source on the substrate VSS, got VDD"):
+        mirror.mirror_cell(layout, "case", "sg13_hv_nmos", 8.0, 2.0, [("IN", 1), ("OUT", 1)], "IN", "VDD",
+                           ["IN", "OUT", "VSS"])
+    with pytest.raises(mirror.MirrorError, match="case: port X is no net of the mirror"):
+        mirror.mirror_cell(layout, "case", "sg13_hv_nmos", 8.0, 2.0, [("IN", 1), ("OUT", 1)], "IN", "VSS",
+                           ["IN", "OUT", "X", "VSS"])
+
+
+def merged_spacing_errors(layout, cell, name, space):
+    region = db.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
+    return region.space_check(tech.um(space)).count()
+
+
+def test_pmos_cell_in_two_rows_has_its_rings_taps_and_closed_oxide(kit):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top, built = mirror.mirror_cell(layout, "case", "sg13_hv_pmos", 8.0, 4.0, [("IN", 1), ("OUT", 5)], "IN", "VDD",
+                                    ["IN", "OUT", "VDD", "VSS"], rows=2, fingers=4, halves=True)
+    labels = {shape.text.string for shape in top.shapes(tech.layer(layout, "Metal3.pin")).each() if shape.is_text()}
+    labels |= {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+               if shape.is_text()}
+    assert {"IN", "OUT", "VDD", "VSS"} <= labels
+    assert layout.cell("case_well_ring") and layout.cell("case_ring")
+
+    # the taps between the rows keep the two rows' thick oxide apart by more than rule TGO.e
+    assert merged_spacing_errors(layout, top, "ThickGateOx", 0.86) == 0
+
+    # every contact of the n+ tap between the rows is under Metal1, though VDD has a jog on one side only
+    assert sorted(side for net, side in built.jogs if net == "VDD") == ["left"]
+    contacts = db.Region(built.cell.begin_shapes_rec(tech.layer(layout, "Cont")))
+    metal1 = db.Region(built.cell.begin_shapes_rec(tech.layer(layout, "Metal1")))
+    assert not contacts.is_empty()
+    assert (contacts - metal1).is_empty()
+
+
+def test_nmos_rows_share_their_thick_oxide(kit):
+    # 0.3 um between the rows is under the 0.86 um of rule TGO.e, so the cell fills the gap
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top, built = mirror.mirror_cell(layout, "case", "sg13_hv_nmos", 8.0, 4.0, [("IN", 1), ("OUT", 5)], "IN", "VSS",
+                                    ["IN", "OUT", "VSS"], rows=2, fingers=4, halves=True)
+    alone = db.Region(built.cell.begin_shapes_rec(tech.layer(layout, "ThickGateOx"))).merged()
+    assert alone.count() == 2 and merged_spacing_errors(layout, built.cell, "ThickGateOx", 0.86) > 0
+    assert db.Region(top.begin_shapes_rec(tech.layer(layout, "ThickGateOx"))).merged().count() == 1
+    assert merged_spacing_errors(layout, top, "ThickGateOx", 0.86) == 0

@@ -1,8 +1,11 @@
+import itertools
+import re
+
 import klayout.db as db
 import pytest
 
 from rotip import checks, devices, wiring
-from rotip.ccpair import ccpair, unit_order
+from rotip.ccpair import PairError, ccpair, dummy_nets, finger_order, row_spec, strip_nets, unit_order
 from rotip.guard_ring import guard_ring
 from rotip.mosfet import mosfet, read_geometry
 
@@ -64,7 +67,8 @@ def test_ccpair_counts(kit):
     target = layout()
     pair = ccpair(target, "sg13_hv_pmos", 2.0, 0.5, 2)
     assert pair.nets() == ["DA", "DB", "GA", "GB", "S"]
-    assert [gate.net for gate in pair.gates] == ["GA", "GA", "GB", "GB"]
+    # two fingers a side in one row are A BB A, with side A on its drain at both ends
+    assert [gate.net for gate in pair.gates] == ["GA", "GB", "GB", "GA"]
     assert pair.gate_area_um2 == pytest.approx(4 * 2.0 * 0.5)
     width = 6 * 0.5 + 5 * INNER + 2 * OUTER + 2 * WELL
     height = 2.0 + 2 * WELL
@@ -77,14 +81,17 @@ def test_ccpair_centroids_by_hand(kit, tmp_path):
     target = layout()
     pair = ccpair(target, "sg13_hv_pmos", 2.0, 0.5, 2)
     path = labelled(pair, tmp_path / "pair.gds")
-    centroids = checks.gate_centroids(path, "top", ["GA", "GB"])
+    found = sorted(checks.gates_by_net(*checks.read(path, "top")), key=lambda item: item[1].bbox().left)
 
-    # fingers 1 and 2 of six are side A, 3 and 4 side B, about a centred row
-    pitch = 0.5 + INNER
-    assert centroids["GA"][0] == pytest.approx(-1000 * pitch, abs=0.5)
-    assert centroids["GB"][0] == pytest.approx(1000 * pitch, abs=0.5)
-    assert centroids["GA"][1] == pytest.approx(0, abs=0.5)
-    assert centroids["GB"][1] == pytest.approx(0, abs=0.5)
+    # six fingers about a centred row: the dummies on DA, A at 1.5 pitches, B at 0.5
+    pitch = 1000 * (0.5 + INNER)
+    assert [net for net, _ in found] == ["DA", "GA", "GB", "GB", "GA", "DA"]
+    centres = [polygon.bbox().center().x for _, polygon in found]
+    for centre, steps in zip(centres, [-2.5, -1.5, -0.5, 0.5, 1.5, 2.5]):
+        assert centre == pytest.approx(steps * pitch, abs=0.5)
+    centroids = checks.gate_centroids(path, "top", ["GA", "GB"])
+    for net in ("GA", "GB"):
+        assert centroids[net] == (0, 0)
 
 
 def test_folded_pair_is_common_centroid(kit, tmp_path):
@@ -138,6 +145,104 @@ def test_pair_rejects_odd_folding(kit):
         ccpair(layout(), "sg13_hv_pmos", 2.0, 0.5, 3, rows=2)
 
 
+def row_ends(path, rows):
+    """Per row, bottom first: the nets of the fingers, left to right, with each finger's diffusion nets."""
+    target, cell = checks.read(path, "top")
+    extraction = checks.Extraction(target, cell)
+    found = {}
+    for net, polygon in checks.gates_by_net(target, cell, extraction):
+        neighbours = sorted(checks.diffusion_neighbours(extraction, polygon))
+        found.setdefault(polygon.bbox().bottom, []).append((polygon.bbox().left, net, neighbours))
+    assert len(found) == rows
+    return [[item[1:] for item in sorted(found[bottom])] for bottom in sorted(found)]
+
+
+SWEEP = [(fingers, rows) for rows in (1, 2, 4) for fingers in range(1, 41)]
+
+
+@pytest.mark.parametrize("fingers, rows", SWEEP, ids=[f"n{fingers}_r{rows}" for fingers, rows in SWEEP])
+def test_every_finger_count_is_centred_or_refused(kit, tmp_path, fingers, rows):
+    target = layout()
+    try:
+        order = finger_order(fingers, rows)
+    except PairError as error:
+        # refused for exactly the counts that no row of one shared diffusion can centre
+        assert re.search(rf"N = {fingers} finger.* {rows} row", str(error))
+        assert fingers < 2 or (rows == 1 and fingers % 4 == 1) or (rows > 1 and fingers % rows)
+        with pytest.raises(PairError, match=rf"N = {fingers} "):
+            ccpair(target, "sg13_hv_nmos", 2.0, 0.45, fingers, rows=rows)
+        return
+    assert rows > 1 or fingers % 4 != 1
+    pair = ccpair(target, "sg13_hv_nmos", 2.0, 0.45, fingers, rows=rows)
+    assert [gate.net for gate in pair.gates].count("GA") == fingers
+    assert [gate.net for gate in pair.gates].count("GB") == fingers
+    assert [spec.nf for spec in pair.devices] == [len(order[0]) + 2] * rows
+    path = labelled(pair, tmp_path / "pair.gds")
+    gates = checks.gates_by_net(*checks.read(path, "top"))
+    assert checks.centroid_offset(gates, ("GA", "GB"), "sweep") == 0
+
+    # every row ends on a dummy whose gate and both diffusions lie on one net
+    for row in row_ends(path, rows):
+        for net, neighbours in (row[0], row[-1]):
+            assert net not in ("GA", "GB")
+            assert neighbours == [net, net]
+
+
+def test_odd_counts_in_one_row_follow_the_centre_dummy():
+    assert finger_order(3) == [list("ABBDAAB")]
+    assert finger_order(7) == [list("ABBAABBDAABBAAB")]
+    assert strip_nets(list("ABBDAAB")) == ["DA", "S", "DB", "S", "S", "DA", "S", "DB"]
+    assert dummy_nets(3) == ["DA", "S", "DB"]
+    assert dummy_nets(8) == ["S", "S"]
+    assert dummy_nets(6, rows=2) == ["DA", "DB", "DB", "DA"]
+
+
+@pytest.mark.parametrize("fingers", [5, 9])
+def test_no_centre_dummy_row_centres_a_count_one_over_a_multiple_of_four(fingers):
+    # every arrangement of 2N + 1 positions on one diffusion with a centre dummy, side A first
+    positions = [place for place in range(-fingers, fingers + 1) if place]
+    centred = []
+    for chosen in itertools.combinations(range(2 * fingers), fingers):
+        if 0 not in chosen or sum(positions[index] for index in chosen) != 0:
+            continue
+        sides = ["A" if index in chosen else "B" for index in range(2 * fingers)]
+        order = sides[:fingers] + ["D"] + sides[fingers:]
+        try:
+            strip_nets(order)
+        except PairError:
+            continue
+        centred.append("".join(order))
+    assert centred == []
+    with pytest.raises(PairError, match=f"N = {fingers} fingers a side in 1 row"):
+        finger_order(fingers)
+
+
+@pytest.mark.parametrize("device, width, length, accepted", [
+    ("sg13_hv_nmos", 0.30, 0.45, True),
+    ("sg13_hv_nmos", 0.29, 0.45, False),
+    ("sg13_hv_nmos", 10.0, 10.0, True),
+    ("sg13_hv_nmos", 10.01, 1.0, False),
+    ("sg13_hv_nmos", 1.0, 0.44, False),
+    ("sg13_hv_nmos", 1.0, 10.01, False),
+    ("sg13_hv_pmos", 1.0, 0.40, True),
+    ("sg13_hv_pmos", 1.0, 0.39, False),
+    ("sg13_hv_pmos", 1.0, 10.01, False),
+    ("sg13_hv_pmos", 0.29, 1.0, False),
+])
+def test_pair_keeps_to_the_model_range(device, width, length, accepted):
+    if accepted:
+        assert row_spec(device, width, length, 4).nf == 10
+    else:
+        with pytest.raises(PairError, match="outside the model range"):
+            row_spec(device, width, length, 4)
+
+
+@pytest.mark.parametrize("fingers, rows", [(2.0, 1), ("4", 1), (4, 3), (4, 0), (True, 1)])
+def test_bad_counts_are_refused(fingers, rows):
+    with pytest.raises(PairError):
+        finger_order(fingers, rows)
+
+
 def test_substrate_ring_is_closed(kit):
     target = layout()
     inner = db.Box(0, 0, 10000, 8000)
@@ -166,3 +271,8 @@ def test_well_ring_with_bar_across(kit):
 def test_ring_kind_is_checked(kit):
     with pytest.raises(ValueError, match="kind"):
         guard_ring(layout(), db.Box(0, 0, 1000, 1000), "x", "VSS")
+def test_fingers_too_short_for_the_buses_are_refused(kit):
+    # three diffusion buses and their spacing need fingers of about 1.9 um
+    assert ccpair(layout(), "sg13_hv_nmos", 1.9, 0.45, 2).gate_area_um2 == pytest.approx(4 * 1.9 * 0.45)
+    with pytest.raises(PairError, match="fingers of 1.8 x 0.45 um: .* too short for 3 buses"):
+        ccpair(layout(), "sg13_hv_nmos", 1.8, 0.45, 2)

@@ -148,6 +148,35 @@ def test_point_outside_the_tables_is_counted(search, monkeypatch):
         == {"length um is outside the table": 2}
 
 
+def test_point_that_no_miller_capacitor_compensates_is_refused(search, monkeypatch):
+    words = ("no Miller capacitor of 1 to 40 units keeps 60 deg of phase margin and the droop within 0.2% at every "
+             "condition: 1 unit misses (tt: phase margin 20.0 deg, below 60.0), 40 units miss (ss_hot: droop 9.000% "
+             "at 10 kHz, above 0.2%)")
+
+    def uncompensated(luts, unit, *key):
+        raise search.sizing.CompensationError(words)
+
+    monkeypatch.setattr(search, "build_design", uncompensated)
+    key = (750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0)
+    assert search.judge(None, {2000.0: None}, key) == ("refused", [words])
+    assert search.search(None, {2000.0: None}, [key]) == ([], [], 1)
+
+
+def test_miller_units_of_the_searched_points_are_the_fewest(search, tables):
+    # each kept point's count holds the compensation figures, and one unit fewer misses the phase margin
+    sizing = search.sizing
+    keys = [(750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), (750.0, 2.0, 3.0, 10.0, 3.0, 3.0, 6, 2000.0),
+            (600.0, 3.0, 4.0, 8.0, 3.0, 5.0, 4, 2000.0)]
+    kept, _, _ = search.search(tables, {2000.0: real_unit()}, keys)
+    assert kept
+    for item in kept:
+        with sizing.bias_point(*item.key[5:]):
+            assert sizing.compensation_misses(tables, item.design) == []
+            item.design.miller_units -= 1
+            assert any("phase margin" in miss for miss in sizing.compensation_misses(tables, item.design))
+            item.design.miller_units += 1
+
+
 def test_refused_and_kept_are_counted_apart(search, monkeypatch):
     keys = [(750.0, 2.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0), (800.0, 1.0, 5.0, 8.0, 3.0, 4.0, 6, 2000.0),
             (500.0, 9.0, 3.0, 10.0, 3.0, 4.0, 6, 2000.0)]

@@ -796,3 +796,268 @@ def test_offset_at_a_garbled_gm_id_is_refused(gm_id):
     module = sizing()
     with pytest.raises(module.SizingError, match="sg13_hv_nmos of 30 x 10 um at a gm/ID of .* from the table at tt"):
         module.offset_split(biased(nmos=gm_id), offset_design(module))
+
+
+# miller capacitor
+
+class SecondStage:
+    """The second stage's operating point at 1/gm2 = 36 kohm, the nulling resistor of 18 units."""
+
+    def __init__(self, luts, device, condition):
+        self.gm = 1 / 36e3
+
+
+def stand_in_loop(margins, crossovers=None):
+    """Phase margin and crossover of each condition as functions of the Miller units; 90 deg and 1 MHz elsewhere."""
+    crossovers = crossovers or {}
+
+    def dynamics(luts, design, condition):
+        units = design.miller_units
+        return {"phase_margin_deg": margins.get(condition, lambda count: 90.0)(units),
+                "closed_loop_hz": crossovers.get(condition, lambda count: 1e6)(units)}
+    return dynamics
+
+
+def compensate(monkeypatch, module, margins, crossovers=None, most=40):
+    monkeypatch.setattr(module, "Point", SecondStage)
+    monkeypatch.setattr(module, "dynamics", stand_in_loop(margins, crossovers))
+    design = module.Design()
+    design.devices["second"] = None
+    module.size_compensation(None, design, most)
+    return design
+
+
+def rising(start, step):
+    return lambda units: start + step * units
+
+
+# the crossover at which a single pole takes exactly 0.2 % off at 10 kHz
+DROOP_HZ = 10e3 / math.sqrt(1 / (1 - 0.002) ** 2 - 1)
+
+
+def test_droop_limit_by_hand():
+    module = sizing()
+    assert module.droop(DROOP_HZ) == pytest.approx(module.DROOP, rel=1e-9)
+
+
+def test_compensation_takes_the_fewest_units(monkeypatch):
+    # 40 + 4 deg a unit reaches 60 deg at five units, and four units leave 56 deg
+    module = sizing()
+    design = compensate(monkeypatch, module, {"ss_cold": rising(40.0, 4.0)})
+    assert (design.miller_units, design.nulling_units) == (5, 18)
+    assert design.miller_f == pytest.approx(5 * 400 * 1.5e-15)
+    design.miller_units = 4
+    assert module.compensation_misses(None, design) == ["ss_cold: phase margin 56.0 deg, below 60.0"]
+
+
+@pytest.mark.parametrize("below, count", [(59.99, 8), (60.0, 3)])
+def test_compensation_just_past_the_phase_margin(monkeypatch, below, count):
+    module = sizing()
+    margins = {"tt": lambda units: below if units < 8 else 60.0, "ff_hot": lambda units: 59.0 if units < 3 else 60.0}
+    assert compensate(monkeypatch, module, margins).miller_units == count
+
+
+@pytest.mark.parametrize("factor, holds", [(1 + 1e-9, True), (0.999, False)])
+def test_compensation_just_past_the_droop(monkeypatch, factor, holds):
+    # five units hold the phase margin, and the crossover falls as one over the units from the droop limit at five
+    module = sizing()
+    margins = {"tt": rising(40.0, 4.0)}
+    crossovers = {"ss_hot": lambda units: DROOP_HZ * factor * 5 / units}
+    if holds:
+        assert compensate(monkeypatch, module, margins, crossovers).miller_units == 5
+        return
+    with pytest.raises(module.CompensationError, match=r"40 units miss \(ss_hot: droop [0-9.]+% at 10 kHz"):
+        compensate(monkeypatch, module, margins, crossovers)
+    design = module.Design()
+    design.miller_units = 5
+    assert module.compensation_misses(None, design) == ["ss_hot: droop 0.200% at 10 kHz, above 0.2%"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("first, second, count", [
+    (rising(40.0, 4.0), rising(28.0, 4.0), 8),
+    (rising(28.0, 4.0), rising(40.0, 4.0), 8),
+])
+def test_compensation_meets_the_worst_condition_in_both_orders(monkeypatch, reverse, first, second, count):
+    module = sizing()
+    if reverse:
+        monkeypatch.setattr(module, "CONDITIONS", module.CONDITIONS[::-1])
+    assert compensate(monkeypatch, module, {"tt": first, "ff_cold": second}).miller_units == count
+
+
+def test_compensation_with_the_droop_at_one_condition_and_the_margin_at_another(monkeypatch):
+    # the margin wants 5 units at ss_cold and the droop at ss_hot allows 6, in either order of the conditions
+    module = sizing()
+    margins = {"ss_cold": rising(40.0, 4.0)}
+    crossovers = {"ss_hot": lambda units: DROOP_HZ * 6.0001 / units}
+    for order in (module.CONDITIONS, module.CONDITIONS[::-1]):
+        monkeypatch.setattr(module, "CONDITIONS", order)
+        assert compensate(monkeypatch, module, margins, crossovers).miller_units == 5
+
+
+def test_compensation_that_no_count_meets_is_refused(monkeypatch):
+    # the margin wants 30 units and the droop allows 20
+    module = sizing()
+    margins = {"ff_cold": rising(0.0, 2.0)}
+    crossovers = {"ss_hot": lambda units: DROOP_HZ * 20.0001 / units}
+    with pytest.raises(module.CompensationError) as error:
+        compensate(monkeypatch, module, margins, crossovers)
+    loss = module.droop(DROOP_HZ * 20.0001 / 40)
+    assert str(error.value) == (
+        "no Miller capacitor of 1 to 40 units keeps 60 deg of phase margin and the droop within 0.2% at every "
+        f"condition: 1 unit misses (ff_cold: phase margin 2.0 deg, below 60.0), 40 units miss "
+        f"(ss_hot: droop {loss:.3%} at 10 kHz, above 0.2%)")
+    assert isinstance(error.value, module.SizingError)
+
+
+def test_compensation_past_its_cap_is_refused(monkeypatch):
+    # 41 units would reach 60 deg, one past the cap of 40
+    module = sizing()
+    assert compensate(monkeypatch, module, {"tt": rising(-22.0, 2.0)}, most=41).miller_units == 41
+    with pytest.raises(module.CompensationError, match=r"1 to 40 units .* 40 units miss \(tt: phase margin 58\.0"):
+        compensate(monkeypatch, module, {"tt": rising(-22.0, 2.0)})
+    with pytest.raises(module.SizingError, match="at most 0 Miller units leaves no capacitor to size"):
+        compensate(monkeypatch, module, {}, most=0)
+
+
+@pytest.mark.parametrize("margins, crossovers, words", [
+    ({"tt": lambda units: math.nan}, None, "tt: phase margin nan deg"),
+    ({}, {"ff_hot": lambda units: math.nan}, "ff_hot: droop nan% at 10 kHz"),
+])
+def test_compensation_on_a_figure_that_is_not_a_number_is_refused(monkeypatch, margins, crossovers, words):
+    module = sizing()
+    with pytest.raises(module.CompensationError, match=re.escape(words)):
+        compensate(monkeypatch, module, margins, crossovers)
+
+
+class Operating:
+    """Operating points by device name, carried in the stand-in device's kind."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def __call__(self, luts, device, condition):
+        gm, gds, cgg = self.points[device.kind]
+        return type("Point", (), {"gm": gm, "gds": gds, "cgg": cgg})()
+
+
+def loop_design(module, points, units=6):
+    design = module.Design()
+    for name in ("input", "mirror", "second", "follower", "second_load"):
+        design.devices[name] = module.Device(name, 1.0, 1.0, 1e-6)
+    design.miller_units, design.nulling_units = units, 18
+    return Operating(points), design
+
+
+def far_poles(module, follower_gm=1e3):
+    # every pole but the follower's beyond 1 THz, and 1/gm2 equal to the nulling resistor at tt
+    return {"input": (200e-6, 1e-12, 1e-30), "mirror": (1.0, 1e-12, 1e-30), "second": (1 / 36e3, 1e-12, 1e-30),
+            "follower": (follower_gm, 0.0, 1e-30), "second_load": (1e-6, 1e-12, 1e-30)}
+
+
+def test_dynamics_of_a_single_pole_by_hand(monkeypatch):
+    # gm1 over 2 pi Cc GAIN at tt, the cmim corner's 1.1 times Cc at ss_hot, and 90 deg of margin
+    module = sizing()
+    points, design = loop_design(module, far_poles(module))
+    monkeypatch.setattr(module, "Point", points)
+    unity = 200e-6 / (2 * math.pi * 6 * 400 * 1.5e-15 * 40)
+    typical = module.dynamics(None, design, "tt")
+    assert typical["closed_loop_hz"] == pytest.approx(unity, rel=1e-6)
+    assert typical["phase_margin_deg"] == pytest.approx(90.0, abs=0.01)
+    # the resistor corner moves the nulling zero, which lifts the crossover at ss_hot by under 0.1 %
+    slow = module.dynamics(None, design, "ss_hot")
+    assert slow["closed_loop_hz"] == pytest.approx(unity / 1.1, rel=1e-3)
+
+
+def test_dynamics_with_the_follower_pole_at_the_unity_frequency_by_hand(monkeypatch):
+    # with p = gm1 / (2 pi Cc GAIN) the loop crosses at x p, x sqrt(1 + x^2) = 1, so x^2 = (sqrt 5 - 1) / 2
+    module = sizing()
+    resistor = 2000.0 * (39 + 1)
+    conductance = 2 * math.pi * 30e-12 * 1e6 - 1 / resistor
+    follower = (conductance, 0.0, 1e-30)
+    points = dict(far_poles(module), follower=follower)
+    pole = (conductance + 1 / resistor) / (2 * math.pi * 30e-12)
+    gm1 = pole * 2 * math.pi * 6 * 400 * 1.5e-15 * 40 * (conductance + 1 / resistor) / conductance
+    points["input"] = (gm1, 1e-12, 1e-30)
+    stand_in, design = loop_design(module, points)
+    monkeypatch.setattr(module, "Point", stand_in)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    motion = module.dynamics(None, design, "tt")
+    assert motion["follower_pole_hz"] == pytest.approx(1e6)
+    assert motion["closed_loop_hz"] == pytest.approx(ratio * 1e6, rel=1e-6)
+    assert motion["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.01)
+
+
+def test_dynamics_of_a_nulling_resistor_off_one_over_gm2(monkeypatch):
+    # 18 units of 2 kohm at the rppd corner of ss_cold are 32.4 kohm, short of 1/gm2 = 36 kohm, which leaves a
+    # right-half-plane zero; the 39.6 kohm of ss_hot leaves a left-half-plane one
+    module = sizing()
+    stand_in, design = loop_design(module, far_poles(module))
+    monkeypatch.setattr(module, "Point", stand_in)
+    for condition, resistor in (("ss_cold", 32.4e3), ("ss_hot", 39.6e3)):
+        motion = module.dynamics(None, design, condition)
+        time = 2 * math.pi * 6 * 400 * 1.5e-15 * module.MIM_CORNER[condition] * (36e3 - resistor)
+        assert motion["phase_margin_deg"] == pytest.approx(
+            90 - math.degrees(math.atan(motion["closed_loop_hz"] * time)), abs=0.01)
+    assert module.dynamics(None, design, "ss_cold")["phase_margin_deg"] < 90 \
+        < module.dynamics(None, design, "ss_hot")["phase_margin_deg"]
+
+
+def test_dynamics_refuses_an_unknown_condition_and_an_empty_capacitor(monkeypatch):
+    module = sizing()
+    stand_in, design = loop_design(module, far_poles(module))
+    monkeypatch.setattr(module, "Point", stand_in)
+    with pytest.raises(module.SizingError, match="tt_hot: no rppd and cmim corner of the kit"):
+        module.dynamics(None, design, "tt_hot")
+    design.miller_units = 0
+    with pytest.raises(module.SizingError, match="a Miller capacitor of 0 units"):
+        module.dynamics(None, design, "tt")
+
+
+# phase margin of the extracted preamplifier from `signoff sim signoff/preamp.toml loop --corner C`, each
+# count drawn from the accepted point's sizes at commit bca5d99 with only miller.units changed
+EXTRACTED_MARGINS = {
+    3: {"tt": 49.2, "ss_hot": 52.8, "ff_cold": 43.8, "ss_cold": 43.2, "ff_hot": 53.5},
+    4: {"tt": 58.5, "ss_hot": 61.2, "ff_cold": 54.5, "ss_cold": 53.8, "ff_hot": 61.9},
+    5: {"tt": 64.4, "ss_hot": 66.5, "ff_cold": 61.3, "ss_cold": 60.5, "ff_hot": 67.2},
+    6: {"tt": 68.4, "ss_hot": 70.1, "ff_cold": 65.9, "ss_cold": 65.2, "ff_hot": 70.8},
+    7: {"tt": 71.3, "ss_hot": 72.7, "ff_cold": 69.3, "ss_cold": 68.5, "ff_hot": 73.4},
+    9: {"tt": 75.4, "ss_hot": 76.3, "ff_cold": 73.9, "ss_cold": 73.1, "ff_hot": 77.0},
+}
+
+
+@pytest.fixture(scope="module")
+def accepted(luts):
+    module = sizing()
+    point = module.read_choice(module.CHOICE)
+    with module.bias_point(*point[5:]):
+        design = module.size_point(luts, unit(), *point[:5])
+        yield module, design
+
+
+def test_phase_margin_model_is_never_above_the_extracted_loop(luts, accepted):
+    module, design = accepted
+    chosen = design.miller_units
+    with module.bias_point(*module.read_choice(module.CHOICE)[5:]):
+        try:
+            for units, margins in EXTRACTED_MARGINS.items():
+                design.miller_units = units
+                for condition, extracted in margins.items():
+                    modelled = module.dynamics(luts, design, condition)["phase_margin_deg"]
+                    assert modelled <= extracted, f"{units} units at {condition}"
+                    assert modelled >= extracted - 2.5, f"{units} units at {condition}"
+        finally:
+            design.miller_units = chosen
+
+
+def test_accepted_point_takes_the_fewest_units(luts, accepted):
+    module, design = accepted
+    assert design.miller_units == 6
+    assert min(EXTRACTED_MARGINS[design.miller_units].values()) >= module.PHASE_MARGIN_DEG
+    with module.bias_point(*module.read_choice(module.CHOICE)[5:]):
+        assert module.compensation_misses(luts, design) == []
+        design.miller_units -= 1
+        try:
+            assert any("phase margin" in miss for miss in module.compensation_misses(luts, design))
+        finally:
+            design.miller_units += 1

@@ -25,7 +25,7 @@ m=1
 }
 C {devices/lab_pin.sym} -100 -150 3 0 {name=l1 sig_type=std_logic lab=Y,ZN[16:0]}
 C {devices/lab_pin.sym} -100 -50 1 0 {name=l2 sig_type=std_logic lab=ZN[16:0],Z}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=CC[8:0]
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=CC[5:0]
 model=cap_cmim
 w="tcleval([size_of miller unit_um]u)"
 l="tcleval([size_of miller unit_um]u)"

@@ -17,9 +17,8 @@ from rotip.tech import um  # noqa: E402
 SIZES = Path("cells/preamp/sizes.toml")
 CELL = "compensation"
 
-# room between the resistor and the plates around its slot, and between the parts and the ring
-SLOT_MARGIN = 1.0
 RING_MARGIN = 1.0
+MAX_COLUMNS = 4
 VSS_LENGTH = 1.0
 VSS_INSET = 1.0
 
@@ -42,13 +41,29 @@ def read_sizes(path):
 
 
 def chain(count):
-    """count units in series from Y to Z, turned so that every inner node faces one side."""
+    """count units in series from Y to Z in one row, each node's two heads side by side on one side.
+
+    Returns the row, left to right, and each unit's (top, bottom) nets. Z ends at the left end
+    on the top side, and Y at the right end, on the top side too when count is even.
+    """
     nodes = ["Y"] + [f"ZN{index}" for index in range(count - 1)] + ["Z"]
     units = {}
     for index in range(count):
         pair = (nodes[index], nodes[index + 1])
-        units[f"RZ.{index}"] = pair if index % 2 == 0 else pair[::-1]
-    return units
+        from_below = (index % 2 == 0) != (count % 2 == 0)
+        units[f"RZ.{index}"] = pair[::-1] if from_below else pair
+    return [f"RZ.{index}" for index in reversed(range(count))], units
+
+
+def grid_columns(units):
+    """Two rows of units up to MAX_COLUMNS a row, else the squarest grid that choose_columns picks.
+
+    The preamplifier places the cell in its middle row beside the input pairs, and two rows of
+    20 um units stay within that row's height.
+    """
+    if units <= 2 * MAX_COLUMNS:
+        return max(1, -(-units // 2))
+    return None
 
 
 def device_specs(size_path=SIZES):
@@ -83,65 +98,72 @@ def build(size_path=SIZES):
     layout = db.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell(CELL)
-    capacitor = capacitor_array(layout, units, unit_um, nets=("Z", "O2"), name="miller")
-    top.insert(db.CellInstArray(capacitor.cell.cell_index(), db.Trans()))
-
-    # the resistor takes the free slots of the capacitor's top row, or a row above it
-    resistor = resistor_array(layout, width, ohm, [list(chain(nulling))], chain(nulling), "VSS",
-                              {"Y": "RZ.0", "Z": f"RZ.{nulling - 1}"}, name="nulling", length_um=solved)
+    order, units_of = chain(nulling)
+    resistor = resistor_array(layout, width, ohm, [order], units_of, "VSS", {"Y": "RZ.0", "Z": order[0]},
+                              name="nulling", length_um=solved)
     outline = resistor.cell.bbox()
-    grid = capacitor.cell.bbox()
-    slots = db.Box()
-    for slot in capacitor.free_slots:
-        slots += slot
-    margin = um(SLOT_MARGIN)
-    if not slots.empty() and outline.width() + 2 * margin <= slots.width() \
-            and outline.height() + 2 * margin <= slots.height():
-        # at the slot's top, which leaves room for Z's via stack above the plate below
-        origin = db.Vector(slots.left + margin - outline.left, slots.top - um(0.3) - outline.top)
-    else:
-        origin = db.Vector(grid.right - outline.width() - outline.left, grid.top + 2 * margin - outline.bottom)
+
+    # the resistor lies under the plates' first row, which takes a column more while it is narrower
+    columns = grid_columns(units)
+    while True:
+        capacitor = capacitor_array(layout, units, unit_um, nets=("Z", "O2"), columns=columns, name="miller")
+        # the grid's lower left plate corner is at the origin, and the tabs lie left of it
+        grid = capacitor.cell.bbox()
+        footprint = db.Box(0, grid.bottom, grid.right, grid.top)
+        if outline.width() <= footprint.width() and outline.height() <= footprint.height():
+            break
+        columns = capacitor.grid[0] + 1
+        if columns > units:
+            raise CapacitorError(f"{size_path}: a row of {nulling} nulling units is wider than {units} capacitor "
+                                 f"units of {unit_um:g} um side by side")
+        layout.delete_cell(capacitor.cell.cell_index())
+    top.insert(db.CellInstArray(capacitor.cell.cell_index(), db.Trans()))
+    origin = db.Vector(footprint.left - outline.left, footprint.bottom - outline.bottom)
     top.insert(db.CellInstArray(resistor.cell.cell_index(), db.Trans(origin)))
     ports = {port.net: port.box.moved(origin) for port in resistor.ports if port.layer == "Metal3"}
 
-    # Z from the resistor's last head down to the top plate under it
-    bar = ports["Z"]
-    plates = db.Region(capacitor.cell.begin_shapes_rec(tech.layer(layout, "TopMetal1")))
-    below = [polygon.bbox() for polygon in plates.each()
-             if polygon.bbox().left <= bar.center().x <= polygon.bbox().right and polygon.bbox().top <= bar.bottom]
-    if not below:
-        raise CapacitorError(f"no top plate lies under the nulling resistor's Z head at x = {bar.center().x * 0.001} um")
-    plate = max(below, key=lambda box: box.top)
-    pad = db.Box(bar.center().x - um(STACK) // 2, bar.bottom - um(STACK), bar.center().x + um(STACK) // 2, bar.bottom)
-    wiring.rect(top, "Metal3", db.Box(bar.left, pad.bottom, bar.right, bar.top))
+    # Z climbs to TopMetal1 left of the plates, beside the top plates' tab
+    head = ports["Z"]
+    tab = next(port.box for port in capacitor.ports if port.net == "Z")
+    top_plates = [polygon.bbox() for polygon in
+                  db.Region(capacitor.cell.begin_shapes_rec(tech.layer(layout, "TopMetal1"))).each()]
+    pad_y = head.top - um(STACK)
+    # inset from the tab's end so that TopMetal1 keeps its 0.42 um enclosure of TopVia1 (TV1.d)
+    inset = um(TOP_ENCLOSURE) + um(TOP_VIA) // 2 - um(STACK) // 2 + um(0.05)
+    pad = db.Box(tab.left + inset, pad_y, tab.left + inset + um(STACK), pad_y + um(STACK))
+    wiring.rect(top, "Metal3", db.Box(pad.left, pad.bottom, head.right, pad.top))
     stack(top, pad, ["Via3", "Via4"])
     via = db.Box(pad.center().x - um(TOP_VIA) // 2, pad.center().y - um(TOP_VIA) // 2,
                  pad.center().x + um(TOP_VIA) // 2, pad.center().y + um(TOP_VIA) // 2)
     wiring.rect(top, "TopVia1", via)
+    plate = next((box for box in top_plates if box.left <= footprint.left + um(TOP_WIDTH) <= box.right
+                  and box.bottom <= pad.bottom and pad.top <= box.top), None)
+    if plate is None:
+        raise CapacitorError(f"no top plate lies beside Z's via stack at y = {pad.center().y * tech.DBU} um")
     half = max(um(TOP_WIDTH), via.width() + 2 * um(TOP_ENCLOSURE)) // 2
-    wiring.rect(top, "TopMetal1", db.Box(via.center().x - half, plate.top - um(TOP_WIDTH),
-                                         via.center().x + half, via.top + um(TOP_ENCLOSURE)))
+    wiring.rect(top, "TopMetal1", db.Box(tab.left, via.center().y - half, plate.left + um(TOP_WIDTH),
+                                         via.center().y + half))
 
     # O2 leaves the bottom plates' tab on Metal3
-    tab = next(port.box for port in capacitor.ports if port.net == "O2")
-    stack(top, tab, ["Via4", "Via3"])
+    o2_tab = next(port.box for port in capacitor.ports if port.net == "O2")
+    stack(top, o2_tab, ["Via4", "Via3"])
 
     everything = top.bbox().enlarged(um(RING_MARGIN), um(RING_MARGIN))
     ring = guard_ring(layout, everything, "p", "VSS", name="substrate_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     outer = ring.cell.bbox()
-    # the plates lie left of the resistor, and no wire may pass under them
-    tie_dummies(top, resistor, ring, origin, up=True)
+    tie_dummies(top, resistor, ring, origin)
 
-    # ports on Metal3 at the cell edge
-    y_bar = db.Box(ports["Y"].left, ports["Y"].bottom, ports["Y"].right, outer.top)
+    # ports on Metal3 at the bottom edge; Y runs down over its own unit when its head faces up
+    y_head = ports["Y"]
+    y_bar = db.Box(y_head.left, outer.bottom, y_head.right, y_head.top)
     wiring.rect(top, "Metal3", y_bar)
     wiring.label(top, "Y", "Metal3", y_bar)
-    o2_bar = db.Box(outer.left, tab.bottom, tab.right, tab.top)
+    o2_bar = db.Box(o2_tab.left, outer.bottom, o2_tab.right, o2_tab.top)
     wiring.rect(top, "Metal3", o2_bar)
     wiring.label(top, "O2", "Metal3", o2_bar)
 
-    # VSS on the right end of the ring's bottom bar, which the preamplifier turns away from its channel
+    # VSS on the right end of the ring's bottom bar
     bottom_bar = min(ring.ports, key=lambda port: port.box.bottom).box
     right = bottom_bar.right - um(VSS_INSET)
     vss = wiring.rect(top, "Metal3", db.Box(right - um(VSS_LENGTH), outer.bottom, right, bottom_bar.top))

@@ -23,7 +23,6 @@ NETS = ("O2", "OUT", "VSS")
 MAX_FINGERS = 80
 FINGER_WIDTH = (0.30, 10.0)
 MAX_LENGTH = 10.0
-PORT_WIDTH = 0.5
 
 
 def read_sizes(path):
@@ -114,13 +113,11 @@ def build(size_path=SIZES):
     bar = db.Box(outer.left, bus.bottom, inner.left, bus.top)
     port_bar(top, drain, bar, db.Box(substrate_bars["left"].right, bus.bottom, inner.left, bus.top))
 
-    # gate out at the top
+    # gate out on the left, beside the drain, so that the turned cell has its gate and source on opposite edges
     bus = device.port(gate)[0].box
-    middle = bus.center().x
-    half = um(PORT_WIDTH) // 2
-    wiring.rect(top, "Metal2", db.Box(middle - half, bus.bottom, middle + half, outer.top))
-    bar = db.Box(middle - half, inner.top, middle + half, outer.top)
-    port_bar(top, gate, bar, db.Box(middle - half, well_bars["top"].top, middle + half, outer.top))
+    wiring.rect(top, "Metal2", db.Box(outer.left, bus.bottom, bus.left, bus.top))
+    bar = db.Box(outer.left, bus.bottom, inner.left, bus.top)
+    port_bar(top, gate, bar, db.Box(substrate_bars["left"].right, bus.bottom, inner.left, bus.top))
 
     wiring.label(top, drain, "Metal1", substrate_bars["bottom"])
     records = [("MPF", spec) for spec in device.devices]

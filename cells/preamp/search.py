@@ -82,6 +82,9 @@ def judge(luts, units, key):
             return "kept", Candidate(key, design, sizing.area_estimate(design), noise,
                                      max(item["nef"] for item in figures.values()), offset_3sigma_mv(luts, design),
                                      sizing.sizes_text(design))
+    except sizing.CompensationError as error:
+        # a point that no Miller capacitor compensates misses a budget and is counted as refused
+        return "refused", [str(error)]
     except (gmid.TableError, sizing.SizingError) as error:
         return "dropped", str(error)
 

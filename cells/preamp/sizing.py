@@ -29,7 +29,7 @@ NEF_BAND_HZ = 9.7e3
 # design targets that leave margin to the limits
 NOISE_DESIGN_UV = 2.7
 DROOP = 0.002
-CLOSED_LOOP_HZ = 180e3
+PHASE_MARGIN_DEG = 60.0
 PAIR_MISMATCH_3SIGMA = 0.01
 RATIO_SIGMA = 0.0015
 TAIL_HEADROOM_V = 0.1
@@ -69,6 +69,12 @@ UNIT_OHM = 2000.0
 R1_UNITS = 39
 R2_UNITS = 4
 CLOAD_F = 30e-12
+
+# rppd sheet resistance and cmim density of each condition's kit corner against typical, from cornerRES.lib
+# (234, 260 and 286 ohm) and cornerCAP.lib (0.9, 1 and 1.1 times 1.5 fF/um2)
+RESISTOR_CORNER = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9, "ss_cold": 0.9, "ff_hot": 1.1}
+MIM_CORNER = {"tt": 1.0, "ss_hot": 1.1, "ff_cold": 0.9, "ss_cold": 0.9, "ff_hot": 1.1}
+MAX_MILLER_UNITS = 40
 
 # model range of the kit's hv devices, um
 MODEL_RANGE = gmid.MODEL_RANGE
@@ -114,6 +120,10 @@ SHARED_UNITS = {"nmos_bias": "reference", "tail_p": "reference", "tail_f": "refe
 
 class SizingError(RuntimeError):
     pass
+
+
+class CompensationError(SizingError):
+    """No Miller capacitor up to the most units keeps both the phase margin and the droop."""
 
 
 def thermal_voltage(condition):
@@ -461,13 +471,36 @@ def size_follower(luts, design):
     design.devices["follower"] = Device("sg13_hv_pmos", width, SHORT_LENGTH, current)
 
 
-def size_compensation(luts, design):
-    """Miller capacitor for the closed-loop bandwidth at tt, nulling resistor at 1/gm2."""
-    inputs = Point(luts, design.devices["input"], "tt")
+def compensation_misses(luts, design):
+    """The phase margin and droop figures of the compensation that miss, at every condition."""
+    found = []
+    for condition in CONDITIONS:
+        motion = dynamics(luts, design, condition)
+        margin = motion["phase_margin_deg"]
+        if not margin >= PHASE_MARGIN_DEG:
+            found.append(f"{condition}: phase margin {margin:.1f} deg, below {PHASE_MARGIN_DEG}")
+        loss = droop(motion["closed_loop_hz"])
+        if not loss <= DROOP:
+            found.append(f"{condition}: droop {loss:.3%} at {BAND_HZ[1] / 1e3:g} kHz, above {DROOP:.1%}")
+    return found
+
+
+def size_compensation(luts, design, most=MAX_MILLER_UNITS):
+    """Fewest Miller units that keep the phase margin and the droop at every condition, nulling resistor at 1/gm2."""
     second = Point(luts, design.devices["second"], "tt")
-    capacitance = inputs.gm / (2 * math.pi * CLOSED_LOOP_HZ * GAIN)
-    design.miller_units = max(1, round(capacitance / (MIM_UNIT_UM ** 2 * MIM_F_PER_UM2)))
     design.nulling_units = max(1, round(1 / second.gm / UNIT_OHM))
+    if most < 1:
+        raise SizingError(f"at most {most} Miller units leaves no capacitor to size")
+    for units in range(1, most + 1):
+        design.miller_units = units
+        missed = compensation_misses(luts, design)
+        if not missed:
+            return
+        if units == 1:
+            fewest = missed
+    raise CompensationError(f"no Miller capacitor of 1 to {most} units keeps {PHASE_MARGIN_DEG:g} deg of phase "
+                            f"margin and the droop within {DROOP:.1%} at every condition: 1 unit misses "
+                            f"({fewest[0]}), {most} units miss ({missed[0]})")
 
 
 def size_divider(design, unit=None):
@@ -480,7 +513,6 @@ def size_divider(design, unit=None):
 CHOICE = Path("cells/preamp/choice.toml")
 CHOICE_KEYS = ("input_width_um", "input_length_um", "mirror_gm_id", "mirror_unit_length_um", "source_length_um",
                "ibias_ua", "tail_ratio", "unit_ohm")
-PHASE_MARGIN_DEG = 60.0
 
 
 @contextlib.contextmanager
@@ -600,24 +632,72 @@ def saturation(luts, design, condition):
 
 
 def dynamics(luts, design, condition):
-    """Loop gain, closed-loop bandwidth and the poles that set the phase margin."""
-    point = {name: Point(luts, device, condition) for name, device in design.devices.items()}
-    first = point["input"].gm / (point["input"].gds + point["mirror"].gds)
-    second = point["second"].gm / (point["second"].gds + point["second_load"].gds)
-    crossover = point["input"].gm / (2 * math.pi * design.miller_f)
-    closed_loop = crossover / GAIN
-    mirror_pole = point["mirror"].gm / (2 * math.pi * 2 * point["mirror"].cgg)
-    second_pole = point["second"].gm / (2 * math.pi * point["follower"].cgg)
-    follower_pole = point["follower"].gm / (2 * math.pi * CLOAD_F)
-    margin = 90 - sum(math.degrees(math.atan(closed_loop / pole)) for pole in (second_pole, follower_pole)) \
-        - math.degrees(math.atan(closed_loop / mirror_pole)) / 2
+    """Loop gain, its crossover and the phase margin from the poles and the zero about the crossover."""
+    if condition not in MIM_CORNER or condition not in RESISTOR_CORNER:
+        raise SizingError(f"{condition}: no rppd and cmim corner of the kit for this condition")
+    point = {name: Point(luts, design.devices[name], condition) for name in ("input", "mirror", "second", "follower")}
+    inputs, mirror, second, follower = (point[name] for name in ("input", "mirror", "second", "follower"))
+    miller = design.miller_f * MIM_CORNER[condition]
+    nulling = design.nulling_units * UNIT_OHM * RESISTOR_CORNER[condition]
+    r1 = R1_UNITS * UNIT_OHM * RESISTOR_CORNER[condition]
+    r2 = R2_UNITS / 4 * UNIT_OHM * RESISTOR_CORNER[condition]
+    if not miller > 0 or not nulling > 0:
+        raise SizingError(f"{condition}: a Miller capacitor of {design.miller_units} units and a nulling resistor "
+                          f"of {design.nulling_units} units leave no loop to judge")
+
+    # The second stage's drain carries the follower's whole gate capacitance, although part of it is
+    # bootstrapped, because the junctions and overlaps that the tables leave out make up for it on the
+    # extracted netlist.
+    gate = second.cgg
+    drain = follower.cgg
+    follower_conductance = follower.gm + follower.gds + 1 / (r1 + r2)
+    poles = {
+        "second": second.gm * miller / (2 * math.pi * (gate * drain + miller * (gate + drain))),
+        "follower": follower_conductance / (2 * math.pi * CLOAD_F),
+        "nulling": 1 / (2 * math.pi * nulling * gate),
+        "divider": (r1 + r2) / (2 * math.pi * r1 * r2 * inputs.cgg),
+    }
+
+    # the feedback pair's current reaches the second stage half directly and half through the mirror
+    mirror_pole = mirror.gm / (2 * math.pi * 2 * mirror.cgg)
+
+    # a resistor short of 1/gm2 leaves a right-half-plane zero of this time constant, a longer one a left one
+    zero_time = 2 * math.pi * miller * (1 / second.gm - nulling)
+
+    unity = inputs.gm / (2 * math.pi * miller) / GAIN * follower.gm / follower_conductance
+
+    def loop_gain(frequency):
+        value = unity / frequency * math.hypot(1, frequency * zero_time)
+        value *= math.hypot(1, frequency / (2 * mirror_pole)) / math.hypot(1, frequency / mirror_pole)
+        for pole in poles.values():
+            value /= math.hypot(1, frequency / pole)
+        return value
+
+    low, high = unity / 1e3, unity * 10
+    if not loop_gain(low) > 1 > loop_gain(high):
+        raise SizingError(f"{condition}: the loop gain does not cross unity between {low:.3g} and {high:.3g} Hz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if loop_gain(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+
+    lag = sum(math.atan(crossover / pole) for pole in poles.values())
+    lag += math.atan(crossover / mirror_pole) - math.atan(crossover / (2 * mirror_pole))
+    lag += math.atan(crossover * zero_time)
+    first_gain = inputs.gm / (inputs.gds + mirror.gds)
+    second_gain = second.gm / (second.gds + Point(luts, design.devices["second_load"], condition).gds)
     return {
-        "open_loop": first * second,
-        "closed_loop_hz": closed_loop,
+        "open_loop": first_gain * second_gain,
+        "closed_loop_hz": crossover,
         "mirror_pole_hz": mirror_pole,
-        "second_pole_hz": second_pole,
-        "follower_pole_hz": follower_pole,
-        "phase_margin_deg": margin,
+        "second_pole_hz": poles["second"],
+        "follower_pole_hz": poles["follower"],
+        "nulling_pole_hz": poles["nulling"],
+        "divider_pole_hz": poles["divider"],
+        "phase_margin_deg": 90 - math.degrees(lag),
     }
 
 
@@ -717,7 +797,8 @@ def report(luts, design, out=None):
              + f"; margin {(GAIN_BAND - errors['total']) * 100:.2f}")
         line(f"  loop gain {motion['open_loop']:.0f}, closed loop {motion['closed_loop_hz'] / 1e3:.0f} kHz, poles "
              f"mirror {motion['mirror_pole_hz'] / 1e6:.2f}, second {motion['second_pole_hz'] / 1e6:.2f}, "
-             f"follower {motion['follower_pole_hz'] / 1e6:.2f} MHz, phase margin about {motion['phase_margin_deg']:.0f} deg")
+             f"follower {motion['follower_pole_hz'] / 1e6:.2f}, nulling {motion['nulling_pole_hz'] / 1e6:.2f}, "
+             f"divider {motion['divider_pole_hz'] / 1e6:.2f} MHz, phase margin {motion['phase_margin_deg']:.1f} deg")
         line("  saturation margin V: " + ", ".join(f"{name} {value:.2f}" for name, value in figures["saturation"].items()))
         line(f"  NEF {figures['nef']:.2f}")
 
