@@ -181,7 +181,7 @@ The offset bench (benches/ccpair/offset.sp) runs every pair as a differential pa
 Figures
 -------
 
-The figures below are from signoff run signoff/ccpair.toml on the working tree, which ended SIGNOFF PASS with both faults caught. The offset is the range of the mean less and plus three standard deviations of 40 samples on the extracted netlist. The hand calculation is described below.
+The figures below are from signoff run signoff/ccpair.toml in the .ci/run of commit 71ae3a0, which ended SIGNOFF PASS with both faults caught. The offset is the range of the mean less and plus three standard deviations of 40 samples on the extracted netlist. The hand calculation is described below.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ The kit's hv mismatch model (sg13g2_moshv_mismatch.lib) gives every instance a t
 - one device: sqrt(0.356^2 + 0.048^2) = 0.359 mV
 - the pair: sqrt(2) x 0.359 = 0.508 mV, so three sigma is 1.52 mV
 
-The gm/ID figures are from signoff sim signoff/ccpair.toml gm_id --schematic --samples 0 on the working tree, at tt.
+The gm/ID figures are from signoff sim signoff/ccpair.toml gm_id --schematic --samples 0 on the sources of commit 71ae3a0, at tt.
 
 The 40 samples give -1.25 to 1.22 mV for cc_p8, three standard deviations of 1.24 mV, 19 % below the hand calculation. The standard deviation of 40 samples is itself uncertain by about 11 %, and over the fourteen cells the sampled three sigma lies from 19 % below to 10 % above the hand calculation, which uses the same terms for every cell, with gm/ID = 19.66 /V for NMOS.
 

@@ -150,7 +150,7 @@ The geometry bench runs rotip.checks on all twenty cells, and the [[mirror]] ent
 Results
 -------
 
-The figures below come from ``signoff run signoff/mirror.toml`` on the working tree. The run ended SIGNOFF PASS in 1 min 54 s on two cores (under ``taskset -c 0,1``), faults included, against the budget of 4 min. DRC and LVS are clean on all twenty cells, the ring check counts no defect, and every branch of every cell measures 0.0 nm from its array centre in the GDS. The errors at the corners are without mismatch. The hand sigma is the calculation above.
+The figures below come from ``signoff run signoff/mirror.toml`` in the .ci/run of commit 71ae3a0, which ended SIGNOFF PASS. The same run on the sources of that commit took 1 min 54 s on two cores (under ``taskset -c 0,1``), faults included, against the budget of 4 min. DRC and LVS are clean on all twenty cells, the ring check counts no defect, and every branch of every cell measures 0.0 nm from its array centre in the GDS. The errors at the corners are without mismatch. The hand sigma is the calculation above.
 
 .. include:: mirror_figures.rst
 

@@ -155,7 +155,7 @@ benches/resistor/resistance.sp puts a 1 V source across each extracted single bo
 Results
 -------
 
-The figures below come from ``signoff run signoff/resistor.toml`` and ``signoff sim signoff/resistor.toml resistance --corner CORNER --samples 0``, run on the uncommitted working tree on top of commit dda9c9e. The run ended SIGNOFF PASS in 13.3 s on eight cores, faults included, against the budget of 3 min, with DRC and LVS clean on all four cells (the pair extracts 27 devices and 4 ports, each single cell one device and 3 ports). The single bodies are held to their squares at tt only, so their figures at the other corners are printed and not judged.
+The figures below come from ``signoff run signoff/resistor.toml`` and ``signoff sim signoff/resistor.toml resistance --corner CORNER --samples 0``, run on the sources that commit bca5d99 holds; the .ci/run of commit 71ae3a0 gives the same rows. The run ended SIGNOFF PASS in 13.3 s on eight cores, faults included, against the budget of 3 min, with DRC and LVS clean on all four cells (the pair extracts 27 devices and 4 ports, each single cell one device and 3 ports). The single bodies are held to their squares at tt only, so their figures at the other corners are printed and not judged.
 
 .. list-table::
    :header-rows: 1
