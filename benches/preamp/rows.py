@@ -20,8 +20,8 @@ BENCHES = ("ac", "noise", "op", "step", "divider")
 
 # the area is a figure of the drawn cell, and the schematic has none
 LAYOUT_ONLY = ("area",)
-# defect counts of the layout checks, zero on every passing run
-LEFT_OUT = ("guard_ring", "resistor_bodies")
+# defect counts of the geometry bench, zero on every passing run
+LEFT_OUT = ("guard_ring", "resistor_bodies", "model_range")
 
 SUPPLY = re.compile(r" vdd=[^ ,]+")
 SAMPLE = re.compile(r"\S+ sample \d+")
