@@ -150,6 +150,12 @@ The Layout section of the plan was reviewed once, against the requirements and t
      - The plan listed 17 PMOS units, but the schematic has an 18th that feeds the cascode-bias NMOS diode.
      - pmos_bias holds 18 units and the current table sums to 76 uA.
      - pmos_bias draws the 18 units in two rows of nine and passes LVS against its schematic of 18 units in the signoff run of commit d5adc72.
+   * - LR6
+     - The datasheet lagged the design
+     - low
+     - doc/preamp.rst kept nine Miller units, 40 input fingers and the old floorplan.
+     - Every figure rerun at commit 0bb26fc, with VREF's source and the input range stated.
+     - doc/preamp.rst
 
 Findings of the third review
 ----------------------------
