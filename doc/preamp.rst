@@ -5,7 +5,7 @@ The preamplifier is a differential difference amplifier with a closed-loop gain 
 
 Every branch is mirrored from IBIAS in a whole ratio of at most seven. The tails are cascoded. Their cascode gates come from a weak PMOS diode, fed by an NMOS sink that mirrors one unit of the reference. The diode is sized for 0.1 V across each tail device above its saturation voltage, and the sizing report gives 0.08 V to 0.10 V over the five corners, least at ff_cold and ss_cold.
 
-Every transistor lies inside the range of the kit's hv models, with a length of at most 10 um and fingers of 0.30 um to 10 um. The mirror load and the second stage need more length than that, so each of their devices is a series stack of two devices of 10 um.
+Every transistor lies inside the range of the kit's hv models, a length of 0.45 um (NMOS) or 0.40 um (PMOS) to 10 um and fingers of 0.30 um to 10 um, which the row model_range counts in the schematic netlists. The mirror load and the second stage need more length than that, so each of their devices is a series stack of two devices of 10 um.
 
 Ports
 -----
@@ -367,7 +367,7 @@ The unit length is solved by rotip.resistor from the kit's rppd model with its h
      - 120.93 x 24.05 um, 2908 um2
    * - resistor body area, dummies included
      - 1734 um2
-   * - R1/R2 at the five corners (divider bench on the extracted preamplifier)
+   * - R1/R2 at the five corners (divider bench on the extracted feedback cell)
      - 39 at each, against 38.805 to 39.195
    * - R1/R2 in 40 samples at tt
      - 38.899 to 39.087
@@ -392,7 +392,7 @@ The cell compensation holds the Miller capacitor, six cap_cmim units of 20 x 20 
      - 69.46 x 45.66 um, 3172 um2
    * - resistor body area
      - 771 um2
-   * - Miller capacitance from O2 to Y at 1 kHz (miller bench, extracted preamplifier)
+   * - Miller capacitance from O2 to Y at 1 kHz (miller bench, extracted compensation cell)
      - 3.636 pF at tt, 3.997 pF at ss_hot and ff_hot, 3.275 pF at ff_cold and ss_cold
    * - the same from the kit's area and perimeter terms, by hand
      - 3.619 pF (6 x (1.5 fF/um2 x 400 um2 + 0.04 fF/um x 80 um))
@@ -430,7 +430,7 @@ The cells nmos_load, pmos_bias and follower hold every transistor outside input_
      - 34 fingers with OUT at both ends, in its own n-well with an n+ ring on OUT, inside a p+ ring on VSS
      - 53.28 x 13.05 um, 695 um2
 
-The bounding boxes and offsets are printed by ``make gds`` at commit 0bb26fc, and all three cells are clean in DRC, LVS and extraction in the signoff run of that commit's .ci/run, whose geometry bench prints the offsets of the mirrors' branches again. Every branch of even count is at the centre. The odd ones are offset by the arrangement, as the table gives.
+The bounding boxes and offsets are printed by ``make gds`` at commit 0bb26fc, and all three cells are clean in DRC, LVS and extraction in the signoff run of that commit's .ci/run, whose geometry bench prints the offsets of the bias, load and sink branches again. The cascodes' offsets are printed by ``make gds`` only. Every branch of even count is at the centre. The odd ones are offset by the arrangement, as the table gives.
 
 .. list-table::
    :header-rows: 1
