@@ -194,9 +194,9 @@ The table is written by ``make search``, and its first line names the commit of 
 
 The table and the figures below come from ``make search`` at commit 0bb26fc. Of the 71442 points, 608 hold every budget, 29133 miss one, and 41701 cannot be sized, 34398 of them because no PMOS unit length of the point matches the two tails within 1 % at three sigma, and 7303 because the reference would need more than the four fingers of 10 um that a unit of the bias array may have. The front holds 11 candidates, and 12 were built with the committed point, which is not on the front. Five candidates of the front, all with the 1 kohm rppd unit and 34 nulling units, fail to build, because cells/compensation/layout.py refuses a row of nulling units wider than the capacitor's units side by side, and ``make search`` ends with exit status 1 for them.
 
-Of the seven candidates built, the committed point has the least area, 30767 um2, which the area row of the signoff run reads from the GDS of ``make gds`` as well. Its estimate is 20791 um2, so the built preamplifier is 1.48 times the estimate, and over the built candidates of the front the ratio runs from 1.89 to 2.68. The estimate counts 1.5 times the gate area of every drawn transistor, the MIM units and the rppd units with their spacing, and leaves out the channels, the rings and the wells. The five candidates that fail to build have estimates of 17920 to 20320 um2, below the committed point's, so a candidate of less built area among them is not ruled out.
+Of the seven candidates built, the committed point has the least area, 30767 um2. Its estimate is 20791 um2, so the built preamplifier is 1.48 times the estimate, and over the built candidates of the front the ratio runs from 1.89 to 2.68. The estimate counts 1.5 times the gate area of every drawn transistor, the MIM units and the rppd units with their spacing, and leaves out the channels, the rings and the wells. The five candidates that fail to build have estimates of 17920 to 20320 um2, below the committed point's, so a candidate of less built area among them is not ruled out.
 
-No candidate meets the stretch row of the noise efficiency factor. The best worst-corner NEF of the 608 is 7.88 (input 800/3, mirror 2 x 53/10 at a gm/ID of 4, PMOS unit length 3 um, IBIAS 4 uA, 27889 um2 estimated), against at most 6. In the mismatch model every one of the 608 meets the stretch row of the input offset, and the committed point gives 0.824 mV at three sigma, below the 1.011 mV of the extracted samples in the signoff run.
+No candidate meets the stretch row of the noise efficiency factor. The best worst-corner NEF of the 608 is 7.88 (input 800/3, mirror 2 x 53/10 at a gm/ID of 4, PMOS unit length 3 um, IBIAS 4 uA, 27889 um2 estimated), against at most 6. In the mismatch model every one of the 608 meets the stretch row of the input offset.
 
 Operating point
 ---------------

@@ -86,7 +86,7 @@ def test_rows_put_schematic_beside_extracted(rows, tmp_path):
     assert cells(text, "area")[1:3] == ["     - 55969 (layout)", "     -"]
     assert cells(text, "divider_ratio")[5:7] == ["     - 14 / 14.5", "     -"]
     assert cells(text, "input_offset")[6] == "     - 3sigma: -0.7456 to 0.92381 / -0.7456 to 0.92381"
-    assert not any(f"* - {name}" in text for name in ("guard_ring", "resistor_bodies", "model_range"))
+    assert all(name not in text for name in ("guard_ring", "resistor_bodies", "model_range"))
 
 
 @pytest.mark.parametrize("order", [1, -1])
