@@ -72,6 +72,8 @@ An odd N cannot be centred in two or more rows, because each side's rows then di
 
 A folded pair holds N/rows fingers of each side in every row. The first row is arranged as ABBA units where N/rows is even, and as A, pairs B, A ... A, then B where it is odd, and every following row is the one below it with the sides exchanged. Each side's fingers then mirror the other side's in x, and every row holds the same count of each side, so both centroids fall on the centre in x and in y. This is the cross-quad of design review DR6.
 
+Rows are stacked at the device's height plus 0.3 um, or further apart where the gate buses of an NMOS row reach past its device. The buses of two neighbouring rows are then 0.24 um apart (rule M2.e), because they are up to 0.5 um wide and run side by side the whole length of the row.
+
 Each dummy is tied to the strip that it shares, with its gate, its source and its drain, so that it carries no current. A centre dummy is tied to its source strip on Metal1 below the gate pads, kept 0.18 um from the unused pad of the finger to its left. LVS drops a dummy whose bulk is its own net, which is a PMOS dummy on S. A PMOS dummy on a drain and every NMOS dummy (bulk VSS) are devices of their own and stand in the schematic.
 
 Cells
@@ -151,17 +153,19 @@ Every cell has fingers of 10 um by 2 um. The length is that of the preamplifier'
      - sg13_hv_nmos
      - 16
      - 2
-     - 44.88 x 23.00 um
+     - 44.88 x 23.03 um
    * - cc_n16_r4
      - sg13_hv_nmos
      - 16
      - 4
-     - 25.84 x 45.40 um
+     - 25.84 x 45.49 um
 
 Sign-off
 --------
 
 signoff/ccpair.toml includes the locked signoff/ccpair.limits.toml. Its geometry bench runs ``python -m rotip.checks`` on every cell with ``--each-cell``, which prints the centroid offset of each side (``centroid_CELL_ga_nm``, ``centroid_CELL_gb_nm``) and each cell's gate area over its bounding box (``gate_area_ratio_CELL``) beside the locked figures: the greatest offset over all sides and cells, the ring defects and the least gate area ratio. The bench also counts the hv devices outside the model range in every schematic netlist, which the configuration's own model_range row holds at zero.
+
+The kit's KLayout deck, which signoff's drc check runs, reports no error of rules M1.e and Mn.e, not even for two 0.5 um lines 0.21 um apart over 20 um on Metal2 or Metal3, or 0.18 um apart on Metal1. tests/test_ccpair_block.py measures these spaces on Metal1, Metal2 and Metal3 of every cell instead.
 
 The offset bench (benches/ccpair/offset.sp) runs every pair as a differential pair at 1 uA a finger from an ideal tail, with both drains held at one voltage by ideal sources (0.6 V for PMOS, 0.6 V below VDD for NMOS) and the gates at VDD/2. A loop of 1e8 V/A drives the differential input until both drain currents are equal, and that input is the offset. Its rows run 40 fixed-seed mismatch samples at tt and print the mean less and plus three standard deviations, and no limit binds them. The gm_id bench (benches/ccpair/gm_id.sp) prints the gm/ID of each side at the same operating point, with no row.
 

@@ -190,9 +190,10 @@ def ccpair(layout, device, finger_width, length, fingers, rows=1, dummies=1, nam
         except ValueError as error:
             raise PairError(f"{device} fingers of {finger_width:g} x {length:g} um: {error}") from None
         if row == 0:
-            # the gate buses of an nmos row reach past its device, so the rows part by their buses
+            # the gate buses of an nmos row reach past its device, so the rows part by their buses;
+            # these are up to 0.5 um wide and run the whole row, so the space is M2.e, not M2.b
             span = max(bus.top for bus in buses.values()) - min(bus.bottom for bus in buses.values())
-            pitch = max(pitch, -(-(span + um(RULES["M2.b"])) // 10) * 10)
+            pitch = max(pitch, -(-(span + um(RULES["M2.e"])) // 10) * 10)
         for index, side in enumerate(order):
             if side == "D":
                 tie_centre(cell, geometry, index + dummies)

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rotip import ccpair, checks
+from rotip import ccpair, checks, tech
 from rotip.ccpair import dummy_nets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,6 +155,76 @@ def test_gate_area_ratio_by_hand(built, capsys):
 def test_least_ratio_in_both_orders(built, capsys, order):
     figures = geometry(built, order, capsys)
     assert figures["gate_area_ratio"] == figures["gate_area_ratio_cc_p2"] < figures["gate_area_ratio_cc_n16"]
+
+
+# the kit's KLayout deck reports no M1.e or Mn.e error even for two wide lines 0.21 um apart,
+# so these rules are measured here: layer, least width of a wide line, its space, least run
+WIDE_LINE_RULES = {"Metal1": (0.30, 0.22, 1.0), "Metal2": (0.39, 0.24, 1.0), "Metal3": (0.39, 0.24, 1.0)}
+
+
+def wide_line_spaces(region, width, space, run, dbu=0.001):
+    """Spaces under space beside a line wider than width, over a parallel run of more than run."""
+    merged = region.merged()
+    half = round(width / 2 / dbu)
+    wide_edges = merged.sized(-half).sized(half).edges()
+    pairs = merged.space_check(round(space / dbu), False, db.Metrics.Projection, None, round(run / dbu) + 1, None)
+    return [pair for pair in pairs.each()
+            if any((db.Edges(edge) & wide_edges).length() > 0 for edge in (pair.first, pair.second))]
+
+
+def wide_line_errors(path, cell):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    if top is None:
+        raise ValueError(f"{path}: no cell {cell}")
+    errors = []
+    for name, (width, space, run) in WIDE_LINE_RULES.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+        if name == "Metal2" and region.is_empty():
+            raise ValueError(f"{path}: {cell} has no Metal2")
+        errors += [f"{name} {pair.to_dtype(layout.dbu)}" for pair in wide_line_spaces(region, width, space, run,
+                                                                                      layout.dbu)]
+    return errors
+
+
+def lines(*boxes):
+    return db.Region([db.DBox(*box).to_itype(0.001) for box in boxes])
+
+
+@pytest.mark.parametrize("boxes, found", [
+    ([(0, 0, 20, 0.5), (0, 0.735, 20, 1.235)], 1),
+    ([(0, 0, 20, 0.5), (0, 0.74, 20, 1.24)], 0),
+    ([(0, 0, 20, 0.39), (0, 0.6, 20, 0.99)], 0),
+    ([(0, 0, 20, 0.4), (0, 0.61, 20, 0.81)], 1),
+    ([(0, 0.61, 20, 0.81), (0, 0, 20, 0.4)], 1),
+    ([(0, 0, 20, 0.5), (19, 0.71, 30, 1.21)], 0),
+    ([(0, 0, 20, 0.5), (18.99, 0.71, 30, 1.21)], 1),
+], ids=["just under", "at the space", "both at the width", "one just over the width", "in the other order",
+        "run of 1 um", "run just over 1 um"])
+def test_wide_line_space_by_hand(boxes, found):
+    assert len(wide_line_spaces(lines(*boxes), 0.39, 0.24, 1.0)) == found
+
+
+def test_wide_line_space_refuses_a_missing_or_garbled_layout(tmp_path):
+    with pytest.raises(RuntimeError):
+        wide_line_errors(tmp_path / "none.gds", "cc_n2")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout")
+    with pytest.raises(RuntimeError):
+        wide_line_errors(garbled, "cc_n2")
+    layout = db.Layout()
+    layout.create_cell("cc_n2")
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ValueError, match="no Metal2"):
+        wide_line_errors(tmp_path / "empty.gds", "cc_n2")
+    with pytest.raises(ValueError, match="no cell cc_n4"):
+        wide_line_errors(tmp_path / "empty.gds", "cc_n4")
+
+
+def test_every_cell_keeps_the_wide_line_space(built):
+    errors = {cell: wide_line_errors(built / f"{cell}.gds", cell) for cell in CELLS}
+    assert not any(errors.values()), {cell: found for cell, found in errors.items() if found}
 
 
 def test_pair_figures_refuse_a_clash():
