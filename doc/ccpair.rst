@@ -185,7 +185,7 @@ The offset bench (benches/ccpair/offset.sp) runs every pair as a differential pa
 Figures
 -------
 
-The figures below are from signoff run signoff/ccpair.toml in the .ci/run of commit 71ae3a0, which ended SIGNOFF PASS with both faults caught. The offset is the range of the mean less and plus three standard deviations of 40 samples on the extracted netlist. The hand calculation is described below.
+The figures below are from signoff run signoff/ccpair.toml in the .ci/run of commit 9a4498b, which ended SIGNOFF PASS with both faults caught. The offset is the range of the mean less and plus three standard deviations of 40 samples on the extracted netlist. The hand calculation is described below.
 
 .. list-table::
    :header-rows: 1
@@ -269,19 +269,19 @@ The figures below are from signoff run signoff/ccpair.toml in the .ci/run of com
      - -1.50 to 1.40 mV
      - 1.66 mV
    * - cc_n16_r2
-     - 1032.2 um2
-     - 0.6200
+     - 1033.6 um2
+     - 0.6192
      - 0.0, 0.0 nm
-     - -1.73 to 1.75 mV
+     - -1.55 to 1.40 mV
      - 1.66 mV
    * - cc_n16_r4
-     - 1173.1 um2
-     - 0.5455
+     - 1175.5 um2
+     - 0.5445
      - 0.0, 0.0 nm
-     - -1.58 to 1.85 mV
+     - -1.80 to 1.56 mV
      - 1.66 mV
 
-The greatest centroid offset is 0.0 nm and no ring has a defect. The least gate area ratio is 0.3349 (cc_p2), which misses the stretch row of 0.5, as do cc_p3, cc_p4, cc_p16_r4, cc_n2 and cc_n3. With two fingers a side, the end dummies take a third of the row and the rings frame it. cc_p2 drawn with 10 um by 10 um fingers, the largest in the model range, still reaches only 0.454 (cells/cc_p2/layout.py run on a copy of its sizes file with length_um = 10.0). The run took 50 s on a loaded machine of eight cores (drc 17 s, lvs 3 s, pex 3 s, spec 42 s and faults 6 s, partly in parallel), and the swapped_fingers fault gave 595 nm, the 2 x 2.38 um / 8 that one finger of eight moved by two pitches gives by hand.
+The greatest centroid offset is 0.0 nm and no ring has a defect. The least gate area ratio is 0.3349 (cc_p2), which misses the stretch row of 0.5, as do cc_p3, cc_p4, cc_p16_r4, cc_n2 and cc_n3. With two fingers a side, the end dummies take a third of the row and the rings frame it. cc_p2 drawn with 10 um by 10 um fingers, the largest in the model range, still reaches only 0.454 (cells/cc_p2/layout.py run on a copy of its sizes file with length_um = 10.0). The run took 47 s on eight cores (drc 20 s, lvs 3 s, pex 3 s, spec 39 s and faults 8 s, partly in parallel), and the swapped_fingers fault gave 595 nm, the 2 x 2.38 um / 8 that one finger of eight moved by two pitches gives by hand.
 
 Hand calculation
 ----------------
