@@ -159,7 +159,8 @@ def test_least_ratio_in_both_orders(built, capsys, order):
 
 # the kit's KLayout deck reports no M1.e or Mn.e error even for two wide lines 0.21 um apart,
 # so these rules are measured here: layer, least width of a wide line, its space, least run
-WIDE_LINE_RULES = {"Metal1": (0.30, 0.22, 1.0), "Metal2": (0.39, 0.24, 1.0), "Metal3": (0.39, 0.24, 1.0)}
+WIDE_LINE_RULES = {"Metal1": (0.30, tech.RULES["M1.e"], 1.0), "Metal2": (0.39, tech.RULES["M2.e"], 1.0),
+                   "Metal3": (0.39, tech.RULES["M3.e"], 1.0)}
 
 
 def wide_line_spaces(region, width, space, run, dbu=0.001):
@@ -180,7 +181,7 @@ def wide_line_errors(path, cell):
         raise ValueError(f"{path}: no cell {cell}")
     errors = []
     for name, (width, space, run) in WIDE_LINE_RULES.items():
-        region = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+        region = db.Region(top.begin_shapes_rec(tech.layer(layout, name)))
         if name == "Metal2" and region.is_empty():
             raise ValueError(f"{path}: {cell} has no Metal2")
         errors += [f"{name} {pair.to_dtype(layout.dbu)}" for pair in wide_line_spaces(region, width, space, run,
@@ -192,18 +193,23 @@ def lines(*boxes):
     return db.Region([db.DBox(*box).to_itype(0.001) for box in boxes])
 
 
-@pytest.mark.parametrize("boxes, found", [
-    ([(0, 0, 20, 0.5), (0, 0.735, 20, 1.235)], 1),
-    ([(0, 0, 20, 0.5), (0, 0.74, 20, 1.24)], 0),
-    ([(0, 0, 20, 0.39), (0, 0.6, 20, 0.99)], 0),
-    ([(0, 0, 20, 0.4), (0, 0.61, 20, 0.81)], 1),
-    ([(0, 0.61, 20, 0.81), (0, 0, 20, 0.4)], 1),
-    ([(0, 0, 20, 0.5), (19, 0.71, 30, 1.21)], 0),
-    ([(0, 0, 20, 0.5), (18.99, 0.71, 30, 1.21)], 1),
+@pytest.mark.parametrize("layer, boxes, found", [
+    ("Metal2", [(0, 0, 20, 0.5), (0, 0.735, 20, 1.235)], 1),
+    ("Metal2", [(0, 0, 20, 0.5), (0, 0.74, 20, 1.24)], 0),
+    ("Metal2", [(0, 0, 20, 0.39), (0, 0.6, 20, 0.99)], 0),
+    ("Metal2", [(0, 0, 20, 0.4), (0, 0.61, 20, 0.81)], 1),
+    ("Metal2", [(0, 0.61, 20, 0.81), (0, 0, 20, 0.4)], 1),
+    ("Metal2", [(0, 0, 20, 0.5), (19, 0.71, 30, 1.21)], 0),
+    ("Metal2", [(0, 0, 20, 0.5), (18.99, 0.71, 30, 1.21)], 1),
+    ("Metal1", [(0, 0, 20, 0.5), (0, 0.715, 20, 1.215)], 1),
+    ("Metal1", [(0, 0, 20, 0.5), (0, 0.72, 20, 1.22)], 0),
+    ("Metal1", [(0, 0, 20, 0.3), (0, 0.5, 20, 0.8)], 0),
+    ("Metal1", [(0, 0, 20, 0.31), (0, 0.51, 20, 0.71)], 1),
 ], ids=["just under", "at the space", "both at the width", "one just over the width", "in the other order",
-        "run of 1 um", "run just over 1 um"])
-def test_wide_line_space_by_hand(boxes, found):
-    assert len(wide_line_spaces(lines(*boxes), 0.39, 0.24, 1.0)) == found
+        "run of 1 um", "run just over 1 um", "metal1 just under", "metal1 at the space", "metal1 both at the width",
+        "metal1 one just over the width"])
+def test_wide_line_space_by_hand(layer, boxes, found):
+    assert len(wide_line_spaces(lines(*boxes), *WIDE_LINE_RULES[layer])) == found
 
 
 def test_wide_line_space_refuses_a_missing_or_garbled_layout(tmp_path):
